@@ -1,0 +1,275 @@
+source [file join [file dirname [info script]] datafile.tcl]
+source [file join [file dirname [info script]] rfmeasure.tcl]
+source [file join [file dirname [info script]] .. .. trim trim.tcl]
+
+namespace eval bench {
+    variable root [pwd]         ;# benches start in the project's root
+    variable log {}
+    variable trim_vdd 1.2       ;# trim insertion conditions
+    variable trim_temp 27.0
+}
+
+# ENVIRONMENT
+proc bench::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)]} {
+        error "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc bench::corner {} {
+    set corner [dict create]
+    foreach name {HEADER NETLIST DIR CORNER VDD TEMP} {
+        dict set corner [string tolower $name] [setting $name]
+    }
+    dict set corner seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    foreach name {header netlist} {
+        if {![file readable [dict get $corner $name]]} {
+            error "[dict get $corner $name] is missing"
+        }
+    }
+    foreach name {vdd temp} {
+        if {![string is double -strict [dict get $corner $name]]} {
+            error "SIGNOFF_[string toupper $name] is not a number"
+        }
+    }
+    file mkdir [dict get $corner dir]
+    return $corner
+}
+
+# LOG
+proc bench::open_log {path} {
+    variable log
+    set log [open $path w]
+}
+
+proc bench::note {message} {
+    variable log
+    if {$log ne ""} {
+        puts $log $message
+        flush $log
+    }
+}
+
+# Figures are the only lines on standard output, one each.
+proc bench::figure {name format value} {
+    set text [format $format $value]
+    puts "$name = $text"
+    note "figure $name = $text"
+}
+
+proc bench::fail {message} {
+    note "error: $message"
+    puts stderr $message
+    exit 1
+}
+
+# NGSPICE
+# Runs one deck in the work folder. Every listed output is deleted first, so a
+# run that stops early can never leave an old file to be read.
+proc bench::simulate {corner name text outputs} {
+    set dir [dict get $corner dir]
+    set deck [file join $dir $name.sp]
+    set log_path [file join $dir ngspice_$name.log]
+    foreach file $outputs {
+        file delete -force [file join $dir $file]
+    }
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck >$log_path 2>@1} message]
+    cd $here
+
+    set handle [open $log_path r]
+    set log_text [read $handle]
+    close $handle
+    if {$status} {
+        error "ngspice failed on $deck ($message), see $log_path"
+    }
+    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|[Uu]ndefined parameter|is not a valid|Too (few|many) parameters|can't find|not found}
+    foreach line [split $log_text \n] {
+        if {[regexp $pattern $line]} {
+            error "ngspice reported \"[string trim $line]\" on $deck, see $log_path"
+        }
+    }
+    foreach file $outputs {
+        if {![file exists [file join $dir $file]]} {
+            error "ngspice wrote no $file for $deck, see $log_path"
+        }
+    }
+    note "ran $deck"
+    return $log_text
+}
+
+# Temperatures that ngspice reports, one for each analysis, in order.
+proc bench::temperatures {log_text} {
+    set values {}
+    foreach {line value} [regexp -all -inline {Doing analysis at TEMP = ([-0-9.eE+]+)} $log_text] {
+        lappend values $value
+    }
+    return $values
+}
+
+# CIRCUIT
+# Every run of one corner and sample uses this same text, so the mismatch that
+# ngspice draws while it reads the netlist is the same in each process.
+proc bench::circuit {corner title} {
+    variable root
+    set vdd [dict get $corner vdd]
+    set circuits [file join $root circuits]
+    # The source resistor sits at 290 K through dtemp, because ngspice-45
+    # gives a resistor's own temp= the wrong noise temperature.
+    set dtemp [expr {16.85 - [dict get $corner temp]}]
+    return [string map [list @TITLE@ $title @HEADER@ [dict get $corner header] \
+        @NETLIST@ [dict get $corner netlist] @CIRCUITS@ $circuits @VDD@ $vdd @DTEMP@ $dtemp] {@TITLE@
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@CIRCUITS@/coil.spice"
+.include "@CIRCUITS@/lna_core.spice"
+.include "@CIRCUITS@/lna.spice"
+
+* SUPPLY
+Vsupply supply 0 dc @VDD@
+Lsupply supply supply_filtered 0.5n
+Rsupply supply_filtered VDD 0.5
+
+* CONTROL PINS
+Vpd pd_drive 0 dc 0
+Rpd pd_drive PD 1k
+Vtrim2 trim2_drive 0 dc 0
+Rtrim2 trim2_drive TRIM2 1k
+Vtrim1 trim1_drive 0 dc 0
+Rtrim1 trim1_drive TRIM1 1k
+Vtrim0 trim0_drive 0 dc 0
+Rtrim0 trim0_drive TRIM0 1k
+
+Xlna RFIN RFOUT VDD 0 PD TRIM2 TRIM1 TRIM0 lna
+
+* PORTS
+* The links close for .sp and open for .noise and transients, where the
+* source and load below take over. Open means 1 Tohm.
+Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+Rlink1 port1 RFIN 1m noisy=0
+Vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
+Rlink2 port2 RFOUT 1m noisy=0
+
+* SOURCE AND LOAD
+Vsource source 0 dc 0 ac 1 sin(0 0 6e9)
+Rsource source RFIN 1e12 dtemp=@DTEMP@
+Rload RFOUT 0 1e12 noisy=0
+}]
+}
+
+# CONTROL LINES
+proc bench::trim_lines {code vdd} {
+    set lines {}
+    foreach bit {2 1 0} {
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+        lappend lines "alter vtrim$bit dc = $level"
+    }
+    return [join $lines \n]
+}
+
+proc bench::port_lines {} {
+    return "alter rsource resistance = 1e12\nalter rload resistance = 1e12\nalter rlink1 resistance = 1m\nalter rlink2 resistance = 1m"
+}
+
+proc bench::source_lines {} {
+    return "alter rsource resistance = 50\nalter rload resistance = 50\nalter rlink1 resistance = 1e12\nalter rlink2 resistance = 1e12"
+}
+
+proc bench::deck {corner title control} {
+    return "[circuit $corner $title]\n.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\n$control\n.endc\n.end\n"
+}
+
+# TRIM SEARCH
+# S21 over the band at all eight codes, at the corner and, with insertion set,
+# again at the trim insertion temperature and supply. Each set of conditions
+# gets its own table, which trim/trim.tcl reads to pick the code.
+proc bench::search {corner insertion} {
+    variable trim_vdd
+    variable trim_temp
+    set vdd [dict get $corner vdd]
+    set conditions [list corner $vdd [dict get $corner temp]]
+    if {$insertion} {
+        lappend conditions insertion $trim_vdd $trim_temp
+    }
+
+    set control {}
+    set outputs {}
+    foreach {label supply temperature} $conditions {
+        if {$label eq "insertion"} {
+            lappend control "option temp = $temperature" "alter vsupply dc = $supply"
+        }
+        lappend control [trim_lines 0 $supply] "op" "wrdata op_$label.txt v(vdd) i(vsupply)"
+        lappend outputs op_$label.txt
+        for {set code 0} {$code < 8} {incr code} {
+            lappend control [trim_lines $code $supply] "sp lin 76 3.1e9 10.6e9 0" \
+                "wrdata search_${label}_$code.txt s_2_1"
+            lappend outputs search_${label}_$code.txt
+        }
+    }
+    set log_text [simulate $corner search [deck $corner "* keawideband trim search" [join $control \n]] $outputs]
+    check_temperatures $log_text $conditions
+
+    set dir [dict get $corner dir]
+    set result [dict create]
+    foreach {label supply temperature} $conditions {
+        set op [datafile::read [file join $dir op_$label.txt]]
+        note [format "%s: %.3f V, %.2f C, VDD pin %.4f V, supply current %.4f mA" $label $supply $temperature \
+            [lindex [datafile::real $op v(vdd)] 0] [expr {-1e3 * [lindex [datafile::real $op i(vsupply)] 0]}]]
+
+        set table_path [file join $dir trim_table_$label.txt]
+        set handle [open $table_path w]
+        puts $handle "# code, lowest S21 in dB from 3.1 to 10.6 GHz, [dict get $corner corner] at $supply V and $temperature C"
+        set gains [dict create]
+        for {set code 0} {$code < 8} {incr code} {
+            set sparameters [rf::read_sparameters [file join $dir search_${label}_$code.txt] s_2_1]
+            set gain [dict get [rf::band_gain $sparameters 3.1e9 10.6e9] s21_min_db]
+            dict set gains $code $gain
+            puts $handle [format "%d %.6f" $code $gain]
+            note [format "%s code %d: lowest S21 %.3f dB" $label $code $gain]
+        }
+        close $handle
+
+        set pick [trim::pick $table_path]
+        note [format "%s pick: code %d, %.3f dB, %s" $label [dict get $pick code] [dict get $pick gain_db] \
+            [expr {[dict get $pick met] ? "meets 9 dB" : "no code meets 9 dB"}]]
+        dict set result $label [dict merge $pick [dict create gains $gains]]
+    }
+    return $result
+}
+
+# ngspice reports the temperature of every analysis. The insertion runs must
+# show the insertion temperature, or the override did not take.
+proc bench::check_temperatures {log_text conditions} {
+    set reported [temperatures $log_text]
+    set expected {}
+    foreach {label supply temperature} $conditions {
+        for {set count 0} {$count < 9} {incr count} {
+            lappend expected $temperature
+        }
+    }
+    if {[llength $reported] != [llength $expected]} {
+        error "ngspice reported [llength $reported] analyses, not [llength $expected]"
+    }
+    foreach value $reported wanted $expected {
+        if {abs($value - $wanted) > 0.01} {
+            error "an analysis ran at $value C, not $wanted C"
+        }
+    }
+    note "analysis temperatures: [lsort -unique -real $reported] C"
+}
+
+# The same mismatch sample must give the same gain in a later process.
+proc bench::check_same_sample {gains code sparameters} {
+    set gain [dict get [rf::band_gain $sparameters 3.1e9 10.6e9] s21_min_db]
+    set searched [dict get $gains $code]
+    if {abs($gain - $searched) > 0.001} {
+        error [format "code %d gives %.4f dB now and gave %.4f dB in the search, so the circuit or its mismatch changed" \
+            $code $gain $searched]
+    }
+}

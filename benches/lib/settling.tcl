@@ -1,0 +1,94 @@
+source [file join [file dirname [info script]] datafile.tcl]
+
+namespace eval settling {
+    variable band 0.02
+}
+
+proc settling::value_at {times values time} {
+    set previous_time {}
+    foreach t $times v $values {
+        if {$t >= $time} {
+            if {$previous_time eq "" || $t == $previous_time} {
+                return $v
+            }
+            return [expr {$previous_value + ($v - $previous_value) * ($time - $previous_time) / ($t - $previous_time)}]
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    error "waveform ends before [format %g $time] s"
+}
+
+# Last time after start at which values / reference leaves or enters 1 +/- band,
+# or {} if it never does. Both band edges are watched, so a current that rings
+# through the band is caught as well as one that settles from one side.
+proc settling::last_crossing {times values reference band start} {
+    set last {}
+    set previous_time {}
+    foreach t $times v $values {
+        set x [expr {$v / $reference - 1.0}]
+        if {$previous_time ne "" && $t > $start} {
+            foreach edge [list $band [expr {-$band}]] {
+                if {($previous_x - $edge) * ($x - $edge) < 0.0 || ($x == $edge && $previous_x != $edge)} {
+                    set crossing [expr {$previous_time + ($edge - $previous_x) * ($t - $previous_time) / ($x - $previous_x)}]
+                    if {$crossing >= $start && ($last eq "" || $crossing > $last)} {
+                        set last $crossing
+                    }
+                }
+            }
+        }
+        set previous_time $t
+        set previous_x $x
+    }
+    return $last
+}
+
+# Wake-up of each named current in a transient file. The value just before the
+# power-down pulse (at rise) is the target, and times are taken from the falling
+# edge (fall). A current that ends outside the band gives the whole run.
+proc settling::wake {path names rise fall} {
+    variable band
+    set table [datafile::read $path]
+    set times [datafile::scale $table]
+    if {[lindex $times 0] > $rise || [lindex $times end] <= $fall} {
+        error "waveform in $path does not span the power-down pulse"
+    }
+    set end [lindex $times end]
+    set whole_run [expr {$end - $fall}]
+
+    set result [dict create run_s $whole_run currents {} reasons {}]
+    set worst_wake 0.0
+    set worst_error 0.0
+    foreach name $names {
+        set values [datafile::real $table $name]
+        set before [value_at $times $values $rise]
+        if {$before == 0.0} {
+            error "$name is zero before the power-down pulse in $path"
+        }
+        set end_error [expr {abs([lindex $values end] / $before - 1.0)}]
+        set at_fall [expr {abs([value_at $times $values $fall] / $before - 1.0)}]
+        set crossing [last_crossing $times $values $before $band $fall]
+
+        if {$end_error > $band} {
+            set wake $whole_run
+            dict lappend result reasons "$name ends [format %.2f [expr {100.0 * $end_error}]]% away from its value before the pulse"
+        } elseif {$crossing eq ""} {
+            if {$at_fall > $band} {
+                error "$name in $path leaves the band with no crossing found"
+            }
+            error "$name in $path never left the band, so the pulse did not power it down"
+        } else {
+            set wake [expr {$crossing - $fall}]
+        }
+        dict set result currents $name [dict create before $before wake_s $wake end_error_pct [expr {100.0 * $end_error}]]
+        set worst_wake [expr {max($worst_wake, $wake)}]
+        set worst_error [expr {max($worst_error, 100.0 * $end_error)}]
+    }
+
+    if {$worst_error > 100.0 * $band} {
+        set worst_wake $whole_run
+    }
+    dict set result wake_s $worst_wake
+    dict set result end_error_pct $worst_error
+    return $result
+}

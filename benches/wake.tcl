@@ -1,0 +1,134 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
+source [file join [file dirname [file normalize [info script]]] lib settling.tcl]
+
+namespace eval wake {
+    variable rise 1e-6          ;# PD asserted after 1 us of normal running
+    variable width 200e-9
+    variable edge 100e-12
+    variable budget 300e-9
+    variable code 0             ;# least stack current, slowest to recharge
+    variable running_floor 1e-6
+    variable currents {
+        iref @n.xlna.xcore.xbias.xmn1.nsg13_lv_nmos[ids]
+        istack @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[ids]
+        ibuf @n.xlna.xcore.xbuf.xm4.nsg13_lv_nmos[ids]
+    }
+}
+
+proc wake::deck {corner} {
+    variable rise
+    variable width
+    variable edge
+    variable budget
+    variable code
+    variable currents
+    set vdd [dict get $corner vdd]
+    set fall [expr {$rise + $edge + $width}]
+    # The run goes on for five budgets after the falling edge has finished.
+    set stop [expr {$fall + $edge + 5.0 * $budget}]
+
+    set trim {}
+    foreach bit {2 1 0} {
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+        append trim "Vtrim$bit trim${bit}_drive 0 dc $level\nRtrim$bit trim${bit}_drive TRIM$bit 1k\n"
+    }
+    set circuits [file join $bench::root circuits]
+    set names [dict values $currents]
+    return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
+        @CIRCUITS@ $circuits @VDD@ $vdd @RISE@ $rise @EDGE@ $edge @WIDTH@ $width @STOP@ $stop \
+        @TRIM@ $trim @SAVE@ [join $names " "]] {* keawideband wake-up testbench
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@CIRCUITS@/coil.spice"
+.include "@CIRCUITS@/lna_core.spice"
+.include "@CIRCUITS@/lna.spice"
+
+* SUPPLY
+Vsupply supply 0 dc @VDD@
+Lsupply supply supply_filtered 0.5n
+Rsupply supply_filtered VDD 0.5
+
+* CONTROL PINS
+Vpd pd_drive 0 dc 0 pulse(0 @VDD@ @RISE@ @EDGE@ @EDGE@ @WIDTH@ 1)
+Rpd pd_drive PD 1k
+@TRIM@
+Xlna RFIN RFOUT VDD 0 PD TRIM2 TRIM1 TRIM0 lna
+
+* SOURCE AND LOAD
+Rsource RFIN 0 50
+Rload RFOUT 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+option method = gear reltol = 1e-4
+save @SAVE@
+tran 1n @STOP@ 0 1n
+wrdata wake.txt @SAVE@
+.endc
+.end
+}]
+}
+
+proc run_wake {} {
+    set corner [bench::corner]
+    set dir [dict get $corner dir]
+    bench::open_log [file join $dir wake.log]
+    bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]'"
+
+    bench::simulate $corner wake [wake::deck $corner] wake.txt
+
+    set fall [expr {$wake::rise + $wake::edge + $wake::width}]
+    set path [file join $dir wake.txt]
+    set result [settling::wake $path [dict values $wake::currents] $wake::rise $fall]
+    set whole_run [dict get $result run_s]
+    bench::note [format "PD rises at %.4f us and falls at %.4f us, run ends %.1f ns after the fall" \
+        [expr {1e6 * $wake::rise}] [expr {1e6 * $fall}] [expr {1e9 * $whole_run}]]
+
+    # Drift before the pulse shows whether the macro had settled.
+    set table [datafile::read $path]
+    set times [datafile::scale $table]
+    set running 1
+    set wakes [dict create]
+    foreach {label name} $wake::currents {
+        set current [dict get $result currents $name]
+        set before [dict get $current before]
+        set earlier [settling::value_at $times [datafile::real $table $name] [expr {$wake::rise - 100e-9}]]
+        bench::note [format "%s: %.4f uA before the pulse, drift %.3f%% over the 100 ns before it, wake-up %.2f ns, end error %.3f%%" \
+            $label [expr {1e6 * $before}] [expr {100.0 * ($before / $earlier - 1.0)}] \
+            [expr {1e9 * [dict get $current wake_s]}] [dict get $current end_error_pct]]
+        if {abs($before) < $wake::running_floor} {
+            set running 0
+            bench::note "$label carries under 1 uA before the pulse, so the macro was not running"
+        }
+        dict set wakes $label [expr {1e9 * [dict get $current wake_s]}]
+    }
+    foreach reason [dict get $result reasons] {
+        bench::note "$reason, so wake_ns is the whole run from the falling edge"
+    }
+
+    set wake_ns [expr {1e9 * [dict get $result wake_s]}]
+    set end_error [dict get $result end_error_pct]
+    if {!$running} {
+        set wake_ns [expr {1e9 * $whole_run}]
+        foreach label [dict keys $wakes] {
+            dict set wakes $label $wake_ns
+        }
+        set end_error 100.0
+        bench::note "wake-up is reported as the whole run because the macro was not running before the pulse"
+    }
+
+    # FIGURES
+    bench::figure wake_ns %.3f $wake_ns
+    foreach label {iref istack ibuf} {
+        bench::figure wake_${label}_ns %.3f [dict get $wakes $label]
+    }
+    bench::figure wake_end_error_pct %.4f $end_error
+}
+
+if {[catch run_wake message]} {
+    bench::fail $message
+}

@@ -1,0 +1,25 @@
+* Source-follower output buffer with a current-source load
+.subckt out_buffer CSD RFOUT IB4 VB4 GB VDD VSS
+* gate coupling, 10 times the follower's input capacitance
+XCc CSD G3 cap_cmim w=52u l=52u
+* gate held near VDD from GB; 3.5 kohm with Cc is 14 ns but sits outside every bias loop
+XRb GB G3 VSS rppd w=0.5u l=6.6u
+* follower, about 6 mA for a 2.5 mA peak load current at -20 dBm in
+XM3 VDD G3 S3 VSS sg13_lv_nmos w=102u l=0.13u ng=51
+* current source, wide enough for 150 mV of VDS margin at 1.08 V
+XM4 S3 VB4 VSS VSS sg13_lv_nmos w=128u l=0.13u ng=64
+XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2
+
+* GATE BIAS
+XRb4 IB4 VB4 VSS rppd w=1u l=7u
+XCb4 VB4 VSS cap_cmim w=52u l=52u
+
+* OUTPUT COUPLING
+* 7 pF, 3.8 ohm at 6 GHz in series with the port
+XCout S3 RFOUT cap_cmim w=68u l=68u
+
+* WIRE LOADS
+XCwg G3 VSS cparasitic c=10f
+XCws S3 VSS cparasitic c=10f
+XCwout RFOUT VSS cparasitic c=10f
+.ends out_buffer

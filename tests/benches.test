@@ -1,0 +1,124 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set attenuator [file join $root tests cases attenuator]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] keawideband-tests-[pid]]
+source [file join $root benches lib bench.tcl]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# Runs a bench on the matched 6 dB pi attenuator, which stands in for the
+# macro with the same pins. ngspice must be on the path, or the bench fails.
+proc run_bench {bench header vdd temp} {
+    set work [file join $::scratch $bench-[file rootname [file tail $header]]]
+    file delete -force $work
+    file mkdir $work
+    set saved [array get ::env]
+    array set ::env [list SIGNOFF_HEADER [file join $::attenuator $header] \
+        SIGNOFF_NETLIST [file join $::attenuator cells.spice] SIGNOFF_DIR $work SIGNOFF_CORNER test \
+        SIGNOFF_PROCESS tt SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp SIGNOFF_SEED {}]
+    set here [pwd]
+    cd $::attenuator
+    set status [catch {exec [info nameofexecutable] [file join $::root benches $bench.tcl]} output]
+    cd $here
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    if {$status} {
+        error "$bench failed: $output"
+    }
+    return [list $output $work]
+}
+
+# Standard output must hold figures and nothing else.
+proc figures {output} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^([a-z0-9_]+) = (-?[0-9.]+)$} $line -> name value]} {
+            error "not a figure line: $line"
+        }
+        if {[dict exists $figures $name]} {
+            error "$name printed twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# TRIM LEVELS
+test bench-trim-levels {code 5 drives TRIM2 and TRIM0 high and TRIM1 low} -body {
+    bench::trim_lines 5 1.08
+} -result "alter vtrim2 dc = 1.08\nalter vtrim1 dc = 0\nalter vtrim0 dc = 1.08"
+
+test bench-trim-levels-one {code 1 drives TRIM0 alone} -body {
+    bench::trim_lines 1 1.2
+} -result "alter vtrim2 dc = 0\nalter vtrim1 dc = 0\nalter vtrim0 dc = 1.2"
+
+# RF BENCH ON THE ATTENUATOR
+# S21 is -6.0206 dB, K 2.125 and mu 4. Attenuator and source both at 290 K
+# make the noise figure equal the loss. Every code gives the same gain, so
+# the tie goes to code 0, which misses 9 dB.
+set rf_names {code s21_min_db s21_max_db s21_6g_db s11_max_db nf_max_db k_min mu_min s21_3g1_db s21_10g6_db
+    s11_3g1_db s11_6g_db s11_10g6_db nf_3g1_db nf_6g_db nf_10g6_db trim_met code_fixed s21_min_fixed_db
+    s11_max_fixed_db nf_max_fixed_db k_min_fixed mu_min_fixed}
+
+proc check_rf {figures} {
+    set wrong {}
+    foreach {name expected tolerance} {s21_min_db -6.0206 0.001 s21_max_db -6.0206 0.001 s21_6g_db -6.0206 0.001
+            s21_3g1_db -6.0206 0.001 s21_10g6_db -6.0206 0.001 nf_max_db 6.0206 0.002 nf_3g1_db 6.0206 0.002
+            nf_6g_db 6.0206 0.002 nf_10g6_db 6.0206 0.002 k_min 2.125 0.001 mu_min 4.0 0.002
+            s21_min_fixed_db -6.0206 0.001 nf_max_fixed_db 6.0206 0.002 k_min_fixed 2.125 0.001 mu_min_fixed 4.0 0.002
+            code 0 0 code_fixed 0 0 trim_met 0 0} {
+        if {![near [dict get $figures $name] $expected $tolerance]} {
+            lappend wrong "$name [dict get $figures $name]"
+        }
+    }
+    foreach name {s11_max_db s11_3g1_db s11_6g_db s11_10g6_db s11_max_fixed_db} {
+        if {[dict get $figures $name] > -60.0} {
+            lappend wrong "$name [dict get $figures $name]"
+        }
+    }
+    return $wrong
+}
+
+test bench-rf-attenuator {the rf bench gives the attenuator's known figures at 27 C} -body {
+    lassign [run_bench rf header_27.spice 1.2 27] output work
+    set figures [figures $output]
+    list [expr {[lsort [dict keys $figures]] eq [lsort $rf_names]}] [check_rf $figures]
+} -result {1 {}}
+
+test bench-rf-attenuator-cold {the source stays at 290 K when the corner is at -40 C} -body {
+    lassign [run_bench rf header_cold.spice 1.08 -40] output work
+    check_rf [figures $output]
+} -result {}
+
+test bench-rf-insertion {the insertion search runs at 27 C and 1.2 V, the corner's own at -40 C and 1.08 V} -body {
+    lassign [run_bench rf header_cold.spice 1.08 -40] output work
+    set log [read_text [file join $work rf.log]]
+    list [regexp {analysis temperatures: -40\.0+ 27\.0+ C} $log] \
+        [regexp {corner: 1\.080 V, -40\.00 C} $log] [regexp {insertion: 1\.200 V, 27\.00 C} $log] \
+        [file exists [file join $work trim_table_corner.txt]] [file exists [file join $work trim_table_insertion.txt]]
+} -result {1 1 1 1 1}
+
+# P1DB BENCH ON THE ATTENUATOR
+test bench-p1db-attenuator {a resistive attenuator never compresses, so the top of the range is printed and logged} -body {
+    lassign [run_bench p1db header_27.spice 1.2 27] output work
+    set figures [figures $output]
+    set log [read_text [file join $work p1db.log]]
+    list [dict get $figures code] [dict get $figures ip1db_dbm] \
+        [regexp {not bracketed in -36\.0 to 4\.0 dBm: the search ran into the high end} $log] \
+        [regexp {small-signal S21 at 6 GHz -6\.02[01][0-9] dB} $log] [llength [glob -directory $work tran_*.sp]]
+} -result {0 4.000 1 1 8}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,1 @@
+* The attenuator needs no leaf cells.

@@ -1,0 +1,1 @@
+* The attenuator has no core.

@@ -1,0 +1,120 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches lib compression.tcl]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# ANALYTIC CURVES
+# Each curve counts its calls, so the run limit can be checked.
+set calls 0
+
+# Cubic amplifier, output a1 A - (3/4) a3 A^3 at the fundamental, sized for a
+# 1 dB point at -17 dBm from zero input, which is -16.9806 dBm when taken
+# from the gain at -40 dBm.
+proc cubic {dbm} {
+    incr ::calls
+    set a17 [compression::emf_peak -17.0]
+    set c [expr {(1.0 - 10.0 ** (-1.0 / 20.0)) / ($a17 ** 2)}]
+    set amplitude [compression::emf_peak $dbm]
+    return [expr {12.0 + 20.0 * log10(1.0 - $c * $amplitude ** 2)}]
+}
+
+# Compression that rises 0.5 dB per dB above -25 dBm, 1 dB at -23 dBm exactly.
+proc linear_knee {dbm} {
+    incr ::calls
+    return [expr {12.0 - max(0.0, 0.5 * ($dbm + 25.0))}]
+}
+
+proc flat {dbm} {
+    incr ::calls
+    return 12.0
+}
+
+# Already 3 dB down at -40 dBm and falling fast.
+proc crushed {dbm} {
+    incr ::calls
+    return [expr {12.0 - 10.0 ** (($dbm + 45.0) / 10.0)}]
+}
+
+proc broken {dbm} {
+    error "simulation failed at $dbm dBm"
+}
+
+proc search {curve} {
+    set ::calls 0
+    return [compression::search $curve -40.0 -36.0 4.0 8]
+}
+
+# SOURCE LEVEL
+test compression-emf {peak EMF of a 50 ohm source at -20 and 0 dBm} -body {
+    list [near [compression::emf_peak -20.0] 0.0632456 1e-6] [near [compression::emf_peak 0.0] 0.632456 1e-6]
+} -result {1 1}
+
+# BISECTION
+test compression-cubic {a cubic curve gives its known 1 dB point} -body {
+    set result [search cubic]
+    list [near [dict get $result ip1db_dbm] -16.9806 0.01] [dict get $result bracketed] $::calls
+} -result {1 1 8}
+
+test compression-interpolated {the result is interpolated between the last bracketing runs} -body {
+    set result [search linear_knee]
+    list [near [dict get $result ip1db_dbm] -23.0 1e-9] [dict get $result bracketed]
+} -result {1 1}
+
+test compression-small-signal-first {the first run is at the small-signal level} -body {
+    set result [search linear_knee]
+    lrange [lindex [dict get $result points] 0] 0 1
+} -result {-40.0 12.0}
+
+test compression-never {a curve that never compresses gives the top of the range, flagged} -body {
+    set result [search flat]
+    list [dict get $result ip1db_dbm] [dict get $result bracketed] [dict get $result reached] $::calls
+} -result {4.0 0 high 8}
+
+test compression-crushed {a curve compressed at the bottom gives the bottom of the range, flagged} -body {
+    set result [search crushed]
+    list [dict get $result ip1db_dbm] [dict get $result bracketed] [dict get $result reached] $::calls
+} -result {-36.0 0 low 8}
+
+test compression-failure {a failed run stops the search} -body {
+    search broken
+} -returnCodes error -match glob -result {simulation failed*}
+
+# FUNDAMENTAL
+# The file holds 0.05 V of DC, 0.2 V at 6 GHz and 0.03 V at 18 GHz, sampled unevenly.
+test compression-fundamental {the 6 GHz amplitude of an unevenly sampled tone} -body {
+    set table [datafile::read [file join $cases tran_sine_6g.txt]]
+    near [compression::fundamental [datafile::scale $table] [datafile::real $table v(rfout)] 6e9 1e-9 2e-9] 0.2 2e-4
+} -result 1
+
+test compression-gain {S21 from the same tone against a 0.2 V EMF is 6.0206 dB} -body {
+    near [compression::transient_gain [file join $cases tran_sine_6g.txt] v(rfout) 6e9 1e-9 2e-9 0.2] 6.0206 0.002
+} -result 1
+
+test compression-part-cycle {a window that is not whole cycles is an error} -body {
+    compression::transient_gain [file join $cases tran_sine_6g.txt] v(rfout) 6e9 1e-9 1.9e-9 0.2
+} -returnCodes error -match glob -result {*not a whole number of cycles*}
+
+test compression-ends-early {a waveform that ends inside the window is an error} -body {
+    compression::transient_gain [file join $cases tran_ends_early.txt] v(rfout) 6e9 1e-9 2e-9 0.2
+} -returnCodes error -match glob -result {*does not cover the window*}
+
+test compression-garbled {a garbled waveform is an error} -body {
+    compression::transient_gain [file join $cases tran_garbled.txt] v(rfout) 6e9 1e-9 2e-9 0.2
+} -returnCodes error -match glob -result {*garbled: -nan*}
+
+test compression-missing {a missing waveform is an error} -body {
+    compression::transient_gain [file join $cases no_such_file.txt] v(rfout) 6e9 1e-9 2e-9 0.2
+} -returnCodes error -match glob -result {*missing or unreadable*}
+
+test compression-wrong-name {a waveform without the named vector is an error} -body {
+    compression::transient_gain [file join $cases tran_sine_6g.txt] v(out) 6e9 1e-9 2e-9 0.2
+} -returnCodes error -match glob -result {*0 columns named v(out)*}
+
+cleanupTests
