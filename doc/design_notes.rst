@@ -1,0 +1,29 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was designed, with its cause and the fix that was taken. Figures are from schematic runs at the named corner. Runs marked "ideal bias" fed the RF blocks from ideal current sources while the bias block was being designed, and no such source is left in the project.
+
+Undamped double-tuned CG load
+-----------------------------
+
+The first values (Lcg and Lpk sized for the middle of the band) gave 24.6 dB of S21 at 4.5 GHz and only 0.9 dB at 3.1 GHz at tt, code 0 (schematic, ideal bias). The two tuned circuits at CGD and M2's gate have no resistor to damp them, so the lower pole pair peaks sharply and the gain collapses below it. Lcg was raised to 5 nH and Lpk to 2.85 nH, which moved the peak below the band edge, and R1 was cut to 1 kohm so that it damps the Lpk resonance. The lowest in-band S21 rose to 12.0 dB.
+
+Flat gain with Q = 10 coils
+---------------------------
+
+A flat 1.0 to 1.3 V/V from the source EMF to M2's gate across 3.1 to 10.6 GHz was not reached with coils at or under 5 nH and no damping on CGD. A Nelder-Mead search over the coils, C1, Cmid and the device widths at all five corners (schematic, ideal bias) kept a peak of 4 to 10 dB near 3.6 to 4 GHz, where the CG tank resonates with the lowest loss. The binding rows hold, and the stretch flatness rows (13 +/- 1.8 dB) are missed and stay on the pending list. A damping resistor on CGD would cost about (Rs + Rin)^2 / (R Rs) in F, so it was not used.
+
+Follower loss
+-------------
+
+The source follower loses about 5 dB into the 50 ohm port rather than the 3 dB planned, because body effect takes gmb from its gain and 50 ohm is low against 1/gm3. M3 was widened to 102 um and biased at 6 to 7 mA, and the CS stage carries the difference with a 250 ohm load damping.
+
+Stack current below the mirror ratio
+------------------------------------
+
+The stack ran about 25 % below the geometric ratio of M1 to M1r. Lin carries the stack current through its series loss, so RFIN sits about 26 mV above VSS and M1's gate-source voltage is that much lower than M1r's. The ratio is set by simulation, with M1r at 2.5 um against M1 at 92 um, and the trim range covers what remains.
+
+Stack headroom at 1.08 V
+------------------------
+
+At ss_hot, 1.08 V, code 7 (schematic, ideal bias) M1 had about 70 mV of VDS above VDSAT on code 0 and none on code 7, and M4 about 30 mV. S11 rose to about -7 dB on the slow corners at code 7, because M1 leaves saturation and its gm no longer follows the current. This confirms the review's stack finding at the slow corners. The reference resistor's temperature slope is chosen to hold the stack current flat, so the hot corner is not pushed further, and the margins are printed by ``power`` at every corner.

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by hand calculation from the kit's device data. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, the fix taken in the first circuit, and the row, bench figure or test that covers it. A row that is not yet met at every corner stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - NF at 3.1 GHz of 7.4 to 8.4 dB at tt, code 0, with Lcg alone tuned high in the band, because M2's noise is referred through a CG gain 9 dB below its 6 GHz value.
+     - serious
+     - Double-tuned CG load (Lcg to MID, Lpk into C1), input over-matched with M1 near gm/Id 10, no damping resistor on CGD.
+     - Row ``nf`` at every corner; ``rf`` prints ``nf_3g1_db``, ``nf_6g_db`` and ``nf_10g6_db``.
+   * - R2
+     - Stack out of headroom at ss_hot, codes 6 and 7, at 1.08 V: M1 in triode with W = 40 um, so the top codes add no gain. M4 and the PMOS trim legs had no budget.
+     - serious
+     - M1 92 um wide, Rs2 of about 8 ohm (25 to 35 mV), reference resistor mixed from rppd and rsil, margins for M4 and the trim legs.
+     - Rows ``s21``, ``s21_mismatch`` and ``p1db``; ``power`` prints the stack margins at code 7 at every corner.
+   * - R3
+     - P-1dB below -20 dBm at tt, because the stack pins M2's mean current and M2 compresses at about 87 mV of gate swing.
+     - serious
+     - At most 1.3 V/V from source EMF to M2's gate, M2 near gm/Id 10, follower biased well above its peak load current.
+     - Row ``p1db`` at every corner.
+   * - R4
+     - The model's 6 GHz gain interpolated from 4.5 and 7.5 GHz is 1.9 dB off.
+     - serious
+     - Gain table on a 0.5 GHz grid from 3.0 to 11.0 GHz with 6.0 GHz left out.
+     - Row ``model_agreement``, pending until the model is built.
+   * - R5
+     - Power-down current of 0.35 to 1.55 uA at ff_hot through M1 and M4 alone, with M2 and M3 held on from VDD.
+     - serious
+     - R1 and Rb return to GB, which a PMOS header feeds and PD clamps to VSS, so every supply path is two off devices high.
+     - Row ``pd_current``; ``pdown`` prints the stack and buffer currents.
+   * - R6
+     - Gate networks settle as a second-order loop with a damping factor near 0.12, so wake-up reaches 230 to 260 ns at ss_cold.
+     - minor
+     - 8 tau allowed for the gate networks, tau at most 6 ns.
+     - Row ``wake`` at every corner.
+   * - R7
+     - A 30-point P-1dB sweep at five corners takes 25 to 40 CPU minutes.
+     - minor
+     - P-1dB by bisection in at most 8 transients a corner.
+     - CI run time, recorded in the README.
+   * - R8
+     - PD asserted during the ``pdown`` run leaves MID charging through M2, still 80 nA after 10 us.
+     - minor
+     - PD high from the start of the run.
+     - Row ``pd_current``.
+   * - R9
+     - Search runs print ``s21_min_db`` at code 0, so signoff keeps the worst and the slow corners fail though the trim works. A trim procedure that stops on no code meeting leaves no figure.
+     - serious
+     - Search runs write to their own logs, the table goes to ``trim/trim.tcl`` as a file, no code meeting is a flagged result, and each figure is printed once.
+     - Trim tests ``trim-none-best-low`` and ``trim-none-best-high``; rows ``s21`` and ``s21_mismatch`` at the slow corners.
+   * - R10
+     - A ``cross=last`` measure on the upper band edge finds nothing for a current settling from below, and a failed measure keeps an old value.
+     - serious
+     - Last crossing of either band edge, from the project's own settling measure, and ``wake_ns`` as the largest of the three currents.
+     - Row ``wake``; settling tests for a current from below and a ringing one.
+   * - R11
+     - The model's cubic term folds over above P-1dB and gives +27 dBm out at 0 dBm in.
+     - minor
+     - Output held at its peak beyond the turning point.
+     - Pending until the model is built.
+   * - R12
+     - A production part keeps one code over temperature, while the benches re-trim at each corner.
+     - minor
+     - ``rf`` also runs the code picked at 27 C and 1.2 V at the corner's own supply and temperature.
+     - Project row ``s21_fixed_code`` and the ``*_fixed`` figures of ``rf``.
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Each corner re-trims the same part, so a slow part trimmed with no margin at 1.2 V can fall below 9 dB at 1.08 V and still pass, and S11, NF, K and P-1dB are never judged at the code the part keeps.
+     - serious
+     - Trim insertion is 27 C and 1.2 V. For each process and mismatch sample ``rf`` picks the code there and reports S21, S11, NF, K and mu with that code at the corner's own supply and temperature.
+     - Project row ``s21_fixed_code`` at every corner. P-1dB at the fixed code is not run yet and stands in ``signoff/pending``.
+   * - R14
+     - The wake row takes the end of its own run as final, so a reference that restarts at a wrong current after a short PD pulse can pass.
+     - serious
+     - ``wake`` starts powered, pulses PD for 200 ns, measures against the currents before the pulse, and reports the largest end error.
+     - Project row ``wake_recovery`` (at most 2 %) at every corner; settling tests ``settling-stuck-on`` and ``settling-no-return``.
