@@ -102,11 +102,11 @@ test bench-rf-attenuator-cold {the source stays at 290 K when the corner is at -
     check_rf [figures $output]
 } -result {}
 
-test bench-rf-insertion {the insertion search runs at 27 C and 1.2 V, the corner's own at -40 C and 1.08 V} -body {
-    lassign [run_bench rf header_cold.spice 1.08 -40] output work
+test bench-rf-insertion {the insertion search runs at 85 C and 1.08 V, the corner's own at 27 C and 1.2 V} -body {
+    lassign [run_bench rf header_27.spice 1.2 27] output work
     set log [read_text [file join $work rf.log]]
-    list [regexp {analysis temperatures: -40\.0+ 27\.0+ C} $log] \
-        [regexp {corner: 1\.080 V, -40\.00 C} $log] [regexp {insertion: 1\.200 V, 27\.00 C} $log] \
+    list [regexp {analysis temperatures: 27\.0+ 85\.0+ C} $log] \
+        [regexp {corner: 1\.200 V, 27\.00 C} $log] [regexp {insertion: 1\.080 V, 85\.00 C} $log] \
         [file exists [file join $work trim_table_corner.txt]] [file exists [file join $work trim_table_insertion.txt]]
 } -result {1 1 1 1 1}
 

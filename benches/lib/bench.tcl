@@ -5,8 +5,10 @@ source [file join [file dirname [info script]] .. .. trim trim.tcl]
 namespace eval bench {
     variable root [pwd]         ;# benches start in the project's root
     variable log {}
-    variable trim_vdd 1.2       ;# trim insertion conditions
-    variable trim_temp 27.0
+    # Trim insertion is at the low supply and the hot end, where the gain at a
+    # fixed code is lowest, so the code that a part keeps holds at every corner.
+    variable trim_vdd 1.08
+    variable trim_temp 85.0
 }
 
 # ENVIRONMENT
