@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 source [file join [file dirname [file normalize [info script]]] lib settling.tcl]
 
 namespace eval wake {
-    variable rise 1e-6          ;# PD asserted after 1 us of normal running
+    variable release 0.5e-6     ;# end of the power-down that the run starts in
+    variable rise 2e-6          ;# PD pulse after 1.5 us of normal running
     variable width 200e-9
     variable edge 100e-12
     variable budget 300e-9
@@ -18,6 +19,7 @@ namespace eval wake {
 }
 
 proc wake::deck {corner} {
+    variable release
     variable rise
     variable width
     variable edge
@@ -28,6 +30,8 @@ proc wake::deck {corner} {
     set fall [expr {$rise + $edge + $width}]
     # The run goes on for five budgets after the falling edge has finished.
     set stop [expr {$fall + $edge + 5.0 * $budget}]
+    set pd [format "pwl(0 %s %g %s %g 0 %g 0 %g %s %g %s %g 0)" $vdd $release $vdd [expr {$release + $edge}] \
+        $rise [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}]]
 
     set trim {}
     foreach bit {2 1 0} {
@@ -37,7 +41,7 @@ proc wake::deck {corner} {
     set circuits [file join $bench::root circuits]
     set names [dict values $currents]
     return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
-        @CIRCUITS@ $circuits @VDD@ $vdd @RISE@ $rise @EDGE@ $edge @WIDTH@ $width @STOP@ $stop \
+        @CIRCUITS@ $circuits @VDD@ $vdd @PD@ $pd @STOP@ $stop \
         @TRIM@ $trim @SAVE@ [join $names " "]] {* keawideband wake-up testbench
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -51,7 +55,9 @@ Lsupply supply supply_filtered 0.5n
 Rsupply supply_filtered VDD 0.5
 
 * CONTROL PINS
-Vpd pd_drive 0 dc 0 pulse(0 @VDD@ @RISE@ @EDGE@ @EDGE@ @WIDTH@ 1)
+* The run starts in power-down, wakes, runs, and is powered down once more by a
+* short pulse, so both a wake-up from rest and a restart are measured.
+Vpd pd_drive 0 dc 0 @PD@
 Rpd pd_drive PD 1k
 @TRIM@
 Xlna RFIN RFOUT VDD 0 PD TRIM2 TRIM1 TRIM0 lna
@@ -97,7 +103,7 @@ proc run_wake {} {
         set current [dict get $result currents $name]
         set before [dict get $current before]
         set earlier [settling::value_at $times [datafile::real $table $name] [expr {$wake::rise - 100e-9}]]
-        bench::note [format "%s: %.4f uA before the pulse, drift %.3f%% over the 100 ns before it, wake-up %.2f ns, end error %.3f%%" \
+        bench::note [format "%s: %.4f uA before the pulse, drift %.3f%% over the 100 ns before it, restart %.2f ns, end error %.3f%%" \
             $label [expr {1e6 * $before}] [expr {100.0 * ($before / $earlier - 1.0)}] \
             [expr {1e9 * [dict get $current wake_s]}] [dict get $current end_error_pct]]
         if {abs($before) < $wake::running_floor} {
@@ -107,22 +113,35 @@ proc run_wake {} {
         dict set wakes $label [expr {1e9 * [dict get $current wake_s]}]
     }
     foreach reason [dict get $result reasons] {
-        bench::note "$reason, so wake_ns is the whole run from the falling edge"
+        bench::note "$reason, so the restart is the whole run from the falling edge"
     }
 
-    set wake_ns [expr {1e9 * [dict get $result wake_s]}]
+    set restart_ns [expr {1e9 * [dict get $result wake_s]}]
     set end_error [dict get $result end_error_pct]
-    if {!$running} {
-        set wake_ns [expr {1e9 * $whole_run}]
+    if {$running} {
+        # WAKE-UP FROM REST
+        # Measured against the same values before the pulse.
+        set from_off [settling::wake_from_off $path [dict values $wake::currents] $wake::release $wake::rise]
+        set rest_ns [expr {1e9 * [dict get $from_off wake_s]}]
+        foreach {label name} $wake::currents {
+            set value [expr {1e9 * [dict get $from_off currents $name wake_s]}]
+            bench::note [format "%s: wake-up from rest %.2f ns" $label $value]
+            dict set wakes $label [expr {max([dict get $wakes $label], $value)}]
+        }
+    } else {
+        set restart_ns [expr {1e9 * $whole_run}]
+        set rest_ns $restart_ns
         foreach label [dict keys $wakes] {
-            dict set wakes $label $wake_ns
+            dict set wakes $label $restart_ns
         }
         set end_error 100.0
         bench::note "wake-up is reported as the whole run because the macro was not running before the pulse"
     }
 
     # FIGURES
-    bench::figure wake_ns %.3f $wake_ns
+    bench::figure wake_ns %.3f [expr {max($rest_ns, $restart_ns)}]
+    bench::figure wake_rest_ns %.3f $rest_ns
+    bench::figure wake_restart_ns %.3f $restart_ns
     foreach label {iref istack ibuf} {
         bench::figure wake_${label}_ns %.3f [dict get $wakes $label]
     }

@@ -96,5 +96,5 @@ Cases from a second reading
    * - R14
      - The wake row takes the end of its own run as final, so a reference that restarts at a wrong current after a short PD pulse can pass.
      - serious
-     - ``wake`` starts powered, pulses PD for 200 ns, measures against the currents before the pulse, and reports the largest end error.
-     - Project row ``wake_recovery`` (at most 2 %) at every corner; settling tests ``settling-stuck-on`` and ``settling-no-return``.
+     - ``wake`` starts in power-down, wakes at 0.5 us, runs to 2 us, and is powered down again by a 200 ns pulse. Both wake-ups are measured against the currents just before the pulse, and the end of the run must come back to them.
+     - Project row ``wake_recovery`` (at most 2 %) at every corner; settling tests ``settling-stuck-on``, ``settling-no-return`` and ``settling-from-off-target``.

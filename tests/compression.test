@@ -3,8 +3,13 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
+set cases [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] keawideband-compression-[pid]]
 source [file join $root benches lib compression.tcl]
+source [file join $root tests cases rf_cases.tcl]
+
+# CASE FILES
+file delete -force $cases
+rf_cases::write $cases
 
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
@@ -117,4 +122,20 @@ test compression-wrong-name {a waveform without the named vector is an error} -b
     compression::transient_gain [file join $cases tran_sine_6g.txt] v(out) 6e9 1e-9 2e-9 0.2
 } -returnCodes error -match glob -result {*0 columns named v(out)*}
 
+# CASE FILES
+test compression-cases-repeatable {a second write of the cases gives the same waveform} -body {
+    set again [file join $cases again]
+    rf_cases::write $again
+    set texts {}
+    foreach folder [list $cases $again] {
+        set handle [open [file join $folder tran_sine_6g.txt] r]
+        lappend texts [read $handle]
+        close $handle
+    }
+    string equal {*}$texts
+} -cleanup {
+    file delete -force $again
+} -result 1
+
+file delete -force $cases
 cleanupTests

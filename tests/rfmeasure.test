@@ -3,8 +3,13 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
+set cases [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] keawideband-rfmeasure-[pid]]
 source [file join $root benches lib rfmeasure.tcl]
+source [file join $root tests cases rf_cases.tcl]
+
+# CASE FILES
+file delete -force $cases
+rf_cases::write $cases
 
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
@@ -164,4 +169,5 @@ test rf-zero-s11 {S11 of exactly zero has no dB value and is an error} -body {
     rf::db20 {0 0}
 } -returnCodes error -match glob -result {*zero magnitude*}
 
+file delete -force $cases
 cleanupTests

@@ -3,8 +3,12 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
+set cases [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] keawideband-settling-[pid]]
 source [file join $root benches lib settling.tcl]
+source [file join $root tests cases wake_cases.tcl]
+file delete -force $cases
+file mkdir $cases
+wake_cases::write $cases
 
 set names {
     @n.xlna.xcore.xbias.xmn1.nsg13_lv_nmos[ids]
@@ -78,6 +82,35 @@ test settling-crossing-interpolated {the crossing is interpolated between sample
     format %.4f [settling::last_crossing {0 1 2 3} {0.0 0.5 0.96 1.0} 1.0 0.02 0.0]
 } -result 2.5000
 
+# WAKE-UP FROM A LONG POWER-DOWN
+# The currents are off from the start and PD falls at 100 ns. With the target
+# at 400 ns the stack has not quite arrived (1 - exp(-10)), so it enters the
+# band at -30 ln(1 - 0.98 (1 - exp(-10))) = 117.294 ns, not 30 ln 50.
+proc from_off {name stop} {
+    return [settling::wake_from_off [file join $::cases $name] $::names 100e-9 $stop]
+}
+
+test settling-from-off {currents that start from off settle with 20, 30 and 10 ns} -body {
+    times [from_off wake_from_off.txt 400e-9] {78.240 117.294 39.120 117.294}
+} -result {ok ok ok ok}
+
+# With the target taken at 150 ns, the stack is at 1 - exp(-50/30) of its
+# running value, and it enters 2% below that target at -30 ln(1 - 0.98 (1 - exp(-5/3))).
+test settling-from-off-target {the target is the value at stop, not at the end of the file} -body {
+    set result [from_off wake_from_off.txt 150e-9]
+    set expected [expr {-30.0 * log(1.0 - 0.98 * (1.0 - exp(-5.0 / 3.0)))}]
+    set stack [expr {1e9 * [dict get $result currents [lindex $names 1] wake_s]}]
+    expr {abs($stack - $expected) < 0.02}
+} -result 1
+
+test settling-from-off-stuck-on {a current that was never off is an error} -body {
+    from_off wake_from_off_stuck_on.txt 400e-9
+} -returnCodes error -match glob -result {*never left the band*}
+
+test settling-from-off-short {a waveform that ends before stop is an error} -body {
+    from_off wake_from_off.txt 500e-9
+} -returnCodes error -match glob -result {*does not span the wake-up*}
+
 # BAD INPUT
 test settling-stuck-on {a current that the pulse never moved is an error} -body {
     wake wake_stuck_on.txt
@@ -99,4 +132,5 @@ test settling-ends-before-fall {a waveform that stops inside the pulse is an err
     wake wake_ends_before_fall.txt
 } -returnCodes error -match glob -result {*does not span the power-down pulse*}
 
+file delete -force $cases
 cleanupTests

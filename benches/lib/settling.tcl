@@ -92,3 +92,35 @@ proc settling::wake {path names rise fall} {
     dict set result end_error_pct $worst_error
     return $result
 }
+
+# Wake-up of each named current from a long power-down that ends at fall. The
+# value at stop, taken before any later pulse, is the target, and only the
+# samples up to stop are searched.
+proc settling::wake_from_off {path names fall stop} {
+    variable band
+    set table [datafile::read $path]
+    set times [datafile::scale $table]
+    if {[lindex $times 0] > $fall || [lindex $times end] < $stop} {
+        error "waveform in $path does not span the wake-up from $fall s to $stop s"
+    }
+    set last [expr {[lsearch -bisect -real $times $stop]}]
+
+    set result [dict create currents {}]
+    set worst_wake 0.0
+    foreach name $names {
+        set values [datafile::real $table $name]
+        set final [value_at $times $values $stop]
+        if {$final == 0.0} {
+            error "$name is zero at [format %g $stop] s in $path"
+        }
+        set crossing [last_crossing [lrange $times 0 $last] [lrange $values 0 $last] $final $band $fall]
+        if {$crossing eq ""} {
+            error "$name in $path never left the band, so it was not powered down"
+        }
+        set wake [expr {$crossing - $fall}]
+        dict set result currents $name [dict create final $final wake_s $wake]
+        set worst_wake [expr {max($worst_wake, $wake)}]
+    }
+    dict set result wake_s $worst_wake
+    return $result
+}
