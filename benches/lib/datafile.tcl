@@ -14,21 +14,23 @@ proc datafile::read {path} {
     set text [::read $handle]
     close $handle
 
+    # Blank lines are skipped, and each kept line carries its number in the file.
     set lines {}
+    set line_number 0
     foreach line [split $text \n] {
+        incr line_number
         if {[string trim $line] ne ""} {
-            lappend lines $line
+            lappend lines [list $line_number $line]
         }
     }
     if {[llength $lines] < 2} {
         error "data file $path holds no data"
     }
 
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set names [regexp -all -inline {\S+} [lindex $lines 0 1]]
     set rows {}
-    set row_number 1
-    foreach line [lrange $lines 1 end] {
-        incr row_number
+    foreach entry [lrange $lines 1 end] {
+        lassign $entry row_number line
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != [llength $names]} {
             error "data file $path line $row_number has [llength $fields] fields, not [llength $names]"
