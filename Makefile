@@ -1,6 +1,6 @@
 CONFIG := signoff/keawideband.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rf p1db power pdown wake startup
+BENCHES := rf p1db power pdown wake startup bias_gen
 CORNER ?= tt
 
 .PHONY: all benches test unit signoff $(BENCHES)

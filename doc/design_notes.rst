@@ -27,3 +27,38 @@ Stack headroom at 1.08 V
 ------------------------
 
 At ss_hot, 1.08 V, code 7 (schematic, ideal bias) M1 had about 70 mV of VDS above VDSAT on code 0 and none on code 7, and M4 about 30 mV. S11 rose to about -7 dB on the slow corners at code 7, because M1 leaves saturation and its gm no longer follows the current. This confirms the review's stack finding at the slow corners. The reference resistor's temperature slope is chosen to hold the stack current flat, so the hot corner is not pushed further, and the margins are printed by ``power`` at every corner.
+
+Power-down leakage of the long reference device
+-----------------------------------------------
+
+The first bias drew 2.67 uA in power-down at ff_hot (``bias_gen`` bench, schematic). The 0.5 um long XMN2 leaks at zero VGS with VBP clamped high, and in this kit a long NMOS leaks about 13 nA/um at ff_hot, several times more than a minimum-length one. A minimum-length switch (XSN2, gated by PDB) was stacked on its drain, and the block now draws 0.14 uA there.
+
+Start-up that kept injecting
+----------------------------
+
+Moving the start-up sense device XMS3 to minimum length, to cut its leakage, left the start-up injecting 6.5 to 17 uA once the reference ran. The minimum-length device has a higher threshold and could not pull KICK low at the running VBN. XMS3 went back to 0.5 um, with a minimum-length switch (XMS6) under it for power-down.
+
+Reference switch as a follower
+------------------------------
+
+A 4 um XSN2 dropped 135 mV and cost 5 % of Iref, because it was too narrow to stay in triode. It was widened to 16 um, which drops about 55 mV.
+
+Cascode on the reference
+------------------------
+
+A cascode on XMN2 biased from a mirror leg of the reference found a second stable state at 1 to 2 uA. The starved cascode let VBN rise far enough to turn the start-up off. It was dropped, as was a second cascode biased from the supply, which did not reduce the supply sensitivity. IB1 therefore moves from 102.3 to 116.8 uA between 1.08 and 1.32 V at tt.
+
+Trim leg headroom
+-----------------
+
+With 2 um PMOS units the trim legs had 95 mV of VSD above VDSAT at ss, 1.08 V, -40 C with best-case passives, under the 100 mV budget. The units were widened to 3 um, which gives 117 mV there and 166 mV at ss_hot on code 7.
+
+Measures past the end of a run
+------------------------------
+
+An ngspice ``meas avg`` window placed past the end of the run returns 0 and does not fail. The ``bias_gen`` bench checks the last time point and presets every result, and prints error lines instead of figures when a measure is missing.
+
+Gain of a part at its kept code
+-------------------------------
+
+With trim insertion at 27 C and 1.2 V, the ss part picked code 0 there, and the same code gave 8.53 dB at ss_hot (``rf`` at ss_hot, schematic). The all-rsil reference holds the stack current flat over temperature, so gm falls with mobility at the hot end, and the 1.08 V supply takes about 7 % of the current and part of M1's margin. A reference resistor half rsil and half rppd flattened the gain over temperature (9.32 dB at ss_hot and 9.61 dB at ss_cold on code 0) but left only 0.3 dB to spare. Trim insertion was moved to 1.08 V and 85 C instead, where the gain at a fixed code is lowest, because the gain of this design rises with supply and falls with temperature at every process corner. The ss part then keeps code 2, which gives 10.97 dB at ss_cold.

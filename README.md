@@ -42,9 +42,44 @@ pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 
 ## Results at typical
 
-Every figure below is from the schematic (all five blocks as transistors, coils as lumped models) at tt, 1.2 V, 27 C, made by `make` (`signoff sim signoff/keawideband.toml BENCH --corner tt`). The corners and mismatch are run by `make test`, and what is not yet met at every corner is listed in `signoff/pending`.
+Every figure below is from the schematic, with all five blocks as transistors and the coils as lumped models. The tt column was made by `make` (`signoff sim signoff/keawideband.toml BENCH --corner tt`, at 1.2 V and 27 C), and the worst-corner column by a whole `signoff run signoff/keawideband.toml` over the five corners. Gain rows are after trim. What is not yet met at every corner stands in `signoff/pending`.
 
-@RESULTS@
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| S21, lowest in band (`gain_typical`, `s21`) | at least 9 dB | 11.98 dB (code 0) | 9.27 dB at ss_hot (code 2) |
+| S21 over 10 mismatch samples at tt (`s21_mismatch`) | at least 9 dB | 11.73 dB (sample 4) | |
+| S11, highest in band (`s11`) | at most -7 dB | -10.65 dB | -9.68 dB at ff_cold |
+| Noise figure, highest in band (`nf`) | at most 5.5 dB | 3.97 dB | 5.10 dB at ss_hot |
+| Input P-1dB at 6 GHz (`p1db`) | at least -20 dBm | -14.50 dBm | -16.00 dBm at ss_cold |
+| Supply power at code 7 (`power`) | at most 20 mW at tt | 12.65 mW | |
+| Power-down current (`pd_current`) | at most 2 uA at ff_hot | 0.007 uA | 0.235 uA at ff_hot |
+| Wake-up (`wake`) | at most 300 ns | 95.6 ns | 131.0 ns at ss_cold |
+| Rollett K, 0.1 to 20 GHz (`stability_k`) | above 1 | 18.4 | 11.4 at ff_cold |
+| Edwards-Sinsky mu, 0.1 to 20 GHz (`stability_mu`) | above 1 | 1.036 | 1.023 at ff_cold |
+| Stack current after a 10 us supply ramp (`startup`) | at least 1 mA | 2.81 mA | 1.95 mA at ss_cold |
+| Model against transistors, S21 at 6 GHz (`model_agreement`) | at most 0.7 dB | not built | |
+| Stretch: S21 within 13 +/- 1.8 dB at tt | 11.2 to 14.8 dB | 11.98 to 22.13 dB, missed | |
+| Stretch: noise figure at tt | at most 4.3 dB | 3.97 dB | |
+
+Figures at the band edges and the centre, at tt:
+
+| Frequency | S21 | S11 | NF |
+|---|---|---|---|
+| 3.1 GHz | 12.15 dB | -10.65 dB | 3.97 dB |
+| 6 GHz | 12.68 dB | -14.16 dB | 3.35 dB |
+| 10.6 GHz | 12.21 dB | -13.91 dB | 3.47 dB |
+
+The stack at code 7, from `make power CORNER=...` at tt and at the slow corners, against the plan's budgets:
+
+| Figure | Budget | tt | ss_cold | ss_hot |
+|---|---|---|---|---|
+| MID | | 0.435 V | 0.304 V | 0.331 V |
+| M1 VDS - VDSAT | 120 mV | 139 mV | 63 mV | 58 mV |
+| M4 VDS - VDSAT | 150 mV | 177 mV | 85 mV | 92 mV |
+| Rs2 drop | 30 mV | 29.6 mV | 18.5 mV | 29.4 mV |
+| Trim legs VSD - VDSAT | 100 mV | 291 mV | 173 mV | 163 mV |
+
+The M1 and M4 margins miss their budgets at the slow corners, and the Rs2 drop reaches 42 mV at ff_hot, and they stand in `signoff/pending`. Every binding row still holds there. A whole sign-off run took 4 min 27 s on two cores.
 
 ## Trim
 
@@ -54,7 +89,7 @@ Every figure below is from the schematic (all five blocks as transistors, coils 
 tclsh trim/trim.tcl TABLE        # prints: code N s21_min_db X met 0|1
 ```
 
-The trim insertion is at 27 C and 1.2 V. The `rf` bench picks a code at the corner itself and also at insertion conditions, and reports the figures of both codes at the corner's own supply and temperature (the `*_fixed` figures and the project row `s21_fixed_code`).
+Trim insertion is at 1.08 V and 85 C, where the gain at a fixed code is lowest, so the code that a part keeps holds over the supply and temperature range. The `rf` bench picks a code at the corner itself and also at insertion conditions, for the same process and mismatch sample, and reports the figures of both codes at the corner's own supply and temperature. The `*_fixed` figures are judged by the project rows `s21_fixed_code`, `s11_fixed_code`, `nf_fixed_code` and the two stability rows.
 
 ## Tools and commands
 
