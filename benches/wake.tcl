@@ -38,22 +38,10 @@ proc wake::deck {corner} {
         set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
         append trim "Vtrim$bit trim${bit}_drive 0 dc $level\nRtrim$bit trim${bit}_drive TRIM$bit 1k\n"
     }
-    set circuits [file join $bench::root circuits]
     set names [dict values $currents]
-    return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
-        @CIRCUITS@ $circuits @VDD@ $vdd @PD@ $pd @STOP@ $stop \
+    return [string map [list @MACRO@ [bench::macro_lines $corner] @PD@ $pd @STOP@ $stop \
         @TRIM@ $trim @SAVE@ [join $names " "]] {* keawideband wake-up testbench
-.include "@HEADER@"
-.include "@NETLIST@"
-.include "@CIRCUITS@/coil.spice"
-.include "@CIRCUITS@/lna_core.spice"
-.include "@CIRCUITS@/lna.spice"
-
-* SUPPLY
-Vsupply supply 0 dc @VDD@
-Lsupply supply supply_filtered 0.5n
-Rsupply supply_filtered VDD 0.5
-
+@MACRO@
 * CONTROL PINS
 * The run starts in power-down, wakes, runs, and is powered down once more by a
 * short pulse, so both a wake-up from rest and a restart are measured.

@@ -116,18 +116,12 @@ proc bench::temperatures {log_text} {
 }
 
 # CIRCUIT
-# Every run of one corner and sample uses this same text, so the mismatch that
-# ngspice draws while it reads the netlist is the same in each process.
-proc bench::circuit {corner title} {
+# Models, leaf cells, the macro's own levels and its supply through the package.
+proc bench::macro_lines {corner} {
     variable root
-    set vdd [dict get $corner vdd]
     set circuits [file join $root circuits]
-    # The source resistor sits at 290 K through dtemp, because ngspice-45
-    # gives a resistor's own temp= the wrong noise temperature.
-    set dtemp [expr {16.85 - [dict get $corner temp]}]
-    return [string map [list @TITLE@ $title @HEADER@ [dict get $corner header] \
-        @NETLIST@ [dict get $corner netlist] @CIRCUITS@ $circuits @VDD@ $vdd @DTEMP@ $dtemp] {@TITLE@
-.include "@HEADER@"
+    return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
+        @CIRCUITS@ $circuits @VDD@ [dict get $corner vdd]] {.include "@HEADER@"
 .include "@NETLIST@"
 .include "@CIRCUITS@/coil.spice"
 .include "@CIRCUITS@/lna_core.spice"
@@ -137,7 +131,18 @@ proc bench::circuit {corner title} {
 Vsupply supply 0 dc @VDD@
 Lsupply supply supply_filtered 0.5n
 Rsupply supply_filtered VDD 0.5
+}]
+}
 
+# Every run of one corner and sample uses this same text, so the mismatch that
+# ngspice draws while it reads the netlist is the same in each process.
+proc bench::circuit {corner title} {
+    set vdd [dict get $corner vdd]
+    # The source resistor sits at 290 K through dtemp, because ngspice-45
+    # gives a resistor's own temp= the wrong noise temperature.
+    set dtemp [expr {16.85 - [dict get $corner temp]}]
+    return [string map [list @TITLE@ $title @MACRO@ [macro_lines $corner] @VDD@ $vdd @DTEMP@ $dtemp] {@TITLE@
+@MACRO@
 * CONTROL PINS
 Vpd pd_drive 0 dc 0
 Rpd pd_drive PD 1k
