@@ -32,6 +32,8 @@ pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 | Bias | `circuits/bias_gen.spice` | beta multiplier, start-up, trim legs, mirror outputs |
 | Power-down | `circuits/pd_ctrl.spice` | PD inverter, GB header, bias clamps |
 
+Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `ad` are left at zero. An operating point at tt shows M1 with AD of 17.5 um2 and 17.7 fF of drain junction capacitance. Each RF net carries an estimated 10 fF wire load (the kit's `cparasitic`) until the core is drawn.
+
 | Pin | Direction | Function |
 |---|---|---|
 | RFIN | in | 50 ohm RF input |
