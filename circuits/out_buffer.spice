@@ -8,11 +8,11 @@ XRb GB G3 VSS rppd w=0.5u l=6.6u
 XM3 VDD G3 S3 VSS sg13_lv_nmos w=102u l=0.13u ng=51
 * current source, wide enough for 150 mV of VDS margin at 1.08 V
 XM4 S3 VB4 VSS VSS sg13_lv_nmos w=128u l=0.13u ng=64
-XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2
+XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2   ; 1/40 of M4, 175 uA in
 
 * GATE BIAS
-XRb4 IB4 VB4 VSS rppd w=1u l=7u
-XCb4 VB4 VSS cap_cmim w=52u l=52u
+XRb4 IB4 VB4 VSS rppd w=1u l=7u                     ; 1.9 kohm, filters the diode noise with Cb4
+XCb4 VB4 VSS cap_cmim w=52u l=52u                   ; 4 pF, holds M4 gate at AC ground
 
 * OUTPUT COUPLING
 * 7 pF, 3.8 ohm at 6 GHz in series with the port
