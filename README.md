@@ -81,7 +81,7 @@ The stack at code 7, from `make power CORNER=...` at tt and at the slow corners,
 | Rs2 drop | 30 mV | 29.6 mV | 18.5 mV | 29.4 mV |
 | Trim legs VSD - VDSAT | 100 mV | 291 mV | 173 mV | 163 mV |
 
-The M1 and M4 margins miss their budgets at the slow corners, and the Rs2 drop reaches 42 mV at ff_hot, and they stand in `signoff/pending`. Every binding row still holds there. A whole sign-off run took 4 min 27 s on two cores.
+The M1 and M4 margins miss their budgets at the slow corners, and the Rs2 drop reaches 42 mV at ff_hot, and they stand in `signoff/pending`. Every binding row still holds there. A whole sign-off run took 4 min 27 s with two cores (`signoff run -j 2`), and `.ci/run` took 1 min 46 s for the tests and the sign-off on the eight cores of the build machine.
 
 ## Trim
 
