@@ -24,7 +24,7 @@ Findings on the plan
      - Stack out of headroom at ss_hot, codes 6 and 7, at 1.08 V: M1 in triode with W = 40 um, so the top codes add no gain. M4 and the PMOS trim legs had no budget.
      - serious
      - M1 92 um wide, Rs2 of about 8 ohm (25 to 35 mV), reference resistor mixed from rppd and rsil, margins for M4 and the trim legs.
-     - Rows ``s21``, ``s21_mismatch`` and ``p1db``; ``power`` prints the stack margins at code 7 at every corner.
+     - Rows ``s21``, ``s21_mismatch`` and ``p1db``. ``power`` prints the stack margins at code 7, judged at every corner by the project rows ``stack_*``, which gate nothing yet. The M1 and M4 margins miss their budgets at the slow corners and stand in ``signoff/pending``.
    * - R3
      - P-1dB below -20 dBm at tt, because the stack pins M2's mean current and M2 compresses at about 87 mV of gate swing.
      - serious
@@ -73,8 +73,8 @@ Findings on the plan
    * - R12
      - A production part keeps one code over temperature, while the benches re-trim at each corner.
      - minor
-     - ``rf`` also runs the code picked at 27 C and 1.2 V at the corner's own supply and temperature.
-     - Project row ``s21_fixed_code`` and the ``*_fixed`` figures of ``rf``.
+     - ``rf`` also runs the code picked at trim insertion (1.08 V, 85 C) at the corner's own supply and temperature. The reference resistor is all rsil, which holds the stack current within about 2 % over temperature at a fixed code.
+     - Project rows ``*_fixed_code`` (see R13).
 
 Cases from a second reading
 ---------------------------
@@ -91,8 +91,8 @@ Cases from a second reading
    * - R13
      - Each corner re-trims the same part, so a slow part trimmed with no margin at 1.2 V can fall below 9 dB at 1.08 V and still pass, and S11, NF, K and P-1dB are never judged at the code the part keeps.
      - serious
-     - Trim insertion is 27 C and 1.2 V. For each process and mismatch sample ``rf`` picks the code there and reports S21, S11, NF, K and mu with that code at the corner's own supply and temperature.
-     - Project row ``s21_fixed_code`` at every corner. P-1dB at the fixed code is not run yet and stands in ``signoff/pending``.
+     - Trim insertion is at 1.08 V and 85 C, where the gain at a fixed code is lowest. With insertion at 27 C and 1.2 V the ss part kept code 0 and gave 8.53 dB at ss_hot. For each process and mismatch sample ``rf`` picks the code at insertion and reports S21, S11, NF, K and mu with that code at the corner's own supply and temperature.
+     - Project rows ``s21_fixed_code``, ``s21_fixed_code_mismatch``, ``s11_fixed_code``, ``nf_fixed_code``, ``stability_k_fixed_code`` and ``stability_mu_fixed_code`` at every corner. P-1dB at the fixed code is not run yet and stands in ``signoff/pending``.
    * - R14
      - The wake row takes the end of its own run as final, so a reference that restarts at a wrong current after a short PD pulse can pass.
      - serious
