@@ -137,11 +137,10 @@ Rsupply supply_filtered VDD 0.5
 # Every run of one corner and sample uses this same text, so the mismatch that
 # ngspice draws while it reads the netlist is the same in each process.
 proc bench::circuit {corner title} {
-    set vdd [dict get $corner vdd]
     # The source resistor sits at 290 K through dtemp, because ngspice-45
     # gives a resistor's own temp= the wrong noise temperature.
     set dtemp [expr {16.85 - [dict get $corner temp]}]
-    return [string map [list @TITLE@ $title @MACRO@ [macro_lines $corner] @VDD@ $vdd @DTEMP@ $dtemp] {@TITLE@
+    return [string map [list @TITLE@ $title @MACRO@ [macro_lines $corner] @DTEMP@ $dtemp] {@TITLE@
 @MACRO@
 * CONTROL PINS
 Vpd pd_drive 0 dc 0

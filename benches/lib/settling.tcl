@@ -103,7 +103,7 @@ proc settling::wake_from_off {path names fall stop} {
     if {[lindex $times 0] > $fall || [lindex $times end] < $stop} {
         error "waveform in $path does not span the wake-up from $fall s to $stop s"
     }
-    set last [expr {[lsearch -bisect -real $times $stop]}]
+    set last [lsearch -bisect -real $times $stop]
 
     set result [dict create currents {}]
     set worst_wake 0.0
