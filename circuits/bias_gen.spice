@@ -35,8 +35,8 @@ XMS5 KICK PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; preset, meets no p
 * STACK AND BUFFER MIRRORS
 XSB BASE VSS VDD VDD sg13_lv_pmos w=48u l=0.13u ng=16       ; always on, matches the trim switches
 XMB IB1 VBP BASE VDD sg13_lv_pmos w=48u l=0.5u ng=16        ; 16 units, 110 uA
-XS4 OUT4 VSS VDD VDD sg13_lv_pmos w=76.8u l=0.13u ng=25     ; always on, same drop per unit
-XM4 IB4 VBP OUT4 VDD sg13_lv_pmos w=76.8u l=0.5u ng=25      ; 25.6 units, 175 uA
+XS4 OUT4 VSS VDD VDD sg13_lv_pmos w=78u l=0.13u ng=26       ; always on, same drop per unit
+XM4 IB4 VBP OUT4 VDD sg13_lv_pmos w=78u l=0.5u ng=26        ; 26 whole units, 179 uA
 
 * TRIM LEGS
 XSL2 LEG2 ON2B VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4      ; switch, 3u per unit
