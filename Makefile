@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf p1db power pdown wake startup bias_gen
 CORNER ?= tt
 
-.PHONY: all benches test unit signoff $(BENCHES)
+.PHONY: all benches test unit signoff coil-search $(BENCHES)
 
 # BENCHES AT ONE CORNER
 all: benches
@@ -23,3 +23,8 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# DESIGN SWEEPS
+# Run outside CI; results are recorded in doc/design_notes.rst.
+coil-search:
+	signoff sim sweeps/coils.toml coil_search --corner tt
