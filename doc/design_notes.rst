@@ -62,3 +62,19 @@ Gain of a part at its kept code
 -------------------------------
 
 With trim insertion at 27 C and 1.2 V, the ss part picked code 0 there, and the same code gave 8.53 dB at ss_hot (``rf`` at ss_hot, schematic). The all-rsil reference holds the stack current flat over temperature, so gm falls with mobility at the hot end, and the 1.08 V supply takes about 7 % of the current and part of M1's margin. A reference resistor half rsil and half rppd flattened the gain over temperature (9.32 dB at ss_hot and 9.61 dB at ss_cold on code 0) but left only 0.3 dB to spare. Trim insertion was moved to 1.08 V and 85 C instead, where the gain at a fixed code is lowest, because the gain of this design rises with supply and falls with temperature at every process corner. The ss part then keeps code 2, which gives 10.97 dB at ss_cold.
+
+Stack margins at the slow corners
+---------------------------------
+
+The plan budgets M1 at 120 mV of VDS - VDSAT and M4 at 150 mV on code 7 at both slow corners, and the Rs2 drop at 30 mV at every corner. The first circuit gave M1 58 mV (ss_hot) and 63 mV (ss_cold), M4 85 to 92 mV, and 42 mV across Rs2 at ff_hot (``power`` bench, schematic). At 1.08 V the stack holds VGS2 (0.72 to 0.75 V), the Rs2 drop, VDSAT1 (0.20 to 0.23 V) and about 45 mV across Lcg and Lin, so every margin has to come from lower device voltages. Three attempts were made, each judged by the ``power`` and ``rf`` benches on the schematic.
+
+* Attempt 1. M1 widened from 92 to 120 um (M1r 3.26 um), M2 from 84 to 112 um, Rs2 halved, M3 from 102 to 150 um and M4 from 128 to 240 um (M4r 6 um in 2 um fingers, as M4). Every budget was met: M1 124 mV (ss_cold) and 127 mV (ss_hot), M4 161 and 171 mV, Rs2 at most 20.6 mV (ff_hot). The lowest in-band S21 at tt fell from 11.98 to 9.28 dB, now at 10.6 GHz, and ss_hot reached only 7.72 dB at code 7, so row ``s21`` failed. The added gate and junction capacitance on RFIN, CGD, G2 and S3 pulls the upper band edge down.
+* Attempt 2. The devices of attempt 1 with the four coils searched again (``make coil-search``, 300 sets at tt). The best lowest S21 was 11.05 dB, with S11 at -7.49 dB. With Lpk and Lcs at 2.5 nH, tt gave 10.59 dB and ss_hot needed code 7 for 9.11 dB, with no code to spare.
+* Attempt 3. M1 and M2 as in the first circuit, M3 at 150 um and M4 at 240 um, Rs2 halved. M4 had 161 mV at ss_cold, M1 71 mV, and the lowest S21 was 11.27 dB at tt. ss_hot needed code 5 for 9.15 dB, three codes more than the first circuit.
+
+The first circuit's devices were kept with Rs2 halved (rsil 20 um by 10 um). The Rs2 drop is now 14.8 mV at ss_hot, 9.3 mV at ss_cold and 21.2 mV at ff_hot on code 7, and M1 gains 13 mV. On code 7 M1 has 70.8 mV (ss_hot) and 71.5 mV (ss_cold), and M4 88.9 mV and 82.1 mV (``power`` bench, schematic). Both budgets stay open with these figures. Closing them needs wider devices, and at this supply the capacitance that they add costs more gain at 10.6 GHz than the top trim codes buy back. The PMOS source into MID would change the architecture and was not tried.
+
+Coil search for flat gain
+-------------------------
+
+With every device of the core fixed, ``make coil-search`` runs S21 and S11 at tt, code 0, for every set of Lin (3, 4, 5 nH), Lcg (3.5 to 5 nH), Lpk and Lcs (1.5 to 3.5 nH), 300 sets in all, and ranks them by the distance of the band's highest and lowest S21 from 13 dB. The flattest set (Lin 4, Lcg 5, Lpk 3.5, Lcs 2 nH) spans 8.40 to 16.87 dB, so it misses the 9 dB row at tt. Every set that keeps the lowest S21 near the present 12.0 dB peaks above 21 dB near 3.8 GHz. The coils were left at Lin 5, Lcg 5, Lpk 2.85 and Lcs 2.95 nH. Flat gain needs damping of the CG tank inside the core, which waits until every part of the specification is built.
