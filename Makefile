@@ -1,17 +1,23 @@
 CONFIG := signoff/keawideband.toml
+BUDGETS := signoff/budgets.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rf p1db power pdown wake startup bias_gen
+BENCHES := rf p1db power pdown wake startup
+BUDGET_BENCHES := stack bias_gen
 CORNER ?= tt
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold
 
-.PHONY: all benches test unit signoff $(BENCHES)
+.PHONY: all benches test unit signoff crossings $(BENCHES) $(BUDGET_BENCHES)
 
 # BENCHES AT ONE CORNER
 all: benches
 
-benches: $(BENCHES)
+benches: $(BENCHES) $(BUDGET_BENCHES)
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+$(BUDGET_BENCHES):
+	signoff sim $(BUDGETS) $@ --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
 test: unit signoff
@@ -23,3 +29,9 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# CROSSINGS
+# Outside CI. Each bench runs once at the added corners only, without mismatch samples.
+crossings:
+	signoff sim crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/keawideband
+	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/budgets

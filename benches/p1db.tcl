@@ -5,17 +5,41 @@ source [file join [file dirname [file normalize [info script]]] lib compression.
 
 namespace eval p1db {
     variable frequency 6e9
-    variable small_dbm -40.0
     variable low_dbm -36.0
     variable high_dbm 4.0
-    variable runs 8
-    # The gate networks have a time constant of at most 6 ns, so the window
-    # opens at 24 ns, four of them after the tone starts, and holds 36 cycles.
+    variable runs 6             ;# transients for each code, about 8 times dearer once extracted
+    # The window opens at 24 ns and holds 36 cycles, under two time constants of
+    # Rb Cc (about 14 ns) and Rb1 Cb1 (about 9.5 ns). It stays there because a
+    # window opened at 48 ns moved the gain by under 0.001 dB at ss_cold, -16 dBm.
     variable stop 30e-9
     variable window_start 24e-9
     variable save_start 23e-9
     variable max_step 1.6667e-12
     variable count 0
+}
+
+# SMALL SIGNAL
+# S21 at 6 GHz from .sp at each listed code, in one ngspice process.
+proc p1db::small_signal {corner gains codes} {
+    variable frequency
+    set control {}
+    set outputs {}
+    foreach code $codes {
+        lappend control [bench::trim_lines $code [dict get $corner vdd]] [bench::port_lines] \
+            "sp lin 76 3.1e9 10.6e9 0" "wrdata small_$code.txt s_2_1"
+        lappend outputs small_$code.txt
+    }
+    bench::simulate $corner small [bench::deck $corner "* keawideband p1db small signal" [join $control \n]] $outputs
+
+    set result [dict create]
+    foreach code $codes {
+        set sparameters [rf::read_sparameters [file join [dict get $corner dir] small_$code.txt] s_2_1]
+        bench::check_same_sample $gains $code $sparameters
+        set gain [rf::db20 [rf::spot [dict get $sparameters s_2_1] [dict get $sparameters frequency] $frequency]]
+        bench::note [format "code %d: S21 at 6 GHz from .sp %.4f dB" $code $gain]
+        dict set result $code $gain
+    }
+    return $result
 }
 
 # One transient at one input level, in its own ngspice process on the same
@@ -39,15 +63,27 @@ proc p1db::measure {corner code gains dbm} {
         [list ${name}_sp.txt $name.txt]
 
     set dir [dict get $corner dir]
-    set sparameters [rf::read_sparameters [file join $dir ${name}_sp.txt] s_2_1]
-    bench::check_same_sample $gains $code $sparameters
-    if {$count == 1} {
-        bench::note [format "S21 at 6 GHz from .sp %.4f dB" \
-            [rf::db20 [rf::spot [dict get $sparameters s_2_1] [dict get $sparameters frequency] $frequency]]]
-    }
+    bench::check_same_sample $gains $code [rf::read_sparameters [file join $dir ${name}_sp.txt] s_2_1]
     set gain [compression::transient_gain [file join $dir $name.txt] v(rfout) $frequency $window_start $stop $emf]
-    bench::note [format "run %d: %.3f dBm in, EMF %.5f V peak, S21 at 6 GHz %.4f dB" $count $dbm $emf $gain]
+    bench::note [format "run %d: code %d, %.3f dBm in, EMF %.5f V peak, S21 at 6 GHz %.4f dB" \
+        $count $code $dbm $emf $gain]
     return $gain
+}
+
+proc p1db::bisect {corner code gains small_gain} {
+    variable low_dbm
+    variable high_dbm
+    variable runs
+    set result [compression::search [list p1db::measure $corner $code $gains] $small_gain $low_dbm $high_dbm $runs]
+    foreach point [dict get $result points] {
+        bench::note [format "code %d, %.3f dBm: %.4f dB, compression %.4f dB" $code {*}$point]
+    }
+    if {![dict get $result bracketed]} {
+        bench::note [format "code %d: the 1 dB point is not bracketed in %.1f to %.1f dBm: the search ran into the %s end, and %.1f dBm is printed" \
+            $code $low_dbm $high_dbm [dict get $result reached] [dict get $result ip1db_dbm]]
+    }
+    bench::note [format "code %d: input P-1dB %.3f dBm" $code [dict get $result ip1db_dbm]]
+    return [dict get $result ip1db_dbm]
 }
 
 proc run_p1db {} {
@@ -57,28 +93,31 @@ proc run_p1db {} {
     bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]'"
 
     # TRIM SEARCH
-    set pick [dict get [bench::search $corner 0] corner]
+    # Both codes run at the corner's own supply and temperature.
+    set search [bench::search $corner 1]
+    set pick [dict get $search corner]
     set code [dict get $pick code]
+    set code_fixed [dict get $search insertion code]
     set gains [dict get $pick gains]
-
-    # SMALL SIGNAL AND BISECTION
-    set result [compression::search [list p1db::measure $corner $code $gains] \
-        $p1db::small_dbm $p1db::low_dbm $p1db::high_dbm $p1db::runs]
-    bench::note [format "small-signal S21 at 6 GHz %.4f dB from the transient" [dict get $result small_gain_db]]
-    foreach point [dict get $result points] {
-        bench::note [format "%.3f dBm: %.4f dB, compression %.4f dB" {*}$point]
-    }
-    if {![dict get $result bracketed]} {
-        bench::note [format "the 1 dB point is not bracketed in %.1f to %.1f dBm: the search ran into the %s end, and %.1f dBm is printed" \
-            $p1db::low_dbm $p1db::high_dbm [dict get $result reached] [dict get $result ip1db_dbm]]
-    }
     if {![dict get $pick met]} {
         bench::note "no code meets 9 dB at this corner, so code $code (the highest gain) is used"
     }
 
+    # SMALL SIGNAL AND BISECTION
+    set small [p1db::small_signal $corner $gains [lsort -unique -integer [list $code $code_fixed]]]
+    set ip1db [p1db::bisect $corner $code $gains [dict get $small $code]]
+    if {$code_fixed == $code} {
+        set ip1db_fixed $ip1db
+        bench::note "the code kept from trim insertion is the picked code, so no further runs"
+    } else {
+        set ip1db_fixed [p1db::bisect $corner $code_fixed $gains [dict get $small $code_fixed]]
+    }
+
     # FIGURES
     bench::figure code %d $code
-    bench::figure ip1db_dbm %.3f [dict get $result ip1db_dbm]
+    bench::figure ip1db_dbm %.3f $ip1db
+    bench::figure code_fixed %d $code_fixed
+    bench::figure ip1db_fixed_dbm %.3f $ip1db_fixed
 }
 
 if {[catch run_p1db message]} {

@@ -1,4 +1,4 @@
-keawideband supply power and stack margins at trim code 7
+keawideband supply power at trim code 7
 .include circuits/coil.spice
 .include circuits/lna_core.spice
 .include circuits/lna.spice
@@ -23,49 +23,31 @@ Xlna in out vdd 0 pd t2 t1 t0 lna
 
 .control
 option method=gear reltol=1e-4
-save vdd i(vsup) v(xlna.mid) v(xlna.xcore.xcs.s2)
-+ @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[vds] @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[vdss]
-+ @n.xlna.xcore.xbuf.xm4.nsg13_lv_nmos[vds] @n.xlna.xcore.xbuf.xm4.nsg13_lv_nmos[vdss]
-+ @n.xlna.xcore.xbias.xml0.nsg13_lv_pmos[vds] @n.xlna.xcore.xbias.xml0.nsg13_lv_pmos[vdss]
-+ @n.xlna.xcore.xbias.xml1.nsg13_lv_pmos[vds] @n.xlna.xcore.xbias.xml1.nsg13_lv_pmos[vdss]
-+ @n.xlna.xcore.xbias.xml2.nsg13_lv_pmos[vds] @n.xlna.xcore.xbias.xml2.nsg13_lv_pmos[vdss]
+save vdd i(vsup)
 tran 2n 5u
 
 * POWER
+* The result is preset to a value that no measure returns, because a failed measure keeps it.
+let missing = -1e30
+let pavg = missing
 let psup = -v(vdd) * i(vsup)
 meas tran pavg avg psup from=4u to=5u
+let found = 1
+if pavg <= missing
+  let found = 0
+  echo "error: the power measure found no point, so no figure is printed"
+end
 
-* STACK MARGINS
-let m1_margin = @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[vds] - @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[vdss]
-let m4_margin = @n.xlna.xcore.xbuf.xm4.nsg13_lv_nmos[vds] - @n.xlna.xcore.xbuf.xm4.nsg13_lv_nmos[vdss]
-let leg0_margin = abs(@n.xlna.xcore.xbias.xml0.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.xbias.xml0.nsg13_lv_pmos[vdss])
-let leg1_margin = abs(@n.xlna.xcore.xbias.xml1.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.xbias.xml1.nsg13_lv_pmos[vdss])
-let leg2_margin = abs(@n.xlna.xcore.xbias.xml2.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.xbias.xml2.nsg13_lv_pmos[vdss])
-let leg_vsd = abs(@n.xlna.xcore.xbias.xml2.nsg13_lv_pmos[vds])
-meas tran vmid avg v(xlna.mid) from=4u to=5u
-meas tran vs2 avg v(xlna.xcore.xcs.s2) from=4u to=5u
-meas tran m1m avg m1_margin from=4u to=5u
-meas tran m4m avg m4_margin from=4u to=5u
-meas tran l0m avg leg0_margin from=4u to=5u
-meas tran l1m avg leg1_margin from=4u to=5u
-meas tran l2m avg leg2_margin from=4u to=5u
-meas tran lvsd avg leg_vsd from=4u to=5u
+* An averaging window past the last time point returns 0 rather than failing.
+if vecmax(time) < 4.999u
+  let found = 0
+  echo "error: the transient stopped before 5 us, so no figure is printed"
+end
 
 * FIGURES
-* A failed measure leaves its vector undefined, so its figure line prints no number.
-let supply_mw = pavg * 1000
-let mid_v = vmid
-let rs2_drop_mv = (vs2 - vmid) * 1000
-let m1_margin_mv = m1m * 1000
-let m4_margin_mv = m4m * 1000
-let leg_margin_mv = min(l0m, min(l1m, l2m)) * 1000
-let leg_vsd_mv = lvsd * 1000
-echo "supply_mw = $&supply_mw"
-echo "mid_v = $&mid_v"
-echo "rs2_drop_mv = $&rs2_drop_mv"
-echo "m1_margin_mv = $&m1_margin_mv"
-echo "m4_margin_mv = $&m4_margin_mv"
-echo "leg_margin_mv = $&leg_margin_mv"
-echo "leg_vsd_mv = $&leg_vsd_mv"
+if found
+  let supply_mw = pavg * 1000
+  echo "supply_mw = $&supply_mw"
+end
 .endc
 .end

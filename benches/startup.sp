@@ -23,13 +23,40 @@ Xlna in out vdd 0 pd t2 t1 t0 lna
 
 .control
 option method=gear reltol=1e-4
-save vdd @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[ids] @n.xlna.xcore.xbias.xmn1.nsg13_lv_nmos[ids]
+save i(vsup) i(l.xlna.xlin.l1) @r.xlna.xlin.r2[i] @rsrc[i]
 tran 10n 14u
-meas tran istack avg @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[ids] from=13u to=14u
-meas tran iref avg @n.xlna.xcore.xbias.xmn1.nsg13_lv_nmos[ids] from=13u to=14u
-let istack_ma = istack * 1e3
-let iref_ua = iref * 1e6
-echo "istack_ma = $&istack_ma"
-echo "iref_ua = $&iref_ua"
+
+* BRANCH CURRENTS
+* The stack leaves through Lin's inductor and shunt branches and the 50 ohm source.
+* The supply current less the stack is the buffer and the bias.
+let istack = i(l.xlna.xlin.l1) + @r.xlna.xlin.r2[i] + @rsrc[i]
+let irest = -i(vsup) - istack
+
+* LEVEL MEASURES
+* Every result is preset to a value that no measure returns, because a failed measure keeps it.
+let missing = -1e30
+let istack_avg = missing
+let irest_avg = missing
+meas tran istack_avg avg istack from=13u to=14u
+meas tran irest_avg avg irest from=13u to=14u
+let found = 1
+if min(istack_avg, irest_avg) <= missing
+  let found = 0
+  echo "error: a level measure found no point, so no figure is printed"
+end
+
+* An averaging window past the last time point returns 0 rather than failing.
+if vecmax(time) < 13.999u
+  let found = 0
+  echo "error: the transient stopped before 14 us, so no figure is printed"
+end
+
+* FIGURES
+if found
+  let istack_ma = istack_avg * 1e3
+  let ibuffer_bias_ma = irest_avg * 1e3
+  echo "istack_ma = $&istack_ma"
+  echo "ibuffer_bias_ma = $&ibuffer_bias_ma"
+end
 .endc
 .end

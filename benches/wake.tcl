@@ -11,11 +11,17 @@ namespace eval wake {
     variable budget 300e-9
     variable code 0             ;# least stack current, slowest to recharge
     variable running_floor 1e-6
+    # Currents from branches outside the core, which keep their names once the
+    # core is extracted. The stack leaves through Lin and the source resistor, and
+    # the supply current less the stack is the buffer and the bias.
     variable currents {
-        iref @n.xlna.xcore.xbias.xmn1.nsg13_lv_nmos[ids]
-        istack @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[ids]
-        ibuf @n.xlna.xcore.xbuf.xm4.nsg13_lv_nmos[ids]
+        istack istack
+        ibuffer_bias ibuffer_bias
     }
+    # No branch outside the core carries the reference alone, so its gate net
+    # VBN stands in. It is a voltage and takes no part in wake_ns.
+    variable reference vbn
+    variable saved {i(vsupply) i(l.xlna.xlin.l1) @r.xlna.xlin.r2[i] @rsource[i] v(xlna.xcore.vbn)}
 }
 
 proc wake::deck {corner} {
@@ -25,7 +31,7 @@ proc wake::deck {corner} {
     variable edge
     variable budget
     variable code
-    variable currents
+    variable saved
     set vdd [dict get $corner vdd]
     set fall [expr {$rise + $edge + $width}]
     # The run goes on for five budgets after the falling edge has finished.
@@ -38,9 +44,8 @@ proc wake::deck {corner} {
         set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
         append trim "Vtrim$bit trim${bit}_drive 0 dc $level\nRtrim$bit trim${bit}_drive TRIM$bit 1k\n"
     }
-    set names [dict values $currents]
     return [string map [list @MACRO@ [bench::macro_lines $corner] @PD@ $pd @STOP@ $stop \
-        @TRIM@ $trim @SAVE@ [join $names " "]] {* keawideband wake-up testbench
+        @TRIM@ $trim @SAVE@ [join $saved " "]] {* keawideband wake-up testbench
 @MACRO@
 * CONTROL PINS
 * The run starts in power-down, wakes, runs, and is powered down once more by a
@@ -61,7 +66,10 @@ set numdgt=10
 option method = gear reltol = 1e-4
 save @SAVE@
 tran 1n @STOP@ 0 1n
-wrdata wake.txt @SAVE@
+let istack = i(l.xlna.xlin.l1) + @r.xlna.xlin.r2[i] + @rsource[i]
+let ibuffer_bias = -i(vsupply) - istack
+let vbn = v(xlna.xcore.vbn)
+wrdata wake.txt istack ibuffer_bias vbn
 .endc
 .end
 }]
@@ -126,13 +134,26 @@ proc run_wake {} {
         bench::note "wake-up is reported as the whole run because the macro was not running before the pulse"
     }
 
+    # REFERENCE
+    set reference [list $wake::reference]
+    set vbn_ns [expr {1e9 * $whole_run}]
+    if {$running} {
+        set vbn [settling::wake $path $reference $wake::rise $fall]
+        set vbn_rest [settling::wake_from_off $path $reference $wake::release $wake::rise]
+        set vbn_ns [expr {1e9 * max([dict get $vbn wake_s], [dict get $vbn_rest wake_s])}]
+        bench::note [format "VBN: %.4f V before the pulse, restart %.2f ns, wake-up from rest %.2f ns, end error %.3f%%" \
+            [dict get $vbn currents $wake::reference before] [expr {1e9 * [dict get $vbn wake_s]}] \
+            [expr {1e9 * [dict get $vbn_rest wake_s]}] [dict get $vbn end_error_pct]]
+    }
+
     # FIGURES
     bench::figure wake_ns %.3f [expr {max($rest_ns, $restart_ns)}]
     bench::figure wake_rest_ns %.3f $rest_ns
     bench::figure wake_restart_ns %.3f $restart_ns
-    foreach label {iref istack ibuf} {
+    foreach label [dict keys $wake::currents] {
         bench::figure wake_${label}_ns %.3f [dict get $wakes $label]
     }
+    bench::figure wake_vbn_ns %.3f $vbn_ns
     bench::figure wake_end_error_pct %.4f $end_error
 }
 

@@ -111,14 +111,24 @@ test bench-rf-insertion {the insertion search runs at 85 C and 1.08 V, the corne
 } -result {1 1 1 1 1}
 
 # P1DB BENCH ON THE ATTENUATOR
+# Every code gives the same gain, so the code kept from insertion is the picked
+# one and its P-1dB comes with no more transients.
 test bench-p1db-attenuator {a resistive attenuator never compresses, so the top of the range is printed and logged} -body {
     lassign [run_bench p1db header_27.spice 1.2 27] output work
     set figures [figures $output]
     set log [read_text [file join $work p1db.log]]
-    list [dict get $figures code] [dict get $figures ip1db_dbm] \
+    list [lsort [dict keys $figures]] [dict get $figures code] [dict get $figures ip1db_dbm] \
+        [dict get $figures code_fixed] [dict get $figures ip1db_fixed_dbm] \
         [regexp {not bracketed in -36\.0 to 4\.0 dBm: the search ran into the high end} $log] \
-        [regexp {small-signal S21 at 6 GHz -6\.02[01][0-9] dB} $log] [llength [glob -directory $work tran_*.sp]]
-} -result {0 4.000 1 1 8}
+        [regexp {code 0: S21 at 6 GHz from \.sp -6\.02[01][0-9] dB} $log] [llength [glob -directory $work tran_*.sp]]
+} -result {{code code_fixed ip1db_dbm ip1db_fixed_dbm} 0 4.000 0 4.000 1 1 6}
+
+test bench-p1db-insertion {the p1db search also runs at the insertion supply and temperature} -body {
+    lassign [run_bench p1db header_27.spice 1.2 27] output work
+    set log [read_text [file join $work p1db.log]]
+    list [regexp {analysis temperatures: 27\.0+ 85\.0+ C} $log] [regexp {insertion: 1\.080 V, 85\.00 C} $log] \
+        [regexp {no further runs} $log]
+} -result {1 1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -16,12 +16,12 @@ proc near {value expected tolerance} {
 }
 
 # ANALYTIC CURVES
-# Each curve counts its calls, so the run limit can be checked.
+# Each curve counts its calls, so the run limit can be checked. The small-signal
+# gain is given as the .sp run would give it, 12 dB.
 set calls 0
 
 # Cubic amplifier, output a1 A - (3/4) a3 A^3 at the fundamental, sized for a
-# 1 dB point at -17 dBm from zero input, which is -16.9806 dBm when taken
-# from the gain at -40 dBm.
+# 1 dB point at -17 dBm from the small-signal gain.
 proc cubic {dbm} {
     incr ::calls
     set a17 [compression::emf_peak -17.0]
@@ -41,7 +41,7 @@ proc flat {dbm} {
     return 12.0
 }
 
-# Already 3 dB down at -40 dBm and falling fast.
+# Already 8 dB down at -36 dBm and falling fast.
 proc crushed {dbm} {
     incr ::calls
     return [expr {12.0 - 10.0 ** (($dbm + 45.0) / 10.0)}]
@@ -51,9 +51,14 @@ proc broken {dbm} {
     error "simulation failed at $dbm dBm"
 }
 
-proc search {curve} {
+proc garbled {dbm} {
+    incr ::calls
+    return -nan
+}
+
+proc search {curve {small_gain 12.0}} {
     set ::calls 0
-    return [compression::search $curve -40.0 -36.0 4.0 8]
+    return [compression::search $curve $small_gain -36.0 4.0 6]
 }
 
 # SOURCE LEVEL
@@ -62,34 +67,57 @@ test compression-emf {peak EMF of a 50 ohm source at -20 and 0 dBm} -body {
 } -result {1 1}
 
 # BISECTION
-test compression-cubic {a cubic curve gives its known 1 dB point} -body {
+test compression-cubic {a cubic curve gives its known 1 dB point in six runs} -body {
     set result [search cubic]
-    list [near [dict get $result ip1db_dbm] -16.9806 0.01] [dict get $result bracketed] $::calls
-} -result {1 1 8}
+    list [near [dict get $result ip1db_dbm] -17.0 0.02] [dict get $result bracketed] $::calls
+} -result {1 1 6}
+
+test compression-small-gain-sets-point {a small-signal gain 1 dB higher moves the point to the cubic's 0 dB compression} -body {
+    set result [search cubic 13.0]
+    list [expr {[dict get $result ip1db_dbm] < -30.0}] $::calls
+} -result {1 6}
 
 test compression-interpolated {the result is interpolated between the last bracketing runs} -body {
     set result [search linear_knee]
     list [near [dict get $result ip1db_dbm] -23.0 1e-9] [dict get $result bracketed]
 } -result {1 1}
 
-test compression-small-signal-first {the first run is at the small-signal level} -body {
+test compression-no-small-run {no run is made at a small-signal level, and the first is mid-range} -body {
     set result [search linear_knee]
-    lrange [lindex [dict get $result points] 0] 0 1
-} -result {-40.0 12.0}
+    list [llength [dict get $result points]] [lrange [lindex [dict get $result points] 0] 0 1] \
+        [dict get $result small_gain_db]
+} -result {6 {-16.0 7.5} 12.0}
 
 test compression-never {a curve that never compresses gives the top of the range, flagged} -body {
     set result [search flat]
     list [dict get $result ip1db_dbm] [dict get $result bracketed] [dict get $result reached] $::calls
-} -result {4.0 0 high 8}
+} -result {4.0 0 high 6}
 
 test compression-crushed {a curve compressed at the bottom gives the bottom of the range, flagged} -body {
     set result [search crushed]
     list [dict get $result ip1db_dbm] [dict get $result bracketed] [dict get $result reached] $::calls
-} -result {-36.0 0 low 8}
+} -result {-36.0 0 low 6}
 
 test compression-failure {a failed run stops the search} -body {
     search broken
 } -returnCodes error -match glob -result {simulation failed*}
+
+test compression-garbled-run {a run that returns no number stops the search} -body {
+    search garbled
+} -returnCodes error -match glob -result {gain at -16.000 dBm is not a number*}
+
+test compression-garbled-small {a small-signal gain that is no number is an error, before any run} -body {
+    set ::calls 0
+    list [catch {compression::search cubic nan -36.0 4.0 6} message] $message $::calls
+} -result {1 {small-signal gain is not a number: 'nan'} 0}
+
+test compression-missing-small {a missing small-signal gain is an error} -body {
+    compression::search cubic {} -36.0 4.0 6
+} -returnCodes error -match glob -result {small-signal gain is not a number*}
+
+test compression-one-run {a search of one run is refused} -body {
+    compression::search cubic 12.0 -36.0 4.0 1
+} -returnCodes error -result {a search needs at least two runs}
 
 # FUNDAMENTAL
 # The file holds 0.05 V of DC, 0.2 V at 6 GHz and 0.03 V at 18 GHz, sampled unevenly.

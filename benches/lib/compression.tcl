@@ -84,24 +84,24 @@ proc compression::transient_gain {path name frequency start stop emf} {
 }
 
 # BISECTION
-# Input level in dBm where the gain has fallen 1 dB below its value at
-# small_dbm. measure is a command prefix that takes a level in dBm and returns
-# the gain in dB. runs counts every call, the small-signal one included.
-proc compression::search {measure small_dbm low_dbm high_dbm runs} {
+# Input level in dBm where the gain has fallen 1 dB below small_gain_db, which
+# comes from .sp. measure is a command prefix that takes a level in dBm and
+# returns the gain in dB, and it is called exactly runs times.
+proc compression::search {measure small_gain_db low_dbm high_dbm runs} {
+    check_number $small_gain_db "small-signal gain"
     if {$runs < 2} {
         error "a search needs at least two runs"
     }
-    set small_gain [{*}$measure $small_dbm]
-    set points [list [list $small_dbm $small_gain 0.0]]
-
+    set points {}
     set low $low_dbm
     set high $high_dbm
     set below {}
     set above {}
-    for {set run 1} {$run < $runs} {incr run} {
+    for {set run 0} {$run < $runs} {incr run} {
         set level [expr {($low + $high) / 2.0}]
         set gain [{*}$measure $level]
-        set compression [expr {$small_gain - $gain}]
+        check_number $gain "gain at [format %.3f $level] dBm"
+        set compression [expr {$small_gain_db - $gain}]
         lappend points [list $level $gain $compression]
         if {$compression < 1.0} {
             set low $level
@@ -112,7 +112,7 @@ proc compression::search {measure small_dbm low_dbm high_dbm runs} {
         }
     }
 
-    set result [dict create small_gain_db $small_gain points $points]
+    set result [dict create small_gain_db $small_gain_db points $points]
     if {$below ne "" && $above ne ""} {
         lassign $below level_below compression_below
         lassign $above level_above compression_above
@@ -126,4 +126,11 @@ proc compression::search {measure small_dbm low_dbm high_dbm runs} {
         return [dict merge $result [dict create ip1db_dbm $high_dbm bracketed 0 reached high]]
     }
     return [dict merge $result [dict create ip1db_dbm $low_dbm bracketed 0 reached low]]
+}
+
+# NaN and infinity pass string is double, so the value goes through expr too.
+proc compression::check_number {value what} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+        error "$what is not a number: '$value'"
+    }
 }

@@ -52,8 +52,9 @@ Every figure below is from the schematic, with all five blocks as transistors an
 | S21 over 10 mismatch samples at tt (`s21_mismatch`) | at least 9 dB | 11.73 dB (sample 4) | |
 | S11, highest in band (`s11`) | at most -7 dB | -10.65 dB | -9.68 dB at ff_cold |
 | Noise figure, highest in band (`nf`) | at most 5.5 dB | 3.97 dB | 5.10 dB at ss_hot |
-| Input P-1dB at 6 GHz (`p1db`) | at least -20 dBm | -14.50 dBm | -16.00 dBm at ss_cold |
-| Supply power at code 7 (`power`) | at most 20 mW at tt | 12.65 mW | |
+| Input P-1dB at 6 GHz (`p1db`) | at least -20 dBm | -14.53 dBm | -16.03 dBm at ss_cold (code 0) |
+| Input P-1dB at 6 GHz at the code kept from trim insertion (`p1db_fixed_code`) | at least -20 dBm | -14.53 dBm (code 0) | -16.26 dBm at ss_cold (code 2) |
+| Supply power at code 7 (`power`) | at most 20 mW at tt | 12.77 mW | |
 | Power-down current (`pd_current`) | at most 2 uA at ff_hot | 0.007 uA | 0.235 uA at ff_hot |
 | Wake-up (`wake`) | at most 300 ns | 95.6 ns | 131.0 ns at ss_cold |
 | Rollett K, 0.1 to 20 GHz (`stability_k`) | above 1 | 18.4 | 11.4 at ff_cold |
@@ -63,6 +64,8 @@ Every figure below is from the schematic, with all five blocks as transistors an
 | Stretch: S21 within 13 +/- 1.8 dB at tt | 11.2 to 14.8 dB | 11.98 to 22.13 dB, missed | |
 | Stretch: noise figure at tt | at most 4.3 dB | 3.97 dB | |
 
+The two P-1dB rows were made by `signoff sim signoff/keawideband.toml p1db --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2`. The bench takes the small-signal gain at 6 GHz from .sp and bisects in six transients for each code.
+
 Figures at the band edges and the centre, at tt:
 
 | Frequency | S21 | S11 | NF |
@@ -71,17 +74,17 @@ Figures at the band edges and the centre, at tt:
 | 6 GHz | 12.68 dB | -14.16 dB | 3.35 dB |
 | 10.6 GHz | 12.21 dB | -13.91 dB | 3.47 dB |
 
-The stack at code 7, from `make power CORNER=...` at tt and at the slow corners, against the plan's budgets:
+The stack at code 7, from `signoff run signoff/budgets.toml -j 2` (the `stack` bench), at tt and at the slow corners, against the plan's budgets:
 
 | Figure | Budget | tt | ss_cold | ss_hot |
 |---|---|---|---|---|
 | MID | | 0.435 V | 0.304 V | 0.331 V |
 | M1 VDS - VDSAT | 120 mV | 139 mV | 63 mV | 58 mV |
-| M4 VDS - VDSAT | 150 mV | 177 mV | 85 mV | 92 mV |
+| M4 VDS - VDSAT | 150 mV | 174 mV | 82 mV | 89 mV |
 | Rs2 drop | 30 mV | 29.6 mV | 18.5 mV | 29.4 mV |
 | Trim legs VSD - VDSAT | 100 mV | 291 mV | 173 mV | 163 mV |
 
-The M1 and M4 margins miss their budgets at the slow corners, and the Rs2 drop reaches 42 mV at ff_hot, and they stand in `signoff/pending`. Every binding row still holds there. A whole sign-off run took 4 min 27 s with two cores (`signoff run -j 2`), and `.ci/run` took 1 min 46 s for the tests and the sign-off on the eight cores of the build machine.
+The M1 and M4 margins miss their budgets at the slow corners, and the Rs2 drop reaches 42 mV at ff_hot, and they stand in `signoff/pending`. Every binding row still holds there. A whole sign-off run of `signoff/keawideband.toml` took 6 min 33 s with two cores (`signoff run -j 2`, on a machine shared with other runs), and one of `signoff/budgets.toml` 1 min 38 s. Before the budgets were split off and P-1dB was taken at the kept code too, `.ci/run` took 1 min 46 s for the tests and the sign-off on the eight cores of the build machine.
 
 ## Trim
 
@@ -91,21 +94,22 @@ The M1 and M4 margins miss their budgets at the slow corners, and the Rs2 drop r
 tclsh trim/trim.tcl TABLE        # prints: code N s21_min_db X met 0|1
 ```
 
-Trim insertion is at 1.08 V and 85 C, where the gain at a fixed code is lowest, so the code that a part keeps holds over the supply and temperature range. The `rf` bench picks a code at the corner itself and also at insertion conditions, for the same process and mismatch sample, and reports the figures of both codes at the corner's own supply and temperature. The `*_fixed` figures are judged by the project rows `s21_fixed_code`, `s11_fixed_code`, `nf_fixed_code` and the two stability rows.
+Trim insertion is at 1.08 V and 85 C, where the gain at a fixed code is lowest, so the code that a part keeps holds over the supply and temperature range. The `rf` bench picks a code at the corner itself and also at insertion conditions, for the same process and mismatch sample, and reports the figures of both codes at the corner's own supply and temperature. The `*_fixed` figures are judged by the project rows `s21_fixed_code`, `s11_fixed_code`, `nf_fixed_code` and the two stability rows. The `p1db` bench does the same, and its `ip1db_fixed_dbm` is judged by `p1db_fixed_code`. Where both codes agree, the kept code takes the picked code's figure without further transients.
 
 ## Tools and commands
 
 The project needs these tools on the path:
 
-- `signoff`, the sign-off command of this machine. It runs the benches at every corner and judges each figure against `signoff/keawideband.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`.
+- `signoff`, the sign-off command of this machine. It runs the benches at every corner and judges each figure against `signoff/keawideband.limits.toml`. The stack and bias budgets are device quantities (VDS - VDSAT, inner drops), so they are judged in `signoff/budgets.toml`, which keeps the five blocks as schematics. The other benches take currents only from branches outside the core (the supply, Lin and the source resistor) so that they still run on the extracted core. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`.
 - ngspice 45 with OSDI and the IHP SG13G2 kit under `$PDK_ROOT`.
 - tclsh 8.6 with tcltest, and GNU make.
 
 | Command | Does |
 |---|---|
-| `make` | every bench at tt, printing the figures and the rows they meet or miss |
+| `make` | every bench of both configurations at tt, printing the figures and the rows they meet or miss |
 | `make CORNER=ss_hot` | the same at another corner |
-| `make rf` | one bench |
+| `make rf`, `make stack` | one bench |
+| `make crossings` | every bench once at the crossings of `crossings/corners.toml`, outside CI (`doc/crossings.rst`) |
 | `make test` | the Tcl tests, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs make and Tcl from Debian, runs `make test` and prints `signoff/pending`.
