@@ -78,3 +78,22 @@ Coil search for flat gain
 -------------------------
 
 With every device of the core fixed, ``make coil-search`` runs S21 and S11 at tt, code 0, for every set of Lin (3, 4, 5 nH), Lcg (3.5 to 5 nH), Lpk and Lcs (1.5 to 3.5 nH), 300 sets in all, and ranks them by the distance of the band's highest and lowest S21 from 13 dB. The flattest set (Lin 4, Lcg 5, Lpk 3.5, Lcs 2 nH) spans 8.40 to 16.87 dB, so it misses the 9 dB row at tt. Every set that keeps the lowest S21 near the present 12.0 dB peaks above 21 dB near 3.8 GHz. The coils were left at Lin 5, Lcg 5, Lpk 2.85 and Lcs 2.95 nH. Flat gain needs damping of the CG tank inside the core, which waits until every part of the specification is built.
+
+P-1dB window
+------------
+
+The ``p1db`` bench opens its window at 24 ns, while Rb Cc is about 14 ns and Rb1 Cb1 about 9.5 ns. One level near P-1dB (-16.0 dBm, code 0, ss_cold, schematic) was run with the window at 24 to 30 ns and again at 48 to 54 ns, both 36 cycles. Both gave 10.582 dB, a shift of 0.0006 dB, so the window stays at 24 ns. The gate networks ride on their bypass capacitors and do not shift under the tone.
+
+Currents outside the core
+-------------------------
+
+Device probes do not survive extraction, so the benches take currents from branches outside the core. The Lin inductor alone misses the stack current by about 15 %, because the 50 ohm source returns part of it at DC. The stack current is therefore the sum of Lin's inductor and shunt branches and the source resistor, which equals the M1 probe (2.635108 mA at ss_cold, schematic). Lcs was not used, because Rd inside the core carries 1.9 % of the stack current beside it. The buffer is taken as the supply current less the stack, so it includes the bias (about 0.33 mA above M4 alone at ss_cold). No branch outside the core carries the reference current, so the wake bench follows the VBN net for it as a figure of its own.
+
+Drawing the bias block
+----------------------
+
+* The spare gate contact of each generated device left Metal1 below its minimum area (rule M1.d, 206 places). A lone spare contact is stretched 0.2 um away from the device, and neighbouring ones are joined into one strip.
+* At 0.3 um (XIN2 to XIN0) and 0.15 um (XMS4) the generator's source and drain Metal1 is under the minimum area, so the outer contacts are widened outward to 0.45 um.
+* At 20 um length the generator places XMS4's gate contact 0.15 um from its narrow source and drain contacts (M1.b). XMS4 is drawn with ``polycov 50``.
+* With only one gate contact the generator shifts a device about 0.095 um off its origin, so terminal positions are computed with both contacts drawn.
+* Magic extracts each rsil body as a node of its own with about 10 fF to VSS. LVS still matches.
