@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf p1db power pdown wake startup bias_gen
 CORNER ?= tt
 
-.PHONY: all benches test unit signoff $(BENCHES)
+.PHONY: all benches test unit signoff layout $(BENCHES)
 
 # BENCHES AT ONE CORNER
 all: benches
@@ -23,3 +23,7 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# DRAWN CORE
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl </dev/null

@@ -10,8 +10,4 @@ XM1r IB1 IB1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 XRb1 IB1 VB1 VSS rppd w=1u l=7u
 * holds the gate at AC ground, 10 ohm at 3.1 GHz
 XCb1 VB1 VSS cap_cmim w=58u l=58u
-
-* WIRE LOADS
-XCwin RFIN VSS cparasitic c=10f
-XCwd CGD VSS cparasitic c=10f
 .ends cg_stage

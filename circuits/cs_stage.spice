@@ -1,7 +1,8 @@
 * Current-reused common-source stage, stacked on the common-gate current
 .subckt cs_stage G2IN CSD MID GB VDD VSS
 * coupling from the peaking coil, large against the gate's 0.3 pF
-XC1 G2IN G2 cap_cmim w=41u l=41u
+* bottom plate on G2IN, the driven side
+XC1 G2 G2IN cap_cmim w=41u l=41u
 * gate returned to GB; 1 kohm also damps the Lpk peak, and R1 C1 is 2.5 ns
 XR1 GB G2 VSS rppd w=0.5u l=1.7u
 * gm2 near 30 mS at the stack current; width kept down to limit the Miller load on G2
@@ -17,9 +18,4 @@ XCmid MID VSS cap_cmim w=75u l=75u
 * LOAD DAMPING
 * 250 ohm across Lcs sets the CS gain near 3.5 and carries no DC
 XRd VDD CSD VSS rppd w=2u l=1.7u
-
-* WIRE LOADS
-XCwin G2IN VSS cparasitic c=10f
-XCwg G2 VSS cparasitic c=10f
-XCwd CSD VSS cparasitic c=10f
 .ends cs_stage

@@ -1,7 +1,8 @@
 * Source-follower output buffer with a current-source load
 .subckt out_buffer CSD RFOUT IB4 VB4 GB VDD VSS
 * gate coupling, 10 times the follower's input capacitance
-XCc CSD G3 cap_cmim w=52u l=52u
+* bottom plate on CSD, the driven side
+XCc G3 CSD cap_cmim w=52u l=52u
 * gate held near VDD from GB; 3.5 kohm with Cc is 14 ns but sits outside every bias loop
 XRb GB G3 VSS rppd w=0.5u l=6.6u
 * follower, about 6 mA for a 2.5 mA peak load current at -20 dBm in
@@ -16,10 +17,6 @@ XCb4 VB4 VSS cap_cmim w=52u l=52u                   ; 4 pF, holds M4 gate at AC 
 
 * OUTPUT COUPLING
 * 7 pF, 3.8 ohm at 6 GHz in series with the port
-XCout S3 RFOUT cap_cmim w=68u l=68u
-
-* WIRE LOADS
-XCwg G3 VSS cparasitic c=10f
-XCws S3 VSS cparasitic c=10f
-XCwout RFOUT VSS cparasitic c=10f
+* bottom plate on S3, the driven side
+XCout RFOUT S3 cap_cmim w=68u l=68u
 .ends out_buffer

@@ -32,7 +32,7 @@ pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 | Bias | `circuits/bias_gen.spice` | beta multiplier, start-up, trim legs, mirror outputs |
 | Power-down | `circuits/pd_ctrl.spice` | PD inverter, GB header, bias clamps |
 
-Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `ad` are left at zero. An operating point at tt shows M1 with AD of 17.5 um2 and 17.7 fF of drain junction capacitance. Each RF net carries an estimated 10 fF wire load (the kit's `cparasitic`) until the core is drawn.
+Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `ad` are left at zero. An operating point at tt shows M1 with AD of 17.5 um2 and 17.7 fF of drain junction capacitance. The block files carry no wire loads, because the drawn core brings its own extracted capacitance.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -44,7 +44,7 @@ Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `a
 
 ## Results at typical
 
-Every figure below is from the schematic, with all five blocks as transistors and the coils as lumped models. The tt column was made by `make` (`signoff sim signoff/keawideband.toml BENCH --corner tt`, at 1.2 V and 27 C), and the worst-corner column by a whole `signoff run signoff/keawideband.toml` over the five corners. Gain rows are after trim. What is not yet met at every corner stands in `signoff/pending`.
+Every figure below is from the schematic, with all five blocks as transistors and the coils as lumped models, made while the block files still carried an estimated 10 fF wire load on each RF net. The tt column was made by `make` (`signoff sim signoff/keawideband.toml BENCH --corner tt`, at 1.2 V and 27 C), and the worst-corner column by a whole `signoff run signoff/keawideband.toml` over the five corners. Gain rows are after trim. What is not yet met at every corner stands in `signoff/pending`.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -93,23 +93,59 @@ tclsh trim/trim.tcl TABLE        # prints: code N s21_min_db X met 0|1
 
 Trim insertion is at 1.08 V and 85 C, where the gain at a fixed code is lowest, so the code that a part keeps holds over the supply and temperature range. The `rf` bench picks a code at the corner itself and also at insertion conditions, for the same process and mismatch sample, and reports the figures of both codes at the corner's own supply and temperature. The `*_fixed` figures are judged by the project rows `s21_fixed_code`, `s11_fixed_code`, `nf_fixed_code` and the two stability rows.
 
+## Layout
+
+`layout/lna_core.tcl` draws the core in Magic from the kit's device generators, one procedure a block, and sources `layout/bias_pd.tcl` for the bias and power-down cell. `make layout` writes `build/layout/lna_core.gds`. The core is 340 by 232.2 um (0.079 mm2).
+
+- The RF row stands on the lower edge, which faces the coils, in signal order: RFIN, M1 with M1r at the end of its fingers, CGD, G2IN under C1, MID, M2, CSD, VDD, Cc, M3 over M4 with M4r beside it, Cout and RFOUT. Each transistor has its own substrate ring.
+- Above the RF row, the bias tracks (IB1, VB1, IB4, VB4, GB) run on Metal2 under a Metal5 VSS strap, next to a TopMetal1 VDD strap. The bypass row (Cb1, Cs2, Cmid, Cb4 and one decoupling plate) stands on the straps. The other three decoupling plates and bias_pd form the top row, with bias_pd in the right corner.
+- Drains and sources leave on Metal2 straps to stacked Metal2 to Metal4 buses. Gate contacts sit on the source side only, and diffusion contacts cover the middle 30 % (M1, M2) or 50 % of each finger, which roughly halves the drain to source coupling of the contact columns.
+- A MIM's top plate is its first terminal. C1, Cc and Cout are turned so that the bottom plate, with about 7 aF/um2 to the substrate, sits on the driven side (G2IN, CSD, S3).
+- Magic writes rppd without EXTBlock (111/0), so the script adds one rectangle per rppd, 0.18 um around its poly, to the written GDS. Magic does write EXTBlock around rsil, so the ring of Rs2 is moved out to keep 0.31 um to it.
+
+`signoff/lna_core.toml` checks DRC with the kit's KLayout deck, LVS with netgen, and the `core` bench (S21 at 6 GHz, code 7, the macro's coils around the extracted core) at the five corners.
+
+| Check | Result |
+|---|---|
+| DRC | no violation |
+| LVS | 65 devices and 12 ports match |
+| `core_gain`, at least 9 dB | 12.84 dB at tt, 10.61 dB worst (ss_hot) |
+
+Extracted capacitance of the RF nets, each the sum of its coupling capacitors in `build/extracted/lna_core.spice`:
+
+| Net | Capacitance | Largest part |
+|---|---|---|
+| RFIN | 17.0 fF | 9.2 fF to CGD, inside M1 |
+| CGD | 18.9 fF | 9.2 fF to RFIN, inside M1 |
+| G2IN | 20.9 fF | 17.3 fF, bottom plate of C1 |
+| G2 | 20.3 fF | 5.8 fF, top plate of C1 |
+| CSD | 49.7 fF | 26 fF, bottom plate of Cc |
+| G3 | 23.8 fF | 7 fF, top plate of Cc |
+| S3 | 102.3 fF | 42 fF, bottom plate of Cout |
+| RFOUT | 17.6 fF | 10 fF, top plate of Cout |
+
+The plan allows 30 fF a net. CSD and S3 miss it, because the bottom plates of Cc and Cout alone hold 26 and 42 fF. The plan's other wiring budget is missed by far. At tt and code 0 the extracted core gives 9.4 dB at 10.6 GHz against 13.3 dB for the schematic, and 14.0 against 11.0 dB at 3.1 GHz, as the CG tank and the CS load move down. Noise rises by 0.3 dB at 6 and 10.6 GHz. Removing every wiring capacitor from the extracted netlist gives back 3 dB at 10.6 GHz, of which CSD alone is worth 1.5 dB, and the last 1 dB comes with the finger-by-finger devices. At ss_hot the lowest in-band S21 is 7.2 dB at code 7, so the coils and the CS load need re-tuning on the extracted netlist.
+
+Inner nets of the extracted core keep their schematic names, flattened and in lower case: nets of `lna_core` by their own name (`v(xlna.xcore.vbn)`, `v(xlna.xcore.gb)`) and nets inside a block as instance and net (`v(xlna.xcore.xcs_s2)`, `v(xlna.xcore.xbuf_s3)`). Devices are renumbered, so device probes need `--schematic`.
+
 ## Tools and commands
 
 The project needs these tools on the path:
 
 - `signoff`, the sign-off command of this machine. It runs the benches at every corner and judges each figure against `signoff/keawideband.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`.
 - ngspice 45 with OSDI and the IHP SG13G2 kit under `$PDK_ROOT`.
-- tclsh 8.6 with tcltest, and GNU make.
+- tclsh 8.6 with tcltest, GNU make, and Magic 8.3 for the layout.
 
 | Command | Does |
 |---|---|
 | `make` | every bench at tt, printing the figures and the rows they meet or miss |
 | `make CORNER=ss_hot` | the same at another corner |
 | `make rf` | one bench |
+| `make layout` | the drawn core, `build/layout/lna_core.gds`, in batch Magic |
 | `make test` | the Tcl tests, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs make and Tcl from Debian, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs make and Tcl from Debian, builds the layout, runs `make test` and prints `signoff/pending`.
 
 ## Status
 
-The whole circuit is a first cut in schematic form. The drawn core, the real-number model, the planted faults and the datasheet are not built yet. They, and every row that is not met at every corner, are listed in `signoff/pending`.
+The whole circuit is a first cut. The core is drawn and passes DRC and LVS, but `signoff/keawideband.toml` still judges every row on the schematic. The real-number model, the planted faults and the datasheet are not built yet. They, and every row that is not met at every corner, are listed in `signoff/pending`.
