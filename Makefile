@@ -6,7 +6,7 @@ BUDGET_BENCHES := stack bias_gen
 CORNER ?= tt
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold
 
-.PHONY: all benches test unit signoff crossings coil-search $(BENCHES) $(BUDGET_BENCHES)
+.PHONY: all benches test unit signoff layout crossings coil-search $(BENCHES) $(BUDGET_BENCHES)
 
 # BENCHES AT ONE CORNER
 all: benches
@@ -29,6 +29,10 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# DRAWN CORE
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl </dev/null
 
 # CROSSINGS
 # Outside CI. Each bench runs once at the added corners only, without mismatch samples.
