@@ -10,13 +10,13 @@ XM1r IB1 IB1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 XRb1 IB1 VB1 VSS rppd w=1u l=7u
 XCb1 VB1 VSS cap_cmim w=58u l=58u
 XM1 VSS VB1 VSS VSS sg13_lv_nmos w=92u l=0.13u ng=46
-XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2
+XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=2
 XRb4 IB4 VB4 VSS rppd w=1u l=7u
 XCb4 VB4 VSS cap_cmim w=52u l=52u
 XM4 VSS VB4 VSS VSS sg13_lv_nmos w=128u l=0.13u ng=64
-XR1 GB G2 VSS rppd w=0.5u l=1.7u
+XR1 GB G2 VSS rppd w=0.5u l=2.1u
 XC1 G2 VSS cap_cmim w=41u l=41u
-XM2 VSS G2 VSS VSS sg13_lv_nmos w=84u l=0.13u ng=42
+XM2 VSS G2 VSS VSS sg13_lv_nmos w=64u l=0.13u ng=32
 XRb GB G3 VSS rppd w=0.5u l=6.6u
 XCc G3 VSS cap_cmim w=52u l=52u
 XM3 VSS G3 VSS VSS sg13_lv_nmos w=102u l=0.13u ng=51

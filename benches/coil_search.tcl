@@ -13,7 +13,7 @@ namespace eval coils {
     variable instances {lin xlin lcg xlcg lpk xlpk lcs xlcs}
     variable w0 3.6003e10       ;# as circuits/coil.spice
     variable centre 13.0        ;# the stretch window, 13 +/- 1.8 dB
-    variable code 0
+    variable code [expr {$::argc > 0 ? [lindex $::argv 0] : 0}]
 }
 
 # Every element of one coil instance follows its inductance, as the coil model does.

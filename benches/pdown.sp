@@ -1,6 +1,5 @@
 keawideband supply current in power-down
 .include circuits/coil.spice
-.include circuits/lna_core.spice
 .include circuits/lna.spice
 
 * SUPPLY AND CONTROL

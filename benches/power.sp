@@ -1,6 +1,5 @@
 keawideband supply power at trim code 7
 .include circuits/coil.spice
-.include circuits/lna_core.spice
 .include circuits/lna.spice
 
 * SUPPLY AND CONTROL

@@ -1,6 +1,5 @@
 keawideband start-up on a slow supply ramp
 .include circuits/coil.spice
-.include circuits/lna_core.spice
 .include circuits/lna.spice
 
 * SUPPLY AND CONTROL

@@ -3,10 +3,11 @@
 * coupling from the peaking coil, large against the gate's 0.3 pF
 * bottom plate on G2IN, the driven side
 XC1 G2 G2IN cap_cmim w=41u l=41u
-* gate returned to GB; 1 kohm also damps the Lpk peak, and R1 C1 is 2.5 ns
-XR1 GB G2 VSS rppd w=0.5u l=1.7u
-* gm2 near 30 mS at the stack current; width kept down to limit the Miller load on G2
-XM2 CSD G2 S2 VSS sg13_lv_nmos w=84u l=0.13u ng=42
+* gate returned to GB; 1.25 kohm damps the Lpk peak enough to hold S11 at ss_hot
+XR1 GB G2 VSS rppd w=0.5u l=2.1u
+* 64 um rather than 84 um, because on the extracted core the gate and drain
+* capacitance cost more at 10.6 GHz than the lost gm
+XM2 CSD G2 S2 VSS sg13_lv_nmos w=64u l=0.13u ng=32
 
 * SOURCE NETWORK
 * 4 ohm drops 15 mV at code 7 at tt and 21 mV at ff_hot, so MID keeps its headroom
@@ -16,6 +17,6 @@ XCs2 S2 MID cap_cmim w=72u l=72u
 XCmid MID VSS cap_cmim w=75u l=75u
 
 * LOAD DAMPING
-* 250 ohm across Lcs sets the CS gain near 3.5 and carries no DC
-XRd VDD CSD VSS rppd w=2u l=1.7u
+* 400 ohm across Lcs carries no DC
+XRd VDD CSD VSS rppd w=2u l=2.8u
 .ends cs_stage

@@ -5,11 +5,11 @@
 XCc G3 CSD cap_cmim w=52u l=52u
 * gate held near VDD from GB; 3.5 kohm with Cc is 14 ns but sits outside every bias loop
 XRb GB G3 VSS rppd w=0.5u l=6.6u
-* follower, about 6 mA for a 2.5 mA peak load current at -20 dBm in
+* follower, about 8 mA at tt for a 2.5 mA peak load current at -20 dBm in
 XM3 VDD G3 S3 VSS sg13_lv_nmos w=102u l=0.13u ng=51
-* current source, wide enough for 150 mV of VDS margin at 1.08 V
+* current source; its VDS margin at 1.08 V is in the stack budget
 XM4 S3 VB4 VSS VSS sg13_lv_nmos w=128u l=0.13u ng=64
-XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2   ; 1/40 of M4, 175 uA in
+XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=2   ; 1/49 of M4, 179 uA in
 
 * GATE BIAS
 XRb4 IB4 VB4 VSS rppd w=1u l=7u                     ; 1.9 kohm, filters the diode noise with Cb4

@@ -13,17 +13,17 @@ namespace eval core {
     set size(Rb1)  {rppd 1 7}
     set size(Cb1)  {cmim 58 58}
     set size(C1)   {cmim 41 41}
-    set size(R1)   {rppd 0.5 1.7}
-    set size(M2)   {nmos 84 0.13 42}
-    set size(Rs2)  {rsil 10 10}
+    set size(R1)   {rppd 0.5 2.1}
+    set size(M2)   {nmos 64 0.13 32}
+    set size(Rs2)  {rsil 20 10}
     set size(Cs2)  {cmim 72 72}
     set size(Cmid) {cmim 75 75}
-    set size(Rd)   {rppd 2 1.7}
+    set size(Rd)   {rppd 2 2.8}
     set size(Cc)   {cmim 52 52}
     set size(Rb)   {rppd 0.5 6.6}
     set size(M3)   {nmos 102 0.13 51}
     set size(M4)   {nmos 128 0.13 64}
-    set size(M4r)  {nmos 3.2 0.13 2}
+    set size(M4r)  {nmos 2.6 0.13 2}
     set size(Rb4)  {rppd 1 7}
     set size(Cb4)  {cmim 52 52}
     set size(Cout) {cmim 68 68}
@@ -321,6 +321,7 @@ proc core::cs_stage {} {
     set x [- [dict get $m2 x1] 4.0]
     vias 4 5 $x [+ $y1 0.1] [+ $x 4.0] [- $y2 0.1]
     rect m5 $x 0 [+ $x 4.0] [- $y2 0.1]
+    set at(csd) $x
     rect m5 $x [+ $y1 0.1] 132.5 [- $y2 0.1]
     set rd [resistor Rd 124.5 20]
     rect m2 124.0 4.0 125.0 [+ [dict get $rd bottom] 0.2]
@@ -472,6 +473,7 @@ proc core::decoupling {} {
 
 # TOP CELL
 proc core::lna_core {} {
+    variable at
     variable bias_origin
     variable track
     variable vss_strap
@@ -529,7 +531,7 @@ proc core::lna_core {} {
     pin CGD m6 37.0 0 40.0 1.8
     pin G2IN m5 48 0 50 1.8
     pin MID m6 90.5 0 93.5 1.8
-    pin CSD m5 116.71 0 120.71 1.8
+    pin CSD m5 $at(csd) 0 [+ $at(csd) 4.0] 1.8
     pin RFOUT m6 306.2 0 309.7 1.8
     pin VDD m6 122.5 0 125.5 1.8
     pin VSS m5 0 [lindex $vss_strap 0] 2 [lindex $vss_strap 1]

@@ -116,7 +116,8 @@ proc bench::temperatures {log_text} {
 }
 
 # CIRCUIT
-# Models, leaf cells, the macro's own levels and its supply through the package.
+# Models, the core from the sign-off netlist, the macro's own level and its
+# supply through the package.
 proc bench::macro_lines {corner} {
     variable root
     set circuits [file join $root circuits]
@@ -124,7 +125,6 @@ proc bench::macro_lines {corner} {
         @CIRCUITS@ $circuits @VDD@ [dict get $corner vdd]] {.include "@HEADER@"
 .include "@NETLIST@"
 .include "@CIRCUITS@/coil.spice"
-.include "@CIRCUITS@/lna_core.spice"
 .include "@CIRCUITS@/lna.spice"
 
 * SUPPLY

@@ -1,1 +1,1 @@
-* The attenuator needs no leaf cells.
+* The attenuator needs no core: the sign-off netlist stands empty.

@@ -1,1 +1,0 @@
-* The attenuator has no core.
