@@ -6,7 +6,7 @@ BUDGET_BENCHES := stack bias_gen
 CORNER ?= tt
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold
 
-.PHONY: all benches test unit signoff layout crossings coil-search $(BENCHES) $(BUDGET_BENCHES)
+.PHONY: all benches test unit signoff layout layout-plot crossings coil-search $(BENCHES) $(BUDGET_BENCHES)
 
 # BENCHES AT ONE CORNER
 all: benches
@@ -33,6 +33,12 @@ signoff:
 # DRAWN CORE
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl </dev/null
+
+# Magic draws every layer only on a real display, so the plot runs under Xvfb
+# (Debian packages xvfb and netpbm).
+layout-plot: layout
+	xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/plot.tcl </dev/null
+	pnmtopng build/layout/lna_core.pnm > doc/lna_core_layout.png
 
 # CROSSINGS
 # Outside CI. Each bench runs once at the added corners only, without mismatch samples.
