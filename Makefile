@@ -43,8 +43,8 @@ layout-plot: layout
 # CROSSINGS
 # Outside CI. Each bench runs once at the added corners only, without mismatch samples.
 crossings:
-	signoff sim crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/keawideband
-	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/budgets
+	signoff sim crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/keawideband
+	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/budgets
 
 # DESIGN SWEEPS
 # Run outside CI; results are recorded in doc/design_notes.rst.

@@ -82,7 +82,9 @@ With every device of the core fixed, ``make coil-search`` runs S21 and S11 at tt
 P-1dB window
 ------------
 
-The ``p1db`` bench opens its window at 24 ns, while Rb Cc is about 14 ns and Rb1 Cb1 about 9.5 ns. One level near P-1dB (-16.0 dBm, code 0, ss_cold, schematic) was run with the window at 24 to 30 ns and again at 48 to 54 ns, both 36 cycles. Both gave 10.582 dB, a shift of 0.0006 dB, so the window stays at 24 ns. The gate networks ride on their bypass capacitors and do not shift under the tone.
+The ``p1db`` bench opens its window at 24 ns, while Rb Cc is about 14 ns and Rb1 Cb1 about 9.5 ns. One level near P-1dB (-16.0 dBm, code 0, ss_cold, schematic) was run with the window at 24 to 30 ns and again at 48 to 54 ns, both 36 cycles. Both gave 10.582 dB, a shift of 0.0006 dB. The gate networks ride on their bypass capacitors and do not shift under the tone.
+
+On the extracted core one transient of 30 ns took 5 min 15 s at tt, so the window was also tried earlier (``p1db``, schematic, codes picked at the corner and kept from insertion). A window at 6 to 12 ns gave the gains at -16, -26 and -21 dBm within 0.003 dB of the 24 to 30 ns window at tt. A window of 18 cycles at 3 to 6 ns gave P-1dB of -17.04 and -17.81 dBm at tt against -17.00 and -17.81 dBm, and -19.17 and -19.39 dBm at ss_cold against -19.11 and -19.35 dBm. A maximum step of 3.33 ps instead of 1.67 ps lowered every gain by about 0.04 dB and P-1dB by 0.16 dB, so the step was kept. The runs now stop at 6 ns.
 
 Currents outside the core
 -------------------------
@@ -97,3 +99,14 @@ Drawing the bias block
 * At 20 um length the generator places XMS4's gate contact 0.15 um from its narrow source and drain contacts (M1.b). XMS4 is drawn with ``polycov 50``.
 * With only one gate contact the generator shifts a device about 0.095 um off its origin, so terminal positions are computed with both contacts drawn.
 * Magic extracts each rsil body as a node of its own with about 10 fF to VSS. LVS still matches.
+
+Gain on the extracted core
+--------------------------
+
+The first extraction of the drawn core (first-circuit devices with Rs2 halved, wire loads taken out of the block files) gave 9.38 dB of lowest in-band S21 at tt on code 0, at 10.6 GHz, against 12.0 dB on the schematic, and 7.33 dB at ss_hot on code 7 (``rf``, extracted). With every extracted capacitor removed from the netlist, tt gave 12.32 dB. Removing the capacitors of one net at a time gave back 1.38 dB for CSD, 0.51 dB for G3, 0.31 dB for CGD, 0.27 dB for G2, 0.19 dB for S3, 0.14 dB for G2IN and 0.08 dB for RFIN. CSD and G3 are one node at 10.6 GHz through the 4 pF of Cc, so moving Cc's bottom plate from CSD to G3 changed nothing (9.36 dB). CSD carries 50 fF of wiring, of which about 26 fF is Cc's bottom plate. Three attempts followed, each run with ``rf`` on the extraction.
+
+* Attempt 1. The coil search on the extracted core, 300 sets at tt on code 0 and again at ss_hot on code 6. The best set at tt (Lin 5, Lcg 5, Lpk 2.5, Lcs 2.5 nH) gave 10.00 dB. At ss_hot no set beat the present coils with S11 under -7 dB.
+* Attempt 2. The CS stage retuned for the extracted load: M2 from 84 to 64 um, Rd from 250 to 400 ohm, R1 from 1 to 1.8 kohm, and the buffer mirror from 1/40 to 1/49 (23 % more buffer current). tt rose to 11.09 dB and ss_hot to 8.85 dB on code 7, but S11 at ss_hot rose to -6.15 dB, at the peak near 3.8 GHz, because R1 damps the Lpk resonance less.
+* Attempt 3. R1 at 1.25 kohm holds S11 at ss_hot to -8.24 dB and gives 8.60 dB on code 7. More buffer current lowered the gain at ss_hot (mirror 1/71: 8.56 dB, 1/91: 8.00 dB), as M4 runs out of headroom. A 1.35 pF Cc or a 3 pF Cout gave at most 0.15 dB, because the loss across the smaller capacitor takes back most of what its smaller plate gives.
+
+Attempt 3 was kept. The whole ``rf`` run on the extraction gives 10.84 dB at tt (code 0), 9.24 dB at ss_cold (code 1) and 8.60 dB at ss_hot on code 7, with the ten ss_hot samples at 8.54 to 8.72 dB. The ss part picks code 7 at trim insertion, so the kept code is 7 at both slow corners. Row ``s21`` and the trim-reach rows therefore miss at the slow corners and stand in ``signoff/pending``. At 1.08 V and 85 C the stack has no headroom left for the current that would buy the gain, and wider devices add more capacitance at CSD and CGD than their gm is worth. A real gain of about 0.5 dB at 10.6 GHz needs either less capacitance on CSD than a 4 pF MIM coupling capacitor allows, or the PMOS source into MID, which changes the architecture.

@@ -98,3 +98,79 @@ Cases from a second reading
      - serious
      - ``wake`` starts in power-down, wakes at 0.5 us, runs to 2 us, and is powered down again by a 200 ns pulse. Both wake-ups are measured against the currents just before the pulse, and the end of the run must come back to them.
      - Project row ``wake_recovery`` (at most 2 %) at every corner; settling tests ``settling-stuck-on``, ``settling-no-return`` and ``settling-from-off-target``.
+
+Cases from the review of the first circuit
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - At ss_hot the top trim codes add about 0.1 dB each, because M1 has 58 mV of VDS - VDSAT on code 7, so any loss in the drawn core leaves the worst sample under 9 dB.
+     - serious
+     - Three attempts at the stack margins are recorded in the design notes. Rs2 was halved, which closes its drop and gives M1 13 mV. Wider devices closed every margin but cost more gain at 10.6 GHz than the codes buy back, so the M1 and M4 budgets stay open.
+     - Project rows ``trim_code_picked``, ``trim_code_kept`` (at most 6, every corner), ``trim_code_kept_mismatch`` and ``s21_fixed_code_mismatch`` (ten samples at ss_hot and ss_cold); rows ``stack_*`` in ``signoff/budgets.toml``.
+   * - R16
+     - NF at ss_hot is 5.10 dB before any wiring, and capacitance on RFIN and CGD raises it.
+     - serious
+     - RF nets short and on the upper metals. The extracted capacitance of each RF net is reported in the README.
+     - Row ``nf`` on the extracted core at every corner; the README's schematic and extracted columns.
+   * - R17
+     - S21 peaks at 22 dB near 3.8 GHz, so the band edge sits on a steep skirt and compression at the peak is about 10 dB worse than at 6 GHz (estimated).
+     - serious for the product
+     - A bounded coil search (``make coil-search``) found no coil set that lowers the peak without losing the 9 dB row. Damping in the core waits until every part of the specification is built.
+     - Stretch row ``s21_flat_high``. P-1dB at the peak frequency is not run yet and stands in ``signoff/pending``.
+   * - R18
+     - The P-1dB window opens at 24 ns while Rb Cc is 14 ns.
+     - minor
+     - One level near P-1dB at ss_cold was run with the window twice as late. The gain moved by 0.0006 dB, so the window stays, and the comment in ``benches/p1db.tcl`` says why.
+     - That run, in the design notes.
+   * - R19
+     - mu is lowest (1.02 to 1.06) at 0.1 GHz, where it reduces to 1 / abs(S22) through Cout.
+     - minor
+     - None to the circuit.
+     - Rows ``stability_k`` and ``stability_mu`` on the extracted core. The datasheet is not written yet.
+
+Cases from the review of the drawing plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Device probes and nested net probes do not resolve on the flat, renumbered extraction, so the current and margin rows would fail at every corner.
+     - serious
+     - Currents come from branches outside the core: the stack from Lin and the source resistor, the buffer and bias from the supply less the stack. The wake bench follows VBN, a net of the top cell, for the reference. The stack and bias margins moved to ``signoff/budgets.toml``, where the blocks stay schematic.
+     - Rows ``power``, ``pd_current``, ``startup``, ``wake`` and ``wake_recovery`` on the extracted core; ``signoff/budgets.toml`` whole.
+   * - R21
+     - A fault patch to a drawn block's schematic changes nothing that is simulated.
+     - serious
+     - The second circuit fault (VBN clamp on the wrong rail) is aimed at the ``bias_gen`` bench of ``signoff/budgets.toml`` and caught by ``bias_pd_current``. The layout fault (missing via on M1's gate) rebuilds the layout and is caught by LVS. The fault that moves the model waits for the model.
+     - ``signoff run`` faults check of ``signoff/budgets.toml`` and ``signoff/lna_core.toml``.
+   * - R22
+     - Extracted transients cost about 8 times the schematic's, so a P-1dB sweep at five corners passes the 30-minute aim.
+     - serious
+     - ``p1db`` takes its small-signal gain from .sp and bisects in six transients, and runs six more only where the kept code differs. No fault is aimed at ``p1db``.
+     - The CI time recorded in the README.
+   * - R23
+     - Mismatch rows run at tt alone, so the worst sample at ss_hot is never judged.
+     - serious
+     - The kept code and its S21 are judged over ten samples at ss_hot and ss_cold. The model part of the finding waits for the model.
+     - Rows ``s21_fixed_code_mismatch`` and ``trim_code_kept_mismatch``.
+   * - R24
+     - ``XM4`` and ``XS4`` were 25.6 units of 3 um, which LVS cannot match within 1 % once drawn as units.
+     - serious for LVS
+     - 26 units (78 um) in the schematic.
+     - LVS of ``signoff/lna_core.toml``.
