@@ -256,6 +256,16 @@ proc biaslayout::gate_riser {device channel net} {
 }
 
 # A dummy has gate, source and drain on one Metal1 plate, joined to the tap at level
+# One small device of row small_n or small_p, drain up to the row's upper
+# channel, source down to its lower one, gate contact on top.
+proc biaslayout::small {row type w l nf high low gate {polycov 100}} {
+    variable ${row}_y
+    set device [next_mos $row $type $w $l $nf [set ${row}_y] $polycov]
+    terminals $device ${row}_high $high ${row}_low $low
+    gate $device top ${row}_high $gate
+    return $device
+}
+
 proc biaslayout::dummy {device level} {
     dict with device {}
     set reach [expr {$pad + 0.08}]
@@ -403,7 +413,7 @@ proc biaslayout::floorplan {} {
 
 proc bias_gen {} {
     namespace upvar biaslayout pitch pitch first_unit first_unit \
-        small_n_y small_n_y small_p_y small_p_y mirror_n_y mirror_n_y \
+        mirror_n_y mirror_n_y \
         mirror_n_tap mirror_n_tap resistor_y resistor_y switch_y switch_y \
         mirror_p_y mirror_p_y pmos_bottom_tap pmos_bottom_tap pmos_top_tap pmos_top_tap
 
@@ -493,76 +503,41 @@ proc bias_gen {} {
     biaslayout::to_spine VSS $left $level(3)
 
     # SMALL NMOS: DRAIN SWITCH, START-UP, TRIM INVERTERS
-    set row small_n
-    set device [biaslayout::next_mos $row nmos 4 0.13 4 $small_n_y]         ;# XSN2
-    biaslayout::terminals $device small_n_high VBP small_n_low DRAIN2
-    biaslayout::gate $device top small_n_high PDB
-    set device [biaslayout::next_mos $row nmos 1 0.13 1 $small_n_y]         ;# XMS1
-    biaslayout::terminals $device small_n_high INJECT small_n_low VBP
-    biaslayout::gate $device top small_n_high KICK
-    set device [biaslayout::next_mos $row nmos 1 0.13 1 $small_n_y]         ;# XMS2
-    biaslayout::terminals $device small_n_high INJECT small_n_low VBN
-    biaslayout::gate $device top small_n_high PDB
-    set device [biaslayout::next_mos $row nmos 2 0.5 1 $small_n_y]          ;# XMS3
-    biaslayout::terminals $device small_n_high SENSE small_n_low KICK
-    biaslayout::gate $device top small_n_high VBN
-    set device [biaslayout::next_mos $row nmos 1 0.13 1 $small_n_y]         ;# XMS6
-    biaslayout::terminals $device small_n_high SENSE small_n_low VSS
-    biaslayout::gate $device top small_n_high PDB
+    biaslayout::small small_n nmos 4 0.13 4 VBP DRAIN2 PDB                   ;# XSN2
+    biaslayout::small small_n nmos 1 0.13 1 INJECT VBP KICK                  ;# XMS1
+    biaslayout::small small_n nmos 1 0.13 1 INJECT VBN PDB                   ;# XMS2
+    biaslayout::small small_n nmos 2 0.5 1 SENSE KICK VBN                    ;# XMS3
+    biaslayout::small small_n nmos 1 0.13 1 SENSE VSS PDB                    ;# XMS6
     foreach bit {2 1 0} {
-        set device [biaslayout::next_mos $row nmos 0.3 0.13 1 $small_n_y]   ;# XIN2, XIN1, XIN0
-        biaslayout::terminals $device small_n_high ON${bit}B small_n_low VSS
-        biaslayout::gate $device top small_n_high TRIM$bit
+        biaslayout::small small_n nmos 0.3 0.13 1 ON${bit}B VSS TRIM$bit     ;# XIN2, XIN1, XIN0
     }
 
     # SMALL PMOS: START-UP PULL-UPS, TRIM INVERTERS
-    set row small_p
     # XMS4 gets a half-length gate contact: at full length the generator puts
     # its Metal1 0.15 um from the dogbone source and drain contacts (M1.b).
-    set device [biaslayout::next_mos $row pmos 0.15 20 1 $small_p_y 50]     ;# XMS4
-    biaslayout::terminals $device small_p_high KICK small_p_low VDD
-    biaslayout::gate $device top small_p_high VBN
-    set device [biaslayout::next_mos $row pmos 0.5 0.13 1 $small_p_y]       ;# XMS5
-    biaslayout::terminals $device small_p_high KICK small_p_low VDD
-    biaslayout::gate $device top small_p_high PDB
+    biaslayout::small small_p pmos 0.15 20 1 KICK VDD VBN 50                 ;# XMS4
+    biaslayout::small small_p pmos 0.5 0.13 1 KICK VDD PDB                   ;# XMS5
     foreach bit {2 1 0} {
-        set device [biaslayout::next_mos $row pmos 0.5 0.13 1 $small_p_y]   ;# XIP2, XIP1, XIP0
-        biaslayout::terminals $device small_p_high ON${bit}B small_p_low VDD
-        biaslayout::gate $device top small_p_high TRIM$bit
+        biaslayout::small small_p pmos 0.5 0.13 1 ON${bit}B VDD TRIM$bit     ;# XIP2, XIP1, XIP0
     }
 }
 
 # POWER-DOWN CONTROL
 
 proc pd_ctrl {} {
-    namespace upvar biaslayout small_n_y small_n_y small_p_y small_p_y \
-        bus_y bus_y bus_x bus_x cap_x cap_x cap_y cap_y
+    namespace upvar biaslayout bus_y bus_y bus_x bus_x cap_x cap_x cap_y cap_y
 
     # SMALL NMOS: PD INVERTER AND CLAMPS
-    set row small_n
-    set device [biaslayout::next_mos $row nmos 0.5 0.13 1 $small_n_y]       ;# XIN
-    biaslayout::terminals $device small_n_high PDB small_n_low VSS
-    biaslayout::gate $device top small_n_high PD
-    set device [biaslayout::next_mos $row nmos 1 0.13 1 $small_n_y]         ;# XCLN
-    biaslayout::terminals $device small_n_high VBN small_n_low VSS
-    biaslayout::gate $device top small_n_high PD
+    biaslayout::small small_n nmos 0.5 0.13 1 PDB VSS PD                     ;# XIN
+    biaslayout::small small_n nmos 1 0.13 1 VBN VSS PD                       ;# XCLN
     foreach net {VB1 VB4 GB} {
-        set device [biaslayout::next_mos $row nmos 2 0.13 1 $small_n_y]     ;# XCL1, XCL4, XCLG
-        biaslayout::terminals $device small_n_high $net small_n_low VSS
-        biaslayout::gate $device top small_n_high PD
+        biaslayout::small small_n nmos 2 0.13 1 $net VSS PD                  ;# XCL1, XCL4, XCLG
     }
 
     # SMALL PMOS: PD INVERTER, VBP CLAMP, GB HEADER
-    set row small_p
-    set device [biaslayout::next_mos $row pmos 1 0.13 1 $small_p_y]         ;# XIP
-    biaslayout::terminals $device small_p_high PDB small_p_low VDD
-    biaslayout::gate $device top small_p_high PD
-    set device [biaslayout::next_mos $row pmos 1 0.13 1 $small_p_y]         ;# XCLP
-    biaslayout::terminals $device small_p_high VBP small_p_low VDD
-    biaslayout::gate $device top small_p_high PDB
-    set device [biaslayout::next_mos $row pmos 2 0.2 10 $small_p_y]         ;# XH
-    biaslayout::terminals $device small_p_high GB small_p_low VDD
-    biaslayout::gate $device top small_p_high PD
+    biaslayout::small small_p pmos 1 0.13 1 PDB VDD PD                       ;# XIP
+    biaslayout::small small_p pmos 1 0.13 1 VBP VDD PDB                      ;# XCLP
+    biaslayout::small small_p pmos 2 0.2 10 GB VDD PD                        ;# XH
 
     # GATE RETURN CAPACITOR
     # The top plate (GB) is reached on TopMetal1 from a via stack on the GB bus
