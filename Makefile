@@ -43,8 +43,10 @@ layout-plot: layout
 # CROSSINGS
 # Outside CI. Each bench runs once at the added corners only, without mismatch samples.
 crossings:
-	signoff sim crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/keawideband
-	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/budgets
+	@status=0; \
+	signoff sim crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/keawideband || status=1; \
+	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/budgets || status=1; \
+	exit $$status
 
 # DESIGN SWEEPS
 # Run outside CI; results are recorded in doc/design_notes.rst.
