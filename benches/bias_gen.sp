@@ -14,11 +14,11 @@ XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=2
 XRb4 IB4 VB4 VSS rppd w=1u l=7u
 XCb4 VB4 VSS cap_cmim w=52u l=52u
 XM4 VSS VB4 VSS VSS sg13_lv_nmos w=128u l=0.13u ng=64
-XR1 GB G2 VSS rppd w=0.5u l=2.1u
+XR1 GB G2 VSS rppd w=0.5u l=2.3u
 XC1 G2 VSS cap_cmim w=41u l=41u
 XM2 VSS G2 VSS VSS sg13_lv_nmos w=64u l=0.13u ng=32
 XRb GB G3 VSS rppd w=0.5u l=6.6u
-XCc G3 VSS cap_cmim w=52u l=52u
+XCc G3 VSS cap_cmim w=30u l=30u
 XM3 VSS G3 VSS VSS sg13_lv_nmos w=102u l=0.13u ng=51
 XCdec1 VDD VSS cap_cmim w=63u l=63u
 XCdec2 VDD VSS cap_cmim w=63u l=63u

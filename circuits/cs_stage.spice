@@ -3,8 +3,8 @@
 * coupling from the peaking coil, large against the gate's 0.3 pF
 * bottom plate on G2IN, the driven side
 XC1 G2 G2IN cap_cmim w=41u l=41u
-* gate returned to GB; 1.25 kohm damps the Lpk peak enough to hold S11 at ss_hot
-XR1 GB G2 VSS rppd w=0.5u l=2.1u
+* gate returned to GB; 1.35 kohm damps the Lpk peak enough to hold S11 at ss_hot
+XR1 GB G2 VSS rppd w=0.5u l=2.3u
 * 64 um rather than 84 um, because on the extracted core the gate and drain
 * capacitance cost more at 10.6 GHz than the lost gm
 XM2 CSD G2 S2 VSS sg13_lv_nmos w=64u l=0.13u ng=32
@@ -17,6 +17,6 @@ XCs2 S2 MID cap_cmim w=72u l=72u
 XCmid MID VSS cap_cmim w=75u l=75u
 
 * LOAD DAMPING
-* 400 ohm across Lcs carries no DC
-XRd VDD CSD VSS rppd w=2u l=2.8u
+* 480 ohm across Lcs carries no DC
+XRd VDD CSD VSS rppd w=2u l=3.6u
 .ends cs_stage

@@ -622,13 +622,13 @@ namespace eval core {
     set size(Rb1)  {rppd 1 7}
     set size(Cb1)  {cmim 58 58}
     set size(C1)   {cmim 41 41}
-    set size(R1)   {rppd 0.5 2.1}
+    set size(R1)   {rppd 0.5 2.3}
     set size(M2)   {nmos 64 0.13 32}
     set size(Rs2)  {rsil 20 10}
     set size(Cs2)  {cmim 72 72}
     set size(Cmid) {cmim 75 75}
-    set size(Rd)   {rppd 2 2.8}
-    set size(Cc)   {cmim 52 52}
+    set size(Rd)   {rppd 2 3.6}
+    set size(Cc)   {cmim 30 30}
     set size(Rb)   {rppd 0.5 6.6}
     set size(M3)   {nmos 102 0.13 51}
     set size(M4)   {nmos 128 0.13 64}
