@@ -46,6 +46,7 @@ crossings:
 	@status=0; \
 	signoff sim crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/keawideband || status=1; \
 	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/budgets || status=1; \
+	tclsh crossings/table.tcl build/crossings > build/crossings/table.rst || status=1; \
 	exit $$status
 
 # DESIGN SWEEPS

@@ -107,6 +107,18 @@ The first extraction of the drawn core (first-circuit devices with Rs2 halved, w
 
 * Attempt 1. The coil search on the extracted core, 300 sets at tt on code 0 and again at ss_hot on code 6. The best set at tt (Lin 5, Lcg 5, Lpk 2.5, Lcs 2.5 nH) gave 10.00 dB. At ss_hot no set beat the present coils with S11 under -7 dB.
 * Attempt 2. The CS stage retuned for the extracted load: M2 from 84 to 64 um, Rd from 250 to 400 ohm, R1 from 1 to 1.8 kohm, and the buffer mirror from 1/40 to 1/49 (23 % more buffer current). tt rose to 11.09 dB and ss_hot to 8.85 dB on code 7, but S11 at ss_hot rose to -6.15 dB, at the peak near 3.8 GHz, because R1 damps the Lpk resonance less.
-* Attempt 3. R1 at 1.25 kohm holds S11 at ss_hot to -8.24 dB and gives 8.60 dB on code 7. More buffer current lowered the gain at ss_hot (mirror 1/71: 8.56 dB, 1/91: 8.00 dB), as M4 runs out of headroom. A 1.35 pF Cc or a 3 pF Cout gave at most 0.15 dB, because the loss across the smaller capacitor takes back most of what its smaller plate gives.
+* Attempt 3. R1 at 1.25 kohm holds S11 at ss_hot to -8.24 dB and gives 8.60 dB on code 7. More buffer current lowered the gain at ss_hot (mirror 1/71: 8.56 dB, 1/91: 8.00 dB), as M4 runs out of headroom. On the first extraction at tt, a 1.35 pF Cc or a 3 pF Cout had given at most 0.15 dB, because the loss across the smaller capacitor takes back most of what its smaller plate gives.
 
-Attempt 3 was kept. The whole ``rf`` run on the extraction gives 10.84 dB at tt (code 0), 9.24 dB at ss_cold (code 1) and 8.60 dB at ss_hot on code 7, with the ten ss_hot samples at 8.54 to 8.72 dB. The ss part picks code 7 at trim insertion, so the kept code is 7 at both slow corners. Row ``s21`` and the trim-reach rows therefore miss at the slow corners and stand in ``signoff/pending``. At 1.08 V and 85 C the stack has no headroom left for the current that would buy the gain, and wider devices add more capacitance at CSD and CGD than their gm is worth. A real gain of about 0.5 dB at 10.6 GHz needs either less capacitance on CSD than a 4 pF MIM coupling capacitor allows, or the PMOS source into MID, which changes the architecture.
+A fourth step took Cc down from 4 pF to 1.35 pF (30 um square). Its bottom plate was most of the wiring on CSD, which fell from 47 to 29 fF. On the retuned stage the smaller capacitor gained 0.38 dB at ss_hot on code 7, although it loses about 0.3 dB across the follower's input capacitance. With Rd at 480 ohm and R1 at 1.35 kohm ss_hot reached 9.00 dB on code 6 and 9.09 dB on code 7, with S11 at -7.88 dB (``rf`` at ss_hot, extracted, no mismatch). A narrow coil search around the present coils (Lin 4.5 and 5, Lcg 4.6 and 5, Lpk 2.6 to 3.1, Lcs 2.7 to 3.2 nH) found nothing better that holds S11, and higher Rd or R1 buys about 0.04 dB for every 0.3 dB of S11.
+
+The fourth step was kept. The whole ``rf`` run of ``.ci/run`` on the extraction gives 11.32 dB at tt (code 0), 9.52 dB at ss_cold (code 0, 10.55 dB at the kept code 6) and 9.00 dB at ss_hot (code 6, kept 6), so rows ``s21``, ``s21_fixed_code``, ``trim_code_picked`` and ``trim_code_kept`` hold at every corner. Over the ten mismatch samples at ss_hot, five keep code 6 and five code 7, and S21 at the kept code is 8.91 to 9.08 dB, two samples under 9 dB. At ss_cold five samples keep code 7, with 10.41 to 10.64 dB. Rows ``s21_fixed_code_mismatch`` and ``trim_code_kept_mismatch`` therefore stay in ``signoff/pending``. The samples need about 0.2 dB more at 10.6 GHz on code 6.
+
+A fifth step tried two changes, each with ``rf`` at ss_hot on the extraction, without mismatch, and neither was kept:
+
+* Cout from 7 pF to 3 pF (45 um square), which takes about half of its bottom plate off S3: 9.03 dB on code 6, 0.02 dB more, while mu fell from 1.050 to 1.010.
+* Cc with its bottom plate on G3 in place of CSD, DRC and LVS clean: 9.02 dB on code 6, 0.01 dB more.
+
+Analysis count broken by a note on stderr
+-----------------------------------------
+
+The first ``.ci/run`` of the circuit above lost one ``rf`` run of thirty (ss_cold, sample 5) with "ngspice reported 17 analyses, not 18". The bench wrote ngspice's standard output and standard error into one file. ngspice buffers the first and not the second, so a gmin-stepping note landed inside a "Doing analysis at TEMP" line and hid it from the count. The two streams now go to two files, the count reads standard output alone, and the error scan reads both. The same scan looked for lines opening with Error or Fatal with ``\b``, which in Tcl's regular expressions is a backspace and not a word boundary, so such lines were caught only where another pattern matched. It now uses ``\y``. The tests ``bench-simulate-streams`` and ``bench-simulate-stderr-error`` run both cases. The sample rerun alone (``signoff sim signoff/keawideband.toml rf --corner ss_cold --samples 5``) gave samples 1 to 4 as before and sample 5 its figures.

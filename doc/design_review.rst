@@ -92,7 +92,7 @@ Cases from a second reading
      - Each corner re-trims the same part, so a slow part trimmed with no margin at 1.2 V can fall below 9 dB at 1.08 V and still pass, and S11, NF, K and P-1dB are never judged at the code the part keeps.
      - serious
      - Trim insertion is at 1.08 V and 85 C, where the gain at a fixed code is lowest. With insertion at 27 C and 1.2 V the ss part kept code 0 and gave 8.53 dB at ss_hot. For each process and mismatch sample ``rf`` picks the code at insertion and reports S21, S11, NF, K and mu with that code at the corner's own supply and temperature.
-     - Project rows ``s21_fixed_code``, ``s21_fixed_code_mismatch``, ``s11_fixed_code``, ``nf_fixed_code``, ``stability_k_fixed_code`` and ``stability_mu_fixed_code`` at every corner. P-1dB at the fixed code is not run yet and stands in ``signoff/pending``.
+     - Project rows ``s21_fixed_code``, ``s21_fixed_code_mismatch``, ``s11_fixed_code``, ``nf_fixed_code``, ``stability_k_fixed_code`` and ``stability_mu_fixed_code`` at every corner, and ``p1db_fixed_code`` from ``p1db`` at the same code.
    * - R14
      - The wake row takes the end of its own run as final, so a reference that restarts at a wrong current after a short PD pulse can pass.
      - serious
@@ -114,7 +114,7 @@ Cases from the review of the first circuit
    * - R15
      - At ss_hot the top trim codes add about 0.1 dB each, because M1 has 58 mV of VDS - VDSAT on code 7, so any loss in the drawn core leaves the worst sample under 9 dB.
      - serious
-     - Three attempts at the stack margins are recorded in the design notes. Rs2 was halved, which closes its drop and gives M1 13 mV. Wider devices closed every margin but cost more gain at 10.6 GHz than the codes buy back, so the M1 and M4 budgets stay open.
+     - Three attempts at the stack margins are recorded in the design notes. Rs2 was halved, which closes its drop and gives M1 13 mV. Wider devices closed every margin but cost more gain at 10.6 GHz than the codes buy back, so the M1 and M4 budgets stay open. On the extracted core five attempts at the gain are recorded: every corner now picks and keeps a code of at most 6, and at ss_hot half of the ten samples keep code 7, two of them under 9 dB (8.91 dB), so the two mismatch rows stand in ``signoff/pending``.
      - Project rows ``trim_code_picked``, ``trim_code_kept`` (at most 6, every corner), ``trim_code_kept_mismatch`` and ``s21_fixed_code_mismatch`` (ten samples at ss_hot and ss_cold); rows ``stack_*`` in ``signoff/budgets.toml``.
    * - R16
      - NF at ss_hot is 5.10 dB before any wiring, and capacitance on RFIN and CGD raises it.

@@ -840,6 +840,17 @@ proc core::track_top {net} {
     return [+ [dict get $track $net] 0.8]
 }
 
+# From the top of a gate resistor at ($x, $y) up to the GB track: a Metal2
+# pad from the resistor to $top above it, $half to each side of $x, and a
+# Metal3 riser.
+proc core::gb_riser {x half y top} {
+    set x1 [- $x $half]
+    set x2 [+ $x $half]
+    rect m2 $x1 [- $y 0.2] $x2 [+ $y $top]
+    vias 2 3 $x1 [+ $y $top -1.0] $x2 [+ $y $top]
+    rect m3 $x1 [+ $y $top -1.0] $x2 [track_top GB]
+}
+
 proc core::pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -920,10 +931,7 @@ proc core::cs_stage {} {
     rect m2 95.2 7.85 [+ [dict get $m2 bar] 0.3] 8.15
     set r1 [resistor R1 96 20]
     rect m2 95.8 8.5 96.2 [+ [dict get $r1 bottom] 0.2]
-    set y [dict get $r1 top]
-    rect m2 95.6 [- $y 0.2] 96.4 [+ $y 1.7]
-    vias 2 3 95.6 [+ $y 0.7] 96.4 [+ $y 1.7]
-    rect m3 95.6 [+ $y 0.7] 96.4 [track_top GB]
+    gb_riser 96 0.4 [dict get $r1 top] 1.7
 
     # CSD
     lassign [dict get $m2 bottom] y1 y2
@@ -1007,10 +1015,7 @@ proc core::out_buffer {} {
     rect m2 189.5 15.45 [+ [dict get $m3 bar] 0.3] 15.75
     set rb [resistor Rb 190.4 30]
     rect m2 190.2 15.0 190.6 [+ [dict get $rb bottom] 0.2]
-    set y [dict get $rb top]
-    rect m2 190.0 [- $y 0.2] 191.0 [+ $y 1.2]
-    vias 2 3 190.0 [+ $y 0.2] 191.0 [+ $y 1.2]
-    rect m3 190.0 [+ $y 0.2] 191.0 [track_top GB]
+    gb_riser 190.5 0.5 [dict get $rb top] 1.2
 
     # VB4 AND IB4
     rect m2 187.8 7.85 [+ [dict get $m4 bar] 0.3] 8.15

@@ -64,6 +64,24 @@ test bench-trim-levels-one {code 1 drives TRIM0 alone} -body {
     bench::trim_lines 1 1.2
 } -result "alter vtrim2 dc = 0\nalter vtrim1 dc = 0\nalter vtrim0 dc = 1.2"
 
+# NGSPICE OUTPUT
+# ngspice buffers stdout and not stderr, so in one file a note on stderr can
+# land inside an analysis line and hide it from the count of analyses.
+set two_ops "* two operating points\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"@LINE@\" > /dev/stderr\nop\n.endc\n.end\n"
+
+test bench-simulate-streams {stderr goes to its own file and the analyses are counted from stdout} -body {
+    set work [file join $scratch streams]
+    file mkdir $work
+    set log [bench::simulate [dict create dir $work] two [string map {@LINE@ {Note: Starting dynamic gmin stepping}} $two_ops] {}]
+    list [bench::temperatures $log] [string trim [read_text [file join $work ngspice_two.err]]]
+} -result {{27.000000 27.000000} {Note: Starting dynamic gmin stepping}}
+
+test bench-simulate-stderr-error {an error that ngspice writes on stderr fails the run} -body {
+    set work [file join $scratch streams-error]
+    file mkdir $work
+    bench::simulate [dict create dir $work] two [string map {@LINE@ {Error: no such device}} $two_ops] {}
+} -returnCodes error -match glob -result {ngspice reported "Error: no such device" on *ngspice_two.err}
+
 # RF BENCH ON THE ATTENUATOR
 # S21 is -6.0206 dB, K 2.125 and mu 4. Attenuator and source both at 290 K
 # make the noise figure equal the loss. Every code gives the same gain, so

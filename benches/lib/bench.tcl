@@ -73,6 +73,7 @@ proc bench::simulate {corner name text outputs} {
     set dir [dict get $corner dir]
     set deck [file join $dir $name.sp]
     set log_path [file join $dir ngspice_$name.log]
+    set err_path [file join $dir ngspice_$name.err]
     foreach file $outputs {
         file delete -force [file join $dir $file]
     }
@@ -82,19 +83,27 @@ proc bench::simulate {corner name text outputs} {
 
     set here [pwd]
     cd $dir
-    set status [catch {exec ngspice -b $deck >$log_path 2>@1} message]
+    # stdout and stderr go to two files: ngspice buffers stdout and not
+    # stderr, so in one file a note can land inside an analysis line.
+    set status [catch {exec ngspice -b $deck >$log_path 2>$err_path} message]
     cd $here
 
-    set handle [open $log_path r]
-    set log_text [read $handle]
-    close $handle
-    if {$status} {
-        error "ngspice failed on $deck ($message), see $log_path"
+    set log_text ""
+    set err_text ""
+    foreach path [list $log_path $err_path] var {log_text err_text} {
+        set handle [open $path r]
+        set $var [read $handle]
+        close $handle
     }
-    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|[Uu]ndefined parameter|is not a valid|Too (few|many) parameters|can't find|not found}
-    foreach line [split $log_text \n] {
-        if {[regexp $pattern $line]} {
-            error "ngspice reported \"[string trim $line]\" on $deck, see $log_path"
+    if {$status} {
+        error "ngspice failed on $deck ($message), see $log_path and $err_path"
+    }
+    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|[Uu]ndefined parameter|is not a valid|Too (few|many) parameters|can't find|not found}
+    foreach text [list $log_text $err_text] path [list $log_path $err_path] {
+        foreach line [split $text \n] {
+            if {[regexp $pattern $line]} {
+                error "ngspice reported \"[string trim $line]\" on $deck, see $path"
+            }
         }
     }
     foreach file $outputs {

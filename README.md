@@ -48,34 +48,36 @@ Every figure in the first table comes from one whole sign-off run, `signoff run 
 
 | Row | Limit | tt, extracted | tt, schematic | Worst corner, extracted |
 |---|---|---|---|---|
-| S21, lowest in band (`gain_typical`, `s21`) | at least 9 dB | 10.84 dB (code 0) | 9.58 dB (code 0) | 8.60 dB at ss_hot (code 7), missed |
-| S21 over 10 mismatch samples (`s21_mismatch`, tt) | at least 9 dB | 10.66 dB (sample 3) | | |
-| S11, highest in band (`s11`) | at most -7 dB | -10.09 dB | | -8.25 dB at ss_hot |
-| Noise figure, highest in band (`nf`) | at most 5.5 dB | 3.89 dB | 4.13 dB | 4.70 dB at ss_hot |
-| Input P-1dB at 6 GHz (`p1db`) | at least -20 dBm | -15.21 dBm (code 0) | | -16.84 dBm at ss_cold (code 1) |
-| Input P-1dB at the kept code (`p1db_fixed_code`) | at least -20 dBm | -15.51 dBm (code 2) | | -17.67 dBm at ss_cold (code 7) |
+| S21, lowest in band (`gain_typical`, `s21`) | at least 9 dB | 11.32 dB (code 0) | 9.37 dB (code 0) | 9.00 dB at ss_hot (code 6) |
+| S21 over 10 mismatch samples (`s21_mismatch`, tt) | at least 9 dB | 11.01 dB (sample 3) | | |
+| S21 at the kept code, 10 samples (`s21_fixed_code_mismatch`) | at least 9 dB | | | 8.91 dB at ss_hot (sample 10, code 7), missed |
+| Kept code, 10 samples (`trim_code_kept_mismatch`) | at most 6 | | | 7 at ss_hot and ss_cold (five samples each), missed |
+| S11, highest in band (`s11`) | at most -7 dB | -10.01 dB | -10.10 dB | -7.88 dB at ss_hot |
+| Noise figure, highest in band (`nf`) | at most 5.5 dB | 3.85 dB | 4.10 dB | 4.73 dB at ss_hot |
+| Input P-1dB at 6 GHz (`p1db`) | at least -20 dBm | -15.43 dBm (code 0) | | -16.82 dBm at ss_cold (code 0) |
+| Input P-1dB at the kept code (`p1db_fixed_code`) | at least -20 dBm | -15.43 dBm (code 0) | | -17.74 dBm at ss_cold (code 6) |
 | Supply power at code 7 (`power`) | at most 20 mW at tt | 14.55 mW | | |
 | Power-down current (`pd_current`) | at most 2 uA at ff_hot | | | 0.229 uA at ff_hot |
-| Wake-up (`wake`) | at most 300 ns | 97.7 ns | | 135.2 ns at ss_cold |
-| Rollett K, 0.1 to 20 GHz (`stability_k`) | above 1 | 11.9 | | 6.99 at ff_cold |
-| Edwards-Sinsky mu, 0.1 to 20 GHz (`stability_mu`) | above 1 | 1.031 | | 1.020 at ff_cold |
+| Wake-up (`wake`) | at most 300 ns | 97.7 ns | | 135.3 ns at ss_cold |
+| Rollett K, 0.1 to 20 GHz (`stability_k`) | above 1 | 11.0 | | 6.01 at ff_cold |
+| Edwards-Sinsky mu, 0.1 to 20 GHz (`stability_mu`) | above 1 | 1.032 | | 1.020 at ff_cold |
 | Stack current after a 10 us supply ramp (`startup`) | at least 1 mA | 2.79 mA | | 1.93 mA at ss_cold |
-| Core gain, S21 at 6 GHz at code 7 (`core_gain`, `signoff/lna_core.toml`) | at least 9 dB | 15.75 dB | | 13.51 dB at ss_hot |
+| Core gain, S21 at 6 GHz at code 7 (`core_gain`, `signoff/lna_core.toml`) | at least 9 dB | 16.01 dB | | 13.82 dB at ss_hot |
 | Model against transistors (`model_agreement`) | at most 0.7 dB | not built | | |
-| Stretch: S21 within 13 +/- 1.8 dB at tt | 11.2 to 14.8 dB | 10.84 to 23.64 dB, missed | | |
-| Stretch: noise figure at tt | at most 4.3 dB | 3.89 dB | | |
+| Stretch: S21 within 13 +/- 1.8 dB at tt | 11.2 to 14.8 dB | 11.32 to 23.79 dB, missed | | |
+| Stretch: noise figure at tt | at most 4.3 dB | 3.85 dB | 4.10 dB | |
 
-S21 at 10.6 GHz sets the lowest in-band gain at every corner of the extracted core. At ss_hot no trim code reaches 9 dB. Code 7 gives 8.60 dB and the ten mismatch samples 8.54 to 8.72 dB, and the ss part keeps code 7 from trim insertion. The three attempts to close this are in `doc/design_notes.rst`, and the rows that it fails stand in `signoff/pending`.
+S21 at 10.6 GHz sets the lowest in-band gain at every corner of the extracted core, and on the schematic, which has no wiring, S21 at 3.1 GHz sets it at tt. Every corner picks and keeps a code of at most 6. Over ten mismatch samples at ss_hot, five parts keep code 7 and two of them give less than 9 dB (8.91 and 8.95 dB), and at ss_cold five parts keep code 7 with 10.41 dB or more. The attempts to close this are in `doc/design_notes.rst`, and the two rows that it fails stand in `signoff/pending`.
 
 Figures at the band edges and the centre, extracted, at the code picked at each corner:
 
 | Corner | S21 3.1 / 6 / 10.6 GHz | S11 3.1 / 6 / 10.6 GHz | NF 3.1 / 6 / 10.6 GHz |
 |---|---|---|---|
-| tt (code 0) | 12.14 / 14.50 / 10.84 dB | -10.09 / -14.46 / -16.64 dB | 3.89 / 3.24 / 3.56 dB |
-| ss_cold (code 1) | 10.72 / 13.73 / 9.24 dB | -10.38 / -18.49 / -15.60 dB | 3.57 / 2.99 / 3.36 dB |
-| ss_hot (code 7) | 10.22 / 13.50 / 8.60 dB | -9.16 / -16.27 / -14.05 dB | 4.70 / 3.96 / 4.53 dB |
-| ff_hot (code 0) | 13.36 / 15.03 / 12.11 dB | -9.67 / -11.77 / -16.75 dB | 4.06 / 3.36 / 3.65 dB |
-| ff_cold (code 0) | 15.61 / 16.47 / 13.68 dB | -9.37 / -10.25 / -15.61 dB | 2.70 / 2.15 / 2.37 dB |
+| tt (code 0) | 11.64 / 14.77 / 11.32 dB | -10.01 / -14.02 / -16.03 dB | 3.85 / 3.19 / 3.52 dB |
+| ss_cold (code 0) | 9.86 / 13.77 / 9.52 dB | -10.48 / -18.94 / -15.12 dB | 3.63 / 3.03 / 3.39 dB |
+| ss_hot (code 6) | 9.55 / 13.66 / 9.00 dB | -9.25 / -16.06 / -13.74 dB | 4.73 / 3.96 / 4.51 dB |
+| ff_hot (code 0) | 12.85 / 15.26 / 12.53 dB | -9.57 / -11.44 / -16.14 dB | 4.02 / 3.32 / 3.61 dB |
+| ff_cold (code 0) | 15.08 / 16.68 / 14.05 dB | -9.26 / -9.98 / -15.15 dB | 2.67 / 2.12 / 2.35 dB |
 
 The stack at code 7, from the `stack` bench of `signoff run signoff/budgets.toml` in the same `.ci/run` (schematic, because the margins are device quantities):
 
@@ -109,9 +111,9 @@ Extracted capacitance of the RF nets, the sum of their capacitors in `build/extr
 
 | Net | RFIN | CGD | G2IN | G2 | CSD | G3 | S3 | RFOUT |
 |---|---|---|---|---|---|---|---|---|
-| Capacitance (fF) | 17.0 | 18.9 | 20.9 | 18.6 | 46.9 | 23.8 | 102.3 | 17.6 |
+| Capacitance (fF) | 17.0 | 18.9 | 20.9 | 18.6 | 29.1 | 20.8 | 102.3 | 17.6 |
 
-The plan allows 30 fF a net. CSD and S3 miss it, mostly through the bottom plates of Cc and Cout. Against the schematic at tt, S21 at 10.6 GHz is 10.84 dB extracted and 14.80 dB schematic, well over the planned 0.5 dB. The noise figure at 10.6 GHz is 3.56 dB extracted against 3.38 dB, within the planned 0.2 dB.
+The plan allows 30 fF a net. S3 misses it, mostly through the bottom plate of Cout. Cc is 1.35 pF, small enough that its bottom plate leaves CSD under 30 fF. Against the schematic at tt on code 0, S21 at 10.6 GHz is 11.32 dB extracted and 14.86 dB schematic, well over the planned 0.5 dB. The noise figure at 10.6 GHz is 3.52 dB extracted against 3.36 dB, within the planned 0.2 dB. The wiring budget stands in `signoff/pending`.
 
 Inner nets of the extracted core keep their schematic names, flattened and in lower case: nets of `lna_core` by their own name (`v(xlna.xcore.vbn)`) and nets inside a block as instance and net (`v(xlna.xcore.xcs_s2)`). Devices are renumbered, so the benches take currents from branches outside the core.
 
@@ -149,4 +151,4 @@ The project needs these tools on the path:
 
 ## Status
 
-The whole circuit is built as transistors, the core is drawn and passes DRC and LVS, and every row is judged on its extraction. The gain at ss_hot misses 9 dB by about 0.4 dB after extraction, so the gain and trim-reach rows stand open there, with the M1 and M4 headroom budgets, the wiring budget and the stretch rows. The real-number model, its planted fault and the datasheet are not built yet. All of these are listed in `signoff/pending`.
+The whole circuit is built as transistors, the core is drawn and passes DRC and LVS, and every row is judged on its extraction. Every binding row holds at every corner without mismatch, and every corner picks and keeps a trim code of at most 6. Over ten mismatch samples at ss_hot two parts fall short of 9 dB at their kept code, by up to 0.09 dB, and half of the samples at both slow corners keep code 7, so those two rows stand open, with the M1 and M4 headroom budgets, the wiring budget, one crossing (`doc/crossings.rst`) and the stretch rows. The real-number model, its planted fault and the datasheet are not built yet. All of these are listed in `signoff/pending`.
