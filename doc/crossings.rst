@@ -59,7 +59,7 @@ The figures of the ``rf``, ``p1db``, ``power``, ``pdown``, ``wake`` and ``startu
 
 Rows that miss at a crossing:
 
-- At ``ss_bcs_hot``, on code 7, the trim legs have 96 mV and the buffer mirror leg 72 mV of VSD - VDSAT against 100 mV (``stack_leg_margin`` and ``bias_leg_margin``, which gate CI at the sign-off corners), and M1 and M4 leave saturation (-24 and -20 mV). The low rsil of best-case passives raises the stack current against the 1.08 V supply. The part itself picks and keeps code 4 there, where S21 is 9.01 dB and every row of ``keawideband`` holds. The case stands in ``signoff/pending``.
+- At ``ss_bcs_hot``, on code 7, the trim legs have 96 mV and the buffer mirror leg 72 mV of VSD - VDSAT against 100 mV (``stack_leg_margin`` and ``bias_leg_margin``, which gate CI at the sign-off corners), and M1 and M4 leave saturation (-24 and -20 mV). The low rsil of best-case passives raises the stack current against the 1.08 V supply. The part itself picks and keeps code 4 there, where S21 is 9.01 dB and every row of ``keawideband`` holds. Three attempts to close the leg margins are in ``doc/design_notes.rst`` ("Mirror legs at the ss_bcs_hot crossing"), and the case stands in ``signoff/pending``.
 - At ``ff_hot_lv`` M1 has 22 mV and M4 32 mV on code 7, and at ``ff_wcs_cold`` both have 89 mV. These are stretch rows of the plan's budgets.
 - The stretch rows ``s21_flat_low``, ``s21_flat_high`` and ``nf_typical`` miss at some crossings. They are judged at tt alone in sign-off.
 

@@ -118,6 +118,17 @@ A fifth step tried two changes, each with ``rf`` at ss_hot on the extraction, wi
 * Cout from 7 pF to 3 pF (45 um square), which takes about half of its bottom plate off S3: 9.03 dB on code 6, 0.02 dB more, while mu fell from 1.050 to 1.010.
 * Cc with its bottom plate on G3 in place of CSD, DRC and LVS clean: 9.02 dB on code 6, 0.01 dB more.
 
+Mirror legs at the ss_bcs_hot crossing
+--------------------------------------
+
+``make crossings`` found the PMOS mirror legs short of their 100 mV budget at ``ss_bcs_hot`` (ss transistors, best-case passives, 1.08 V, 85 C) on code 7: 96 mV for the trim legs in ``stack`` and 72 mV for the buffer mirror leg (XM4 into M4r) in ``bias_gen``, both schematic. The low rsil raises the reference current, and each leg's drain sits at the gate voltage of the NMOS it mirrors into, which the RF device's current density sets. Three attempts were made, each run with ``stack`` and ``bias_gen`` of ``crossings/budgets.toml`` at ``ss_bcs_hot``, ``ss_hot`` and ``ss_cold``, and ``rf`` at ss_hot on the schematic (code 7, where S21 at 10.6 GHz is 12.868 dB before any change):
+
+* Attempt 1. Every PMOS unit of the reference, mirror and trim legs, and its switch, from 3 to 5 um. The trim legs rose to 119 mV and the buffer leg to 95 mV. The larger mirror gives about 2 % more stack current, and M1's margin at ss_hot fell from 42 to 39 mV.
+* Attempt 2. M4 from 128 to 160 um with M4r at 3.26 um (the same 1/49), which lowers VB4. The buffer leg rose to 101 mV and M4's margin at ss_hot from 44 to 66 mV, the trim legs stayed at 96 mV, and S21 at 10.6 GHz at ss_hot fell by 0.08 dB.
+* Attempt 3. Both together: the trim legs 119 mV and the buffer leg 124 mV at ``ss_bcs_hot``, every gating budget row still met at tt, ss_hot, ss_cold and ff_hot (ff_cold was not run), and S21 at 10.6 GHz at ss_hot 0.035 dB lower.
+
+None was kept. Attempt 3 meets both budgets at the crossing, but costs gain at ss_hot, where the mismatch rows already miss, and needs a redrawn bias cell and output row. The part at this crossing picks and keeps code 4 (``rf``, extracted), below the code 7 that the budgets are judged at, and every row of ``keawideband`` holds there. The case stays in ``signoff/pending``.
+
 Analysis count broken by a note on stderr
 -----------------------------------------
 

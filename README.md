@@ -69,6 +69,24 @@ Every figure in the first table comes from one whole sign-off run, `signoff run 
 
 S21 at 10.6 GHz sets the lowest in-band gain at every corner of the extracted core, and on the schematic, which has no wiring, S21 at 3.1 GHz sets it at tt. Every corner picks and keeps a code of at most 6. Over ten mismatch samples at ss_hot, five parts keep code 7 and two of them give less than 9 dB (8.91 and 8.95 dB), and at ss_cold five parts keep code 7 with 10.41 dB or more. The attempts to close this are in `doc/design_notes.rst`, and the two rows that it fails stand in `signoff/pending`.
 
+Every row judged at the five corners, extracted, from the same `.ci/run` (`core_gain` from its run of `signoff/lna_core.toml`):
+
+| Row | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| S21, lowest in band (`s21`) | dB | 11.32 | 9.52 | 9.00 | 12.53 | 14.05 |
+| S21 at the kept code (`s21_fixed_code`) | dB | 11.32 | 10.55 | 9.00 | 12.53 | 14.05 |
+| S11, highest in band (`s11`) | dB | -10.01 | -9.61 | -7.88 | -9.57 | -9.26 |
+| Noise figure, highest in band (`nf`) | dB | 3.85 | 3.63 | 4.73 | 4.02 | 2.67 |
+| Input P-1dB (`p1db`) | dBm | -15.43 | -16.82 | -16.40 | -15.60 | -15.71 |
+| Input P-1dB at the kept code (`p1db_fixed_code`) | dBm | -15.43 | -17.74 | -16.40 | -15.60 | -15.71 |
+| Rollett K (`stability_k`) | | 11.00 | 14.55 | 11.24 | 9.19 | 6.01 |
+| mu (`stability_mu`) | | 1.032 | 1.045 | 1.050 | 1.023 | 1.020 |
+| Wake-up (`wake`) | ns | 97.7 | 135.3 | 130.8 | 71.6 | 71.8 |
+| Stack current after start-up (`startup`) | mA | 2.79 | 1.93 | 2.06 | 3.88 | 3.80 |
+| Core gain at 6 GHz, code 7 (`core_gain`) | dB | 16.01 | 15.19 | 13.82 | 16.30 | 17.69 |
+| Code picked (`trim_code_picked`) | | 0 | 0 | 6 | 0 | 0 |
+| Code kept (`trim_code_kept`) | | 0 | 6 | 6 | 0 | 0 |
+
 Figures at the band edges and the centre, extracted, at the code picked at each corner:
 
 | Corner | S21 3.1 / 6 / 10.6 GHz | S11 3.1 / 6 / 10.6 GHz | NF 3.1 / 6 / 10.6 GHz |
@@ -147,7 +165,7 @@ The project needs these tools on the path:
 | `make coil-search` | S21 and S11 at tt for 300 coil sets, outside CI, recorded in `doc/design_notes.rst` |
 | `make test` | the Tcl tests, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs make and Tcl from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 11 min 2 s on a clean clone of this release, with CI=true and an empty HOME: the layout, 94 Tcl tests, and the three configurations (`budgets` PASS, `keawideband` OPEN with 17 of 24 rows met and every failing row on the pending list, `lna_core` PASS). The `p1db` bench was the longest, at about 8 minutes for a corner where two codes differ.
+`.ci/run` installs make and Tcl from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 4 min 27 s on a clean clone of this release, with CI=true and an empty HOME: the layout, 96 Tcl tests, and the three configurations (`budgets` PASS, `keawideband` OPEN with 21 of 24 rows met and every failing row on the pending list, `lna_core` PASS). In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 3 to 7 s a corner or sample, `p1db` 111 to 118 s a corner and 222 s at ss_cold, where the kept code differs from the picked one, `wake` 16 to 18 s, `power` 11 s, `startup` and `pdown` 7 s.
 
 ## Status
 
