@@ -83,14 +83,15 @@ proc run_search {} {
         incr index
     }
 
+    set ranked [lsort -real -index 7 $rows]
     set table [open [file join $dir coil_search.txt] w]
     puts $table "# lin_nh lcg_nh lpk_nh lcs_nh s21_min_db s21_max_db s11_max_db distance_db, best first"
-    foreach row [lsort -real -index 7 $rows] {
+    foreach row $ranked {
         puts $table [format "%.2f %.2f %.2f %.2f %.3f %.3f %.3f %.3f" {*}$row]
     }
     close $table
 
-    set best [lindex [lsort -real -index 7 $rows] 0]
+    set best [lindex $ranked 0]
     bench::note "[llength $rows] candidates, table in coil_search.txt"
     foreach name {lin_nh lcg_nh lpk_nh lcs_nh s21_min_db s21_max_db s11_max_db distance_db} value $best {
         bench::figure best_$name %.3f $value
