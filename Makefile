@@ -1,12 +1,13 @@
 CONFIG := signoff/keawideband.toml
 BUDGETS := signoff/budgets.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rf p1db power pdown wake startup
+CROSSING_BENCHES := rf p1db power pdown wake startup
+BENCHES := $(CROSSING_BENCHES) model
 BUDGET_BENCHES := stack bias_gen
 CORNER ?= tt
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold
 
-.PHONY: all benches test unit signoff layout layout-plot crossings coil-search $(BENCHES) $(BUDGET_BENCHES)
+.PHONY: all benches test unit signoff layout layout-plot crossings coil-search records iip3 plots $(BENCHES) $(BUDGET_BENCHES)
 
 # BENCHES AT ONE CORNER
 all: benches
@@ -44,7 +45,7 @@ layout-plot: layout
 # Outside CI. Each bench runs once at the added corners only, without mismatch samples.
 crossings:
 	@status=0; \
-	signoff sim crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/keawideband || status=1; \
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/keawideband || status=1; \
 	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/budgets || status=1; \
 	tclsh crossings/table.tcl build/crossings > build/crossings/table.rst || status=1; \
 	exit $$status
@@ -53,3 +54,28 @@ crossings:
 # Run outside CI; results are recorded in doc/design_notes.rst.
 coil-search:
 	signoff sim sweeps/coils.toml coil_search --corner tt
+
+# RECORDS
+# Too long for CI. Each writes its results, failures too, into a section of
+# the datasheet, with the command and the date of the run.
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+IIP3_CORNERS := tt,ss_hot,ss_cold
+
+records:
+	@status=0; \
+	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j 5 --out build/records/model || status=1; \
+	tclsh records/model_records.tcl build/records/model "make records" > doc/records_model.rst || status=1; \
+	exit $$status
+
+iip3:
+	@status=0; \
+	signoff sim records/records.toml iip3 --corner $(IIP3_CORNERS) --samples 0 -j 3 --out build/records/iip3 || status=1; \
+	tclsh records/iip3_table.tcl build/records/iip3 "make iip3" > doc/records_iip3.rst || status=1; \
+	exit $$status
+
+# DATASHEET PLOTS
+# From a whole sign-off run of keawideband and the model records (Debian
+# package gnuplot-nox).
+SIGNOFF_RUN ?= build/signoff/keawideband
+plots:
+	gnuplot -e "run='$(SIGNOFF_RUN)'; records='build/records/model'" doc/plots.gp

@@ -1,28 +1,17 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
-source [file join [file dirname [file normalize [info script]]] lib compression.tcl]
+source [file join [file dirname [file normalize [info script]]] lib tone.tcl]
 
 namespace eval p1db {
-    variable frequency 6e9
     variable low_dbm -36.0
     variable high_dbm 4.0
     variable runs 6             ;# transients for each code, about 8 times dearer once extracted
-    # The window opens at 3 ns and holds 18 cycles, well inside Rb Cc (about
-    # 14 ns) and Rb1 Cb1 (about 9.5 ns). The gate networks sit on their bypass
-    # capacitors and do not drift under the tone: P-1dB from this window is
-    # within 0.06 dB of one at 24 to 30 ns, so the extracted runs stop at 6 ns.
-    variable stop 6e-9
-    variable window_start 3e-9
-    variable save_start 2.5e-9
-    variable max_step 1.6667e-12
-    variable count 0
 }
 
 # SMALL SIGNAL
 # S21 at 6 GHz from .sp at each listed code, in one ngspice process.
 proc p1db::small_signal {corner gains codes} {
-    variable frequency
     set control {}
     set outputs {}
     foreach code $codes {
@@ -36,46 +25,18 @@ proc p1db::small_signal {corner gains codes} {
     foreach code $codes {
         set sparameters [rf::read_sparameters [file join [dict get $corner dir] small_$code.txt] s_2_1]
         bench::check_same_sample $gains $code $sparameters
-        set gain [rf::db20 [rf::spot [dict get $sparameters s_2_1] [dict get $sparameters frequency] $frequency]]
+        set gain [rf::db20 [rf::spot [dict get $sparameters s_2_1] [dict get $sparameters frequency] $tone::frequency]]
         bench::note [format "code %d: S21 at 6 GHz from .sp %.4f dB" $code $gain]
         dict set result $code $gain
     }
     return $result
 }
 
-# One transient at one input level, in its own ngspice process on the same
-# circuit text, so the mismatch sample stays the same.
-proc p1db::measure {corner code gains dbm} {
-    variable frequency
-    variable stop
-    variable window_start
-    variable save_start
-    variable max_step
-    variable count
-    incr count
-    set emf [compression::emf_peak $dbm]
-    set name tran_$count
-    set control [list [bench::trim_lines $code [dict get $corner vdd]] [bench::port_lines] \
-        "sp lin 76 3.1e9 10.6e9 0" "wrdata ${name}_sp.txt s_2_1" \
-        [bench::source_lines] "alter @vsource\[sin\] = \[ 0 $emf $frequency \]" \
-        "option method = gear reltol = 1e-4" "save v(rfout)" \
-        "tran 1p $stop $save_start $max_step" "wrdata $name.txt v(rfout)"]
-    bench::simulate $corner $name [bench::deck $corner "* keawideband p1db testbench" [join $control \n]] \
-        [list ${name}_sp.txt $name.txt]
-
-    set dir [dict get $corner dir]
-    bench::check_same_sample $gains $code [rf::read_sparameters [file join $dir ${name}_sp.txt] s_2_1]
-    set gain [compression::transient_gain [file join $dir $name.txt] v(rfout) $frequency $window_start $stop $emf]
-    bench::note [format "run %d: code %d, %.3f dBm in, EMF %.5f V peak, S21 at 6 GHz %.4f dB" \
-        $count $code $dbm $emf $gain]
-    return $gain
-}
-
 proc p1db::bisect {corner code gains small_gain} {
     variable low_dbm
     variable high_dbm
     variable runs
-    set result [compression::search [list p1db::measure $corner $code $gains] $small_gain $low_dbm $high_dbm $runs]
+    set result [compression::search [list tone::gain $corner $code $gains] $small_gain $low_dbm $high_dbm $runs]
     foreach point [dict get $result points] {
         bench::note [format "code %d, %.3f dBm: %.4f dB, compression %.4f dB" $code {*}$point]
     }

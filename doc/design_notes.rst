@@ -133,3 +133,13 @@ Analysis count broken by a note on stderr
 -----------------------------------------
 
 The first ``.ci/run`` of the circuit above lost one ``rf`` run of thirty (ss_cold, sample 5) with "ngspice reported 17 analyses, not 18". The bench wrote ngspice's standard output and standard error into one file. ngspice buffers the first and not the second, so a gmin-stepping note landed inside a "Doing analysis at TEMP" line and hid it from the count. The two streams now go to two files, the count reads standard output alone, and the error scan reads both. The same scan looked for lines opening with Error or Fatal with ``\b``, which in Tcl's regular expressions is a backspace and not a word boundary, so such lines were caught only where another pattern matched. It now uses ``\y``. The tests ``bench-simulate-streams`` and ``bench-simulate-stderr-error`` run both cases. The sample rerun alone (``signoff sim signoff/keawideband.toml rf --corner ss_cold --samples 5``) gave samples 1 to 4 as before and sample 5 its figures.
+
+Model table across the gain peak
+--------------------------------
+
+The first model tables held only the 0.5 GHz grid from 3.0 to 11.0 GHz. The records run then put the lowest input P-1dB of the band at 4.0 GHz, -23.3 dBm at tt and -23.8 dBm at ff_cold (model). The gain peaks at 3.8 GHz, between two grid points, and the linear interpolation in dB read 0.8 dB under the peak at tt and 1.7 dB under it at ff_cold (23.0 against 23.8 dB and 25.7 against 27.4 dB, from the rf bench's S-parameters of the CI run). Because the model compresses at one output level, its P-1dB at the peak read high by as much. The model bench now keeps every 0.1 GHz point below 4.5 GHz as well, and 6.0 GHz stays out. The lowest figure moved to 3.8 GHz, -24.0 dBm at tt and -25.5 dBm at ff_cold (``make records``, model), and S21 at 6 GHz and the agreement did not change.
+
+Testbench that Debian's Icarus could not build
+----------------------------------------------
+
+The model first compiled with Icarus 13 alone. Icarus 12, the version that Debian serves and ``.ci/run`` installs, stopped on a ``return`` inside a task and on ``$fgets`` into a string. The parser now wraps the record in an ``if``, and it reads each line into a 1024-byte vector that it turns into a string. ``tests/model.test`` passes with either version first on the path.

@@ -1,0 +1,356 @@
+set corners {tt ss_hot ss_cold}
+set figure_names {code iip3_dbm oip3_dbm im3_slope fundamental_slope floor_margin_db}
+set slope_min 2.7
+set slope_max 3.3
+set floor_margin_db 20.0
+set p1db_dbm -17.74
+set p1db_corner ss_cold
+
+# ROWS OF VALUES.CSV
+array set rows {
+    code iip3_code
+    iip3_dbm iip3
+    oip3_dbm oip3
+    im3_slope im3_slope
+    fundamental_slope fundamental_slope
+    floor_margin_db iip3_floor_margin
+}
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc number {text} {
+    return [expr {[string is double -strict $text] && ![catch {expr {abs($text) < 1e300}} finite] && $finite}]
+}
+
+proc read_values {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not begin with the line row,where,value,unit,netlist"
+    }
+    set values [dict create]
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![number [lindex $fields 2]]} {
+            error "$path line $line_number is garbled: $line"
+        }
+        dict set values [lindex $fields 0] [lindex $fields 1] [lindex $fields 2]
+    }
+    return $values
+}
+
+# CORNER RUN
+# Everything that the bench left in one corner's folder. A problem means the
+# corner has no result, a failure that the record fails there.
+proc read_corner {dir corner values} {
+    global figure_names rows slope_min slope_max floor_margin_db
+    set result [dict create corner $corner problems {} failures {} levels {} sides {} figures {}]
+    if {![file isdirectory $dir]} {
+        dict lappend result problems "there is no run folder $dir"
+        return $result
+    }
+
+    # Extracted netlist
+    set netlist [file join $dir cells.spice]
+    if {![file readable $netlist]} {
+        dict lappend result problems "there is no netlist cells.spice in $dir"
+    } elseif {![regexp {(?n)^\* lna_core, extracted by } [read_text $netlist]]} {
+        dict lappend result problems "cells.spice in $dir does not hold the extracted lna_core"
+    }
+
+    # Bench log
+    set log_path [file join $dir iip3.log]
+    if {![file readable $log_path]} {
+        dict lappend result problems "there is no bench log iip3.log in $dir"
+        return $result
+    }
+    set n {-?[0-9.]+(?:e[-+]?[0-9]+)?}
+    foreach line [split [read_text $log_path] \n] {
+        if {[regexp {^error: (.*)$} $line -> message]} {
+            dict lappend result problems "the bench stopped with \"$message\""
+        } elseif {[regexp {^FAIL: (.*)$} $line -> message]} {
+            dict lappend result failures $message
+        } elseif {[regexp "^corner \\S+, ($n) V, ($n) C" $line -> vdd temp]} {
+            dict set result vdd $vdd
+            dict set result temp $temp
+        } elseif {[regexp {^corner pick: code ([0-9]+), .*, (meets 9 dB|no code meets 9 dB)$} $line -> code met]} {
+            dict set result pick_code $code
+            dict set result met [expr {$met eq "meets 9 dB"}]
+        } elseif {[regexp {^tones (.*) GHz, third-order products (.*) GHz, floor read at (.*) GHz$} $line -> tones products floors]} {
+            dict set result tones $tones
+            dict set result products [split [string map {" and " |} $products] |]
+            dict set result floor_frequencies $floors
+        } elseif {[regexp {^window (.*) ns, maximum step (.*) ps, options (.*)$} $line -> window step options]} {
+            dict set result window $window
+            dict set result step $step
+            dict set result options $options
+        } elseif {[regexp "^level ($n) dBm: tones out ($n) ($n) dBm, products out ($n) ($n) dBm, floor (.*) dBm$" \
+                $line -> dbm tone_low tone_high product_low product_high floor]} {
+            dict lappend result levels [list $dbm $tone_low $tone_high $product_low $product_high $floor]
+        } elseif {[regexp "^check: at ($n) dBm a maximum step of ($n) ps and options (.*) move the products by ($n) and ($n) dB$" \
+                $line -> dbm step options move_low move_high]} {
+            dict set result check [list $dbm $step $options $move_low $move_high]
+        } elseif {[regexp "^(low|high) side: IM3 slope ($n), IIP3 ($n) dBm and OIP3 ($n) dBm" \
+                $line -> side slope iip3 oip3]} {
+            dict set result sides $side [list $slope $iip3 $oip3]
+        }
+    }
+    if {[llength [dict get $result levels]] < 3} {
+        dict lappend result problems "the bench log holds [llength [dict get $result levels]] tone levels, not three or more"
+    }
+    set labels {low high}
+    if {[dict exists $result products]} {
+        set labels [lmap product [dict get $result products] {format "%s GHz" $product}]
+    }
+    foreach side {low high} label $labels {
+        if {![dict exists $result sides $side]} {
+            dict lappend result problems "the bench log holds no IM3 slope for the $label product"
+        }
+    }
+
+    # Figures, as the bench printed them and as signoff recorded them
+    set command_path [file join $dir command.log]
+    set printed [dict create]
+    if {![file readable $command_path]} {
+        dict lappend result problems "there is no command.log in $dir"
+    } else {
+        foreach line [split [read_text $command_path] \n] {
+            if {[regexp {^([a-z0-9_]+) = (\S+)$} [string trim $line] -> name value]} {
+                dict set printed $name $value
+            }
+        }
+    }
+    foreach name $figure_names {
+        if {![dict exists $printed $name] || ![number [dict get $printed $name]]} {
+            dict lappend result problems "the bench printed no figure $name"
+            continue
+        }
+        set value [dict get $printed $name]
+        if {![dict exists $values $rows($name) $corner]} {
+            dict lappend result problems "values.csv has no row $rows($name) at $corner"
+        } elseif {[dict get $values $rows($name) $corner] != $value} {
+            dict lappend result problems "values.csv gives $rows($name) = [dict get $values $rows($name) $corner], the bench printed $value"
+        }
+        dict set result figures $name $value
+    }
+
+    # Limits of the record
+    # The bench logs each failure. The figures are checked again, so a figure
+    # out of its limits fails the corner even where the log is silent.
+    set figures [dict get $result figures]
+    set logged [join [dict get $result failures] \n]
+    if {[dict exists $figures im3_slope] && ![string match "*IM3 slope*" $logged]} {
+        set slope [dict get $figures im3_slope]
+        if {$slope < $slope_min || $slope > $slope_max} {
+            dict lappend result failures [format "the IM3 slope %.3f is outside %.1f to %.1f" $slope $slope_min $slope_max]
+        }
+    }
+    if {[dict exists $figures floor_margin_db] && ![string match "*floor*" $logged]
+            && [dict get $figures floor_margin_db] < $floor_margin_db} {
+        dict lappend result failures [format "the floor is %.2f dB under the smallest product, not %.1f dB" \
+            [dict get $figures floor_margin_db] $floor_margin_db]
+    }
+    return $result
+}
+
+# RST
+proc table {header rows} {
+    puts ".. list-table::"
+    puts "   :header-rows: 1"
+    puts ""
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            puts [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    puts ""
+}
+
+proc heading {text mark} {
+    puts $text
+    puts [string repeat $mark [string length $text]]
+    puts ""
+}
+
+proc paragraph {text} {
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 100} {
+            puts $line
+            set line $word
+        } else {
+            set line [expr {$line eq "" ? $word : "$line $word"}]
+        }
+    }
+    puts $line
+    puts ""
+}
+
+proc bullets {title items} {
+    puts $title
+    puts ""
+    foreach item $items {
+        puts "- $item"
+    }
+    puts ""
+}
+
+proc figure {result name} {
+    if {[dict exists $result figures $name]} {
+        return [dict get $result figures $name]
+    }
+    return "none"
+}
+
+proc status {result} {
+    if {[llength [dict get $result problems]]} {
+        return "no result"
+    }
+    if {[llength [dict get $result failures]]} {
+        return "failed"
+    }
+    return "passed"
+}
+
+# MAIN
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh records/iip3_table.tcl RUN_DIR COMMAND"
+    exit 2
+}
+lassign $argv build command
+set spec [file join $build spec]
+set values_path [file join $spec values.csv]
+
+set values [dict create]
+set general {}
+if {![file readable $values_path]} {
+    lappend general "signoff left no $values_path"
+    set date "an unknown date"
+} else {
+    set date [clock format [file mtime $values_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    if {[catch {read_values $values_path} message]} {
+        lappend general $message
+    } else {
+        set values $message
+    }
+}
+
+# The listed corners come first, then any other that the folder holds.
+set run_corners $corners
+foreach path [lsort [glob -nocomplain -types d -directory [file join $spec iip3] *]] {
+    if {[file tail $path] ni $run_corners} {
+        lappend run_corners [file tail $path]
+    }
+}
+set results [lmap corner $run_corners {read_corner [file join $spec iip3 $corner] $corner $values}]
+
+# The setup is taken from the first corner that logged it.
+set setup {}
+foreach result $results {
+    if {[dict exists $result tones] && [dict exists $result window] && [llength [dict get $result levels]]} {
+        set setup $result
+        break
+    }
+}
+set products {low high}
+if {$setup ne ""} {
+    set products [dict get $setup products]
+}
+
+puts ".. Generated by records/iip3_table.tcl from make iip3. Edits are lost on the next run."
+puts ""
+heading "Two-tone IIP3 at 6 GHz" ~
+
+paragraph "We measure the third-order intercept of the extracted core (lna_core as extracted by Magic, with
+    its parasitic capacitance) in transient runs with two equal tones through the 50 ohm source into the
+    50 ohm load. Every figure in this section comes from the extracted layout. The trim search picks the
+    code at each corner, and the tones run at that code. This run was made with ``$command`` on $date."
+if {$setup ne ""} {
+    set levels [lmap level [dict get $setup levels] {format %.0f [lindex $level 0]}]
+    set top [tcl::mathfunc::max {*}$levels]
+    paragraph "The tones are at [dict get $setup tones] GHz, each at [join $levels {, }] dBm of available
+        power. The highest level is [format %.1f [expr {$p1db_dbm - $top}]] dB under the lowest extracted
+        P-1dB of the datasheet ($p1db_dbm dBm at $p1db_corner). The third-order
+        products are read at [join $products { and }] GHz and the numerical floor at
+        [dict get $setup floor_frequencies] GHz, over whole cycles from [dict get $setup window] ns. The
+        runs use a maximum step of [dict get $setup step] ps and the options ``[dict get $setup options]``."
+    paragraph "IIP3 and OIP3 are taken at the lowest level, and the product that gives the lower IIP3
+        stands. The record fails at a corner where an IM3 slope is outside $slope_min to $slope_max, or
+        where the floor is less than [format %.0f $floor_margin_db] dB under the smallest product."
+} else {
+    paragraph "No corner logged its tones and levels, so the setup of this run is unknown."
+}
+
+# SUMMARY
+heading "Results" ^
+set summary {}
+foreach result $results {
+    set slopes [lmap side {low high} {
+        expr {[dict exists $result sides $side] ? [lindex [dict get $result sides $side] 0] : "none"}}]
+    lappend summary [list [dict get $result corner] [figure $result code] [figure $result fundamental_slope] \
+        [join $slopes " / "] [figure $result iip3_dbm] [figure $result oip3_dbm] \
+        [figure $result floor_margin_db] [status $result]]
+}
+table [list Corner Code {Fundamental slope} "IM3 slope ([join $products { / }] GHz)" {IIP3 (dBm)} {OIP3 (dBm)} \
+    {Floor margin (dB)} Result] $summary
+
+# EACH CORNER
+set failed 0
+foreach result $results {
+    set corner [dict get $result corner]
+    heading $corner ^
+    set text ""
+    if {[dict exists $result vdd]} {
+        append text "The corner runs at [dict get $result vdd] V and [dict get $result temp] C."
+    }
+    if {[dict exists $result pick_code]} {
+        append text " The trim search picks code [dict get $result pick_code]"
+        append text [expr {[dict get $result met] ? ", which meets 9 dB." : ", the highest gain, because no code meets 9 dB."}]
+    }
+    if {[dict exists $result check]} {
+        lassign [dict get $result check] dbm step options move_low move_high
+        append text " A second run at [format %.0f $dbm] dBm with a maximum step of $step ps and the options\
+            ``$options`` moves the products by $move_low and $move_high dB."
+    }
+    if {$text ne ""} {
+        paragraph $text
+    }
+
+    if {[llength [dict get $result levels]]} {
+        set level_rows {}
+        foreach level [dict get $result levels] {
+            lassign $level dbm tone_low tone_high product_low product_high floor
+            lappend level_rows [list $dbm "$tone_low / $tone_high" "$product_low / $product_high" [join $floor " / "]]
+        }
+        table {{Each tone in (dBm)} {Tones out (dBm)} {Products out (dBm)} {Floor (dBm)}} $level_rows
+    }
+    if {[dict size [dict get $result sides]] == 2} {
+        set side_rows {}
+        foreach side {low high} product $products {
+            lassign [dict get $result sides $side] slope iip3 oip3
+            lappend side_rows [list "$product GHz" $slope $iip3 $oip3]
+        }
+        table {Product {IM3 slope} {IIP3 (dBm)} {OIP3 (dBm)}} $side_rows
+    }
+
+    foreach {key title} [list problems "There is no result at $corner:" failures "The record fails at $corner:"] {
+        if {[llength [dict get $result $key]]} {
+            bullets $title [dict get $result $key]
+            set failed 1
+        }
+    }
+}
+if {[llength $general]} {
+    heading "Run" ^
+    bullets "The run is incomplete:" $general
+    set failed 1
+}
+exit $failed

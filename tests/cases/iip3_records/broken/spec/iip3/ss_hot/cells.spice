@@ -1,0 +1,2 @@
+* The cells of bench iip3
+* lna_core, extracted by Magic

@@ -44,60 +44,23 @@ Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `a
 
 ## Results
 
-Every figure in the first table comes from one whole sign-off run, `signoff run signoff/keawideband.toml`, made by `.ci/run` on a clean clone of this release. That configuration simulates the extraction of the drawn core (capacitance only) with the four Q = 10 coils around it. The schematic column is `signoff sim signoff/keawideband.toml BENCH --corner tt --schematic`, the same benches on the five block files, which carry no wire loads. Gain rows are after trim. What is not met at every corner stands in `signoff/pending`.
+`doc/datasheet.rst` holds every row with its limit and its figure at every corner, from the extracted core with the schematic beside it at tt, the model's figures and agreement, the records, and the plots. Each of its figures names the run that made it. The summary below is the worst corner of each binding row, extracted, from `signoff run signoff/keawideband.toml` in `.ci/run` on a clean clone of commit 50f3a1e (the model rows from `make records`, which runs the same `model` bench on the extracted core).
 
-| Row | Limit | tt, extracted | tt, schematic | Worst corner, extracted |
-|---|---|---|---|---|
-| S21, lowest in band (`gain_typical`, `s21`) | at least 9 dB | 11.32 dB (code 0) | 9.37 dB (code 0) | 9.00 dB at ss_hot (code 6) |
-| S21 over 10 mismatch samples (`s21_mismatch`, tt) | at least 9 dB | 11.01 dB (sample 3) | | |
-| S21 at the kept code, 10 samples (`s21_fixed_code_mismatch`) | at least 9 dB | | | 8.91 dB at ss_hot (sample 10, code 7), missed |
-| Kept code, 10 samples (`trim_code_kept_mismatch`) | at most 6 | | | 7 at ss_hot and ss_cold (five samples each), missed |
-| S11, highest in band (`s11`) | at most -7 dB | -10.01 dB | -10.10 dB | -7.88 dB at ss_hot |
-| Noise figure, highest in band (`nf`) | at most 5.5 dB | 3.85 dB | 4.10 dB | 4.73 dB at ss_hot |
-| Input P-1dB at 6 GHz (`p1db`) | at least -20 dBm | -15.43 dBm (code 0) | | -16.82 dBm at ss_cold (code 0) |
-| Input P-1dB at the kept code (`p1db_fixed_code`) | at least -20 dBm | -15.43 dBm (code 0) | | -17.74 dBm at ss_cold (code 6) |
-| Supply power at code 7 (`power`) | at most 20 mW at tt | 14.55 mW | | |
-| Power-down current (`pd_current`) | at most 2 uA at ff_hot | | | 0.229 uA at ff_hot |
-| Wake-up (`wake`) | at most 300 ns | 97.7 ns | | 135.3 ns at ss_cold |
-| Rollett K, 0.1 to 20 GHz (`stability_k`) | above 1 | 11.0 | | 6.01 at ff_cold |
-| Edwards-Sinsky mu, 0.1 to 20 GHz (`stability_mu`) | above 1 | 1.032 | | 1.020 at ff_cold |
-| Stack current after a 10 us supply ramp (`startup`) | at least 1 mA | 2.79 mA | | 1.93 mA at ss_cold |
-| Core gain, S21 at 6 GHz at code 7 (`core_gain`, `signoff/lna_core.toml`) | at least 9 dB | 16.01 dB | | 13.82 dB at ss_hot |
-| Model against transistors (`model_agreement`) | at most 0.7 dB | not built | | |
-| Stretch: S21 within 13 +/- 1.8 dB at tt | 11.2 to 14.8 dB | 11.32 to 23.79 dB, missed | | |
-| Stretch: noise figure at tt | at most 4.3 dB | 3.85 dB | 4.10 dB | |
+| Row | Limit | Worst corner, extracted |
+|---|---|---|
+| S21, lowest in band, after trim | at least 9 dB | 9.00 dB at ss_hot (code 6) |
+| S11, highest in band | at most -7 dB | -7.88 dB at ss_hot |
+| Noise figure, highest in band | at most 5.5 dB | 4.73 dB at ss_hot |
+| Input P-1dB at 6 GHz, kept code | at least -20 dBm | -17.74 dBm at ss_cold (code 6) |
+| Supply power, code 7 | at most 20 mW at tt | 14.55 mW |
+| Power-down current | at most 2 uA at ff_hot | 0.229 uA |
+| Wake-up | at most 300 ns | 135.3 ns at ss_cold |
+| K and mu, 0.1 to 20 GHz | above 1 | 6.01 and 1.020 at ff_cold |
+| Model against transistors, S21 at 6 GHz | at most 0.7 dB | 0.140 dB at ff_cold |
+| S21 at the kept code, 10 mismatch samples | at least 9 dB | 8.91 dB at ss_hot, missed |
+| Kept code, 10 mismatch samples | at most 6 | 7 at ss_hot and ss_cold, missed |
 
-S21 at 10.6 GHz sets the lowest in-band gain at every corner of the extracted core, and on the schematic, which has no wiring, S21 at 3.1 GHz sets it at tt. Every corner picks and keeps a code of at most 6. Over ten mismatch samples at ss_hot, five parts keep code 7 and two of them give less than 9 dB (8.91 and 8.95 dB), and at ss_cold five parts keep code 7 with 10.41 dB or more. The attempts to close this are in `doc/design_notes.rst`, and the two rows that it fails stand in `signoff/pending`.
-
-Every row judged at the five corners, extracted, from the same `.ci/run` (`core_gain` from its run of `signoff/lna_core.toml`):
-
-| Row | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| S21, lowest in band (`s21`) | dB | 11.32 | 9.52 | 9.00 | 12.53 | 14.05 |
-| S21 at the kept code (`s21_fixed_code`) | dB | 11.32 | 10.55 | 9.00 | 12.53 | 14.05 |
-| S11, highest in band (`s11`) | dB | -10.01 | -9.61 | -7.88 | -9.57 | -9.26 |
-| Noise figure, highest in band (`nf`) | dB | 3.85 | 3.63 | 4.73 | 4.02 | 2.67 |
-| Input P-1dB (`p1db`) | dBm | -15.43 | -16.82 | -16.40 | -15.60 | -15.71 |
-| Input P-1dB at the kept code (`p1db_fixed_code`) | dBm | -15.43 | -17.74 | -16.40 | -15.60 | -15.71 |
-| Rollett K (`stability_k`) | | 11.00 | 14.55 | 11.24 | 9.19 | 6.01 |
-| mu (`stability_mu`) | | 1.032 | 1.045 | 1.050 | 1.023 | 1.020 |
-| Wake-up (`wake`) | ns | 97.7 | 135.3 | 130.8 | 71.6 | 71.8 |
-| Stack current after start-up (`startup`) | mA | 2.79 | 1.93 | 2.06 | 3.88 | 3.80 |
-| Core gain at 6 GHz, code 7 (`core_gain`) | dB | 16.01 | 15.19 | 13.82 | 16.30 | 17.69 |
-| Code picked (`trim_code_picked`) | | 0 | 0 | 6 | 0 | 0 |
-| Code kept (`trim_code_kept`) | | 0 | 6 | 6 | 0 | 0 |
-
-Figures at the band edges and the centre, extracted, at the code picked at each corner:
-
-| Corner | S21 3.1 / 6 / 10.6 GHz | S11 3.1 / 6 / 10.6 GHz | NF 3.1 / 6 / 10.6 GHz |
-|---|---|---|---|
-| tt (code 0) | 11.64 / 14.77 / 11.32 dB | -10.01 / -14.02 / -16.03 dB | 3.85 / 3.19 / 3.52 dB |
-| ss_cold (code 0) | 9.86 / 13.77 / 9.52 dB | -10.48 / -18.94 / -15.12 dB | 3.63 / 3.03 / 3.39 dB |
-| ss_hot (code 6) | 9.55 / 13.66 / 9.00 dB | -9.25 / -16.06 / -13.74 dB | 4.73 / 3.96 / 4.51 dB |
-| ff_hot (code 0) | 12.85 / 15.26 / 12.53 dB | -9.57 / -11.44 / -16.14 dB | 4.02 / 3.32 / 3.61 dB |
-| ff_cold (code 0) | 15.08 / 16.68 / 14.05 dB | -9.26 / -9.98 / -15.15 dB | 2.67 / 2.12 / 2.35 dB |
-
-The stack at code 7, from the `stack` bench of `signoff run signoff/budgets.toml` in the same `.ci/run` (schematic, because the margins are device quantities):
+The stack at code 7, from the `stack` bench of `signoff run signoff/budgets.toml` in that `.ci/run` (schematic, because the margins are device quantities):
 
 | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -153,6 +116,8 @@ The project needs these tools on the path:
 - ngspice 45 with OSDI and the IHP SG13G2 kit under `$PDK_ROOT`.
 - Magic 8.3 for the layout, with the kit's KLayout and netgen decks that `signoff` runs.
 - tclsh 8.6 with tcltest, and GNU make.
+- Icarus Verilog (`iverilog -g2012`, `vvp`) for the model. This machine has Icarus 13 first on the path, and the model and its testbench also compile and pass with Debian's Icarus 12, which `.ci/run` installs.
+- gnuplot for the datasheet plots (Debian's gnuplot-nox, with its pngcairo terminal), outside CI.
 
 | Command | Does |
 |---|---|
@@ -163,10 +128,21 @@ The project needs these tools on the path:
 | `make layout-plot` | `doc/lna_core_layout.png` from the built GDS (needs Debian's xvfb and netpbm) |
 | `make crossings` | every bench once at the crossings of `crossings/corners.toml`, outside CI, recorded in `doc/crossings.rst` |
 | `make coil-search` | S21 and S11 at tt for 300 coil sets, outside CI, recorded in `doc/design_notes.rst` |
-| `make test` | the Tcl tests, then `signoff run` on every configuration in `signoff/` |
+| `make model` | the model bench at tt: tables and transients on the extracted core, the parameter file, the model's testbench |
+| `make records` | the model bench at the five corners and the model's compression records, written into `doc/records_model.rst`, outside CI |
+| `make iip3` | the extracted two-tone IIP3 at 6 GHz at tt and the slow corners, written into `doc/records_iip3.rst`, outside CI |
+| `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
+| `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs make and Tcl from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 4 min 27 s on a clean clone of this release, with CI=true and an empty HOME: the layout, 96 Tcl tests, and the three configurations (`budgets` PASS, `keawideband` OPEN with 21 of 24 rows met and every failing row on the pending list, `lna_core` PASS). In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 3 to 7 s a corner or sample, `p1db` 111 to 118 s a corner and 222 s at ss_cold, where the kept code differs from the picked one, `wake` 16 to 18 s, `power` 11 s, `startup` and `pdown` 7 s.
 
 ## Status
 
-The whole circuit is built as transistors, the core is drawn and passes DRC and LVS, and every row is judged on its extraction. Every binding row holds at every corner without mismatch, and every corner picks and keeps a trim code of at most 6. Over ten mismatch samples at ss_hot two parts fall short of 9 dB at their kept code, by up to 0.09 dB, and half of the samples at both slow corners keep code 7, so those two rows stand open, with the M1 and M4 headroom budgets, the wiring budget, one crossing (`doc/crossings.rst`) and the stretch rows. The real-number model, its planted fault and the datasheet are not built yet. All of these are listed in `signoff/pending`.
+The whole circuit is built as transistors, the core is drawn and passes DRC and LVS, and every row is judged on its extraction. Every binding row holds at every corner without mismatch, and every corner picks and keeps a trim code of at most 6. The real-number model agrees with the extracted core within 0.14 dB on S21 at 6 GHz at every corner, and its planted circuit fault (the CS load coil typed a decade low) is caught by the model's gain row and by `s21`.
+
+These stand open in `signoff/pending`, each with its best figure:
+
+- Over ten mismatch samples at ss_hot two parts fall short of 9 dB at their kept code, by up to 0.09 dB, and half of the samples at both slow corners keep code 7 (`s21_fixed_code_mismatch`, `trim_code_kept_mismatch`).
+- The M1 and M4 headroom budgets at the slow corners, the wiring budget, and the mirror legs at one crossing (`doc/crossings.rst`), each with three recorded attempts or its figures.
+- The stretch row `s21_flat_high`, from the gain peak at 3.8 GHz, where the model also puts the input P-1dB at -24 to -25.5 dBm.
+- A second, low-power gain range, which is later work.
