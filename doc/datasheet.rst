@@ -95,7 +95,7 @@ Every figure below names one of these runs and says whether it comes from the ex
      - ``make crossings`` (``doc/crossings.rst``)
      - extracted core, ``stack`` and ``bias_gen`` on the schematic
 
-The circuit and the layout script of this release are those of commit 50f3a1e. Since then the ``p1db`` and ``wake`` benches moved their transient and settling procedures into ``benches/lib`` for the model bench to share, and at tt they give the same figures as before (``signoff sim``, 2026-12-23). The model rows are not in that CI run, so their figures come from the records run, which runs the same ``model`` bench at the five sign-off corners.
+The circuit and the layout script of this release are those of commit 50f3a1e. Since then the ``p1db`` and ``wake`` benches moved their transient and settling procedures into ``benches/lib`` for the model bench to share, and at tt they give the same figures as before (``signoff sim``, 2026-12-23). The model rows are not in that CI run, so their figures come from the records run, which runs the same ``model`` bench at the five sign-off corners. A later ``.ci/run`` on a clean clone of commit af149cc, which holds the model, gave the same figure for every row of both runs.
 
 Performance
 -----------

@@ -134,7 +134,7 @@ The project needs these tools on the path:
 | `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
 | `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs make and Tcl from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 4 min 27 s on a clean clone of this release, with CI=true and an empty HOME: the layout, 96 Tcl tests, and the three configurations (`budgets` PASS, `keawideband` OPEN with 21 of 24 rows met and every failing row on the pending list, `lna_core` PASS). In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 3 to 7 s a corner or sample, `p1db` 111 to 118 s a corner and 222 s at ss_cold, where the kept code differs from the picked one, `wake` 16 to 18 s, `power` 11 s, `startup` and `pdown` 7 s.
+`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 9 min 2 s on a clean clone of commit af149cc, with CI=true and an empty HOME: the layout, 160 Tcl tests, and the three configurations (`budgets` PASS, `keawideband` OPEN with 26 of 28 rows met and every failing row on the pending list, `lna_core` PASS). Every figure of that run that the 50f3a1e run also made came out the same, and the model rows gave the figures of `make records`. In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 4 to 7 s a corner or sample, `model` 80 to 111 s a corner, `p1db` 148 to 154 s a corner and 283 s at ss_cold, where the kept code differs from the picked one, and `wake` 19 to 21 s. The two runs of the planted coil fault took 206 s.
 
 ## Status
 
