@@ -140,9 +140,13 @@ proc rf_cases::sample_times {stop} {
     variable step_seed
     variable step_min
     variable step_max
-    expr {srand($step_seed)}
-    set times {0.0}
-    set time 0.0
+    return [uneven_times 0.0 $stop $step_seed $step_min $step_max]
+}
+
+proc rf_cases::uneven_times {start stop seed step_min step_max} {
+    expr {srand($seed)}
+    set times [list $start]
+    set time $start
     while {1} {
         set time [expr {$time + $step_min + ($step_max - $step_min) * rand()}]
         if {$time > $stop - 0.5 * $step_min} {

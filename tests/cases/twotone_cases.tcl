@@ -38,24 +38,12 @@ namespace eval twotone_cases {
     variable step_max 1.2e-12
 }
 
-
 proc twotone_cases::sample_times {stop} {
     variable start
     variable step_seed
     variable step_min
     variable step_max
-    expr {srand($step_seed)}
-    set times [list $start]
-    set time $start
-    while {1} {
-        set time [expr {$time + $step_min + ($step_max - $step_min) * rand()}]
-        if {$time > $stop - 0.5 * $step_min} {
-            break
-        }
-        lappend times $time
-    }
-    lappend times $stop
-    return $times
+    return [rf_cases::uneven_times $start $stop $step_seed $step_min $step_max]
 }
 
 # Peak EMF of the 50 ohm source, as compression::emf_peak gives it.
