@@ -33,8 +33,8 @@ Findings on the plan
    * - R4
      - The model's 6 GHz gain interpolated from 4.5 and 7.5 GHz is 1.9 dB off.
      - serious
-     - Gain table on a 0.5 GHz grid from 3.0 to 11.0 GHz with 6.0 GHz left out.
-     - Row ``model_agreement``, pending until the model is built.
+     - Gain table on a 0.5 GHz grid from 3.0 to 11.0 GHz with 6.0 GHz left out, and 0.1 GHz steps below 4.5 GHz across the gain peak.
+     - Row ``model_agreement`` of the ``model`` bench at every corner (0.065 to 0.140 dB, extracted against the model).
    * - R5
      - Power-down current of 0.35 to 1.55 uA at ff_hot through M1 and M4 alone, with M2 and M3 held on from VDD.
      - serious
@@ -68,8 +68,8 @@ Findings on the plan
    * - R11
      - The model's cubic term folds over above P-1dB and gives +27 dBm out at 0 dBm in.
      - minor
-     - Output held at its peak beyond the turning point.
-     - Pending until the model is built.
+     - Output held at its peak beyond the turning point. The ``model`` bench prints the model's and the transistors' gain at the model's P-1dB + 10 dB.
+     - The model testbench's held-output checks, run by ``tests/model.test`` and by every ``model`` bench run, and the figures ``gain_p1db_plus10_model_db`` and ``gain_p1db_plus10_transistor_db``.
    * - R12
      - A production part keeps one code over temperature, while the benches re-trim at each corner.
      - minor
@@ -125,7 +125,7 @@ Cases from the review of the first circuit
      - S21 peaks at 22 dB near 3.8 GHz, so the band edge sits on a steep skirt and compression at the peak is about 10 dB worse than at 6 GHz (estimated).
      - serious for the product
      - A bounded coil search (``make coil-search``) found no coil set that lowers the peak without losing the 9 dB row. Damping in the core waits until every part of the specification is built.
-     - Stretch row ``s21_flat_high``. P-1dB at the peak frequency is not run yet and stands in ``signoff/pending``.
+     - Stretch row ``s21_flat_high``. P-1dB at the peak frequency from ``make records`` (model), -24.0 dBm at tt and -25.5 dBm at ff_cold, in the datasheet.
    * - R18
      - The P-1dB window opens at 24 ns while Rb Cc is 14 ns.
      - minor
@@ -135,7 +135,7 @@ Cases from the review of the first circuit
      - mu is lowest (1.02 to 1.06) at 0.1 GHz, where it reduces to 1 / abs(S22) through Cout.
      - minor
      - None to the circuit.
-     - Rows ``stability_k`` and ``stability_mu`` on the extracted core. The datasheet is not written yet.
+     - Rows ``stability_k`` and ``stability_mu`` on the extracted core. The datasheet says where mu is lowest and why, from the rf bench's S-parameters of the CI run.
 
 Cases from the review of the drawing plan
 -----------------------------------------
@@ -157,18 +157,18 @@ Cases from the review of the drawing plan
    * - R21
      - A fault patch to a drawn block's schematic changes nothing that is simulated.
      - serious
-     - The second circuit fault (VBN clamp on the wrong rail) is aimed at the ``bias_gen`` bench of ``signoff/budgets.toml`` and caught by ``bias_pd_current``. The layout fault (missing via on M1's gate) rebuilds the layout and is caught by LVS. The fault that moves the model waits for the model.
-     - ``signoff run`` faults check of ``signoff/budgets.toml`` and ``signoff/lna_core.toml``.
+     - The second circuit fault (VBN clamp on the wrong rail) is aimed at the ``bias_gen`` bench of ``signoff/budgets.toml`` and caught by ``bias_pd_current``. The layout fault (missing via on M1's gate) rebuilds the layout and is caught by LVS. The fault that moves the model is Lcs typed a decade low in ``circuits/lna.spice``, which the extraction does not hide.
+     - ``signoff run`` faults check of all three configurations. The coil fault is caught by ``model_s21_6g`` and ``s21``.
    * - R22
      - Extracted transients cost about 8 times the schematic's, so a P-1dB sweep at five corners passes the 30-minute aim.
      - serious
      - ``p1db`` takes its small-signal gain from .sp and bisects in six transients, and runs six more only where the kept code differs. No fault is aimed at ``p1db``.
-     - The CI time recorded in the README.
+     - The CI time recorded in the README, with each bench's time on the extracted core.
    * - R23
      - Mismatch rows run at tt alone, so the worst sample at ss_hot is never judged.
      - serious
-     - The kept code and its S21 are judged over ten samples at ss_hot and ss_cold. The model part of the finding waits for the model.
-     - Rows ``s21_fixed_code_mismatch`` and ``trim_code_kept_mismatch``.
+     - The kept code and its S21 are judged over ten samples at ss_hot and ss_cold. The ``model`` bench writes gain tables for all eight codes, and the model follows the TRIM pins.
+     - Rows ``s21_fixed_code_mismatch`` and ``trim_code_kept_mismatch``. The model testbench's gain checks at two codes against a known table in ``tests/model.test``.
    * - R24
      - ``XM4`` and ``XS4`` were 25.6 units of 3 um, which LVS cannot match within 1 % once drawn as units.
      - serious for LVS
