@@ -124,15 +124,94 @@ proc bench::temperatures {log_text} {
     return $values
 }
 
+# ISOLATED WELLS
+# Magic extracts no junction for the isolated p-wells of M2 and M3, and the
+# kit's isolbox in a block file stops LVS. Each run therefore adds the kit's
+# isolbox to the core at the size that the layout script drew and listed in
+# build/layout/lna_core.wells, one line a well: block, instance, net, w, l.
+proc bench::read_wells {path} {
+    if {![file readable $path]} {
+        error "$path is missing, so the isolated wells of the core have no junction"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set wells {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 5} {
+            error "$path: not a well line: $line"
+        }
+        lassign $line block instance net width length
+        foreach value [list $width $length] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$path: not a size in um: $line"
+            }
+        }
+        lappend wells [list $block $instance $net $width $length]
+    }
+    if {![llength $wells]} {
+        error "$path lists no well"
+    }
+    return $wells
+}
+
+# A hierarchical netlist gets each junction inside its block, a flat
+# extraction gets it inside lna_core on the flattened net name. A netlist
+# without lna_core (a stand-in for the macro) has no well.
+proc bench::with_wells {netlist wells} {
+    set blocks [regexp -all -inline -line {^\.subckt\s+(\S+)} $netlist]
+    set names {}
+    foreach {line name} $blocks {
+        lappend names [string tolower $name]
+    }
+    if {"lna_core" ni $names} {
+        return $netlist
+    }
+    set flat {}
+    foreach well $wells {
+        lassign $well block instance net width length
+        set line "Xwell_[string tolower $instance]_[string tolower $net] @NET@ VDD VSS isolbox w=${width}u l=${length}u"
+        if {[string tolower $block] in $names} {
+            set pattern "(?in)^\\.ends\\s+$block\\s*$"
+            if {![regexp -indices $pattern $netlist where]} {
+                error "block $block of the well list has no .ends line"
+            }
+            set netlist [string replace $netlist [lindex $where 0] [lindex $where 0] \
+                "[string map [list @NET@ $net] $line]\n."]
+        } else {
+            set flat_net [string tolower ${instance}_$net]
+            if {![regexp "(?i)\\s${flat_net}(\\s|\$)" $netlist]} {
+                error "net $flat_net of the well list is not in the core's netlist"
+            }
+            lappend flat [string map [list @NET@ $flat_net] $line]
+        }
+    }
+    if {[llength $flat]} {
+        if {![regexp -indices {(?in)^\.ends\s+lna_core\s*$} $netlist where]} {
+            error "lna_core has no .ends line"
+        }
+        set netlist [string replace $netlist [lindex $where 0] [lindex $where 0] "[join $flat \n]\n."]
+    }
+    return $netlist
+}
+
 # CIRCUIT
-# Models, the core from the sign-off netlist, the macro's own level and its
-# supply through the package.
+# Models, the core from the sign-off netlist with its well junctions, the
+# macro's own level and its supply through the package.
 proc bench::macro_lines {corner} {
     variable root
     set circuits [file join $root circuits]
-    return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
+    set handle [open [dict get $corner netlist] r]
+    set netlist [read $handle]
+    close $handle
+    if {[regexp -line {(?i)^\.subckt\s+lna_core\s} $netlist]} {
+        set netlist [with_wells $netlist [read_wells [file join $root build layout lna_core.wells]]]
+    }
+    return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ $netlist \
         @CIRCUITS@ $circuits @VDD@ [dict get $corner vdd]] {.include "@HEADER@"
-.include "@NETLIST@"
+@NETLIST@
 .include "@CIRCUITS@/coil.spice"
 .include "@CIRCUITS@/lna.spice"
 
