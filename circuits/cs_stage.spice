@@ -7,7 +7,8 @@ XC1 G2 G2IN cap_cmim w=41u l=41u
 XR1 GB G2 VSS rppd w=0.5u l=2.3u
 * 64 um rather than 84 um, because on the extracted core the gate and drain
 * capacitance cost more at 10.6 GHz than the lost gm
-XM2 CSD G2 S2 VSS sg13_lv_nmos w=64u l=0.13u ng=32
+* own isolated p-well with the bulk on S2, so no body effect takes VGS out of MID
+XM2 CSD G2 S2 S2 sg13_lv_nmos w=64u l=0.13u ng=32
 
 * SOURCE NETWORK
 * 4 ohm drops 15 mV at code 7 at tt and 21 mV at ff_hot, so MID keeps its headroom

@@ -7,7 +7,8 @@ XCc G3 CSD cap_cmim w=30u l=30u
 * gate held near VDD from GB; 3.5 kohm with Cc is 5 ns and sits outside every bias loop
 XRb GB G3 VSS rppd w=0.5u l=6.6u
 * follower, about 8 mA at tt for a 2.5 mA peak load current at -20 dBm in
-XM3 VDD G3 S3 VSS sg13_lv_nmos w=102u l=0.13u ng=51
+* own isolated p-well with the bulk on S3, so gmb takes no gain from the follower
+XM3 VDD G3 S3 S3 sg13_lv_nmos w=102u l=0.13u ng=51
 * current source; its VDS margin at 1.08 V is in the stack budget
 XM4 S3 VB4 VSS VSS sg13_lv_nmos w=128u l=0.13u ng=64
 XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=2   ; 1/49 of M4, 179 uA in

@@ -771,6 +771,46 @@ proc core::ring_bridge {first second} {
     rect m1 [- [dict get $first right] 0.08] [- $y 0.5] [+ [dict get $second left] 0.08] [+ $y 0.5]
 }
 
+# The ring's upper side joins the upper bus, for devices with their source on top.
+proc core::ring_to_top {device} {
+    dict with device {}
+    set y1 [- $ring_top 0.15]
+    rect m1 [- $x0 0.1] $y1 [+ $x1 0.1] [+ $y1 0.3]
+    vias 1 2 [- $x0 0.1] $y1 [+ $x1 0.1] [+ $y1 0.3]
+    rect m2 [- $x0 0.1] $y1 [+ $x1 0.1] [lindex $top 0]
+}
+
+# A ring of $width inside the box from ($x1, $y1) to ($x2, $y2).
+proc core::frame {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [+ $y1 $width]
+    rect $layer $x1 [- $y2 $width] $x2 $y2
+    rect $layer $x1 $y1 [+ $x1 $width] $y2
+    rect $layer [- $x2 $width] $y1 $x2 $y2
+}
+
+# ISOLATED P-WELL
+# nBuLay under the device and its substrate ring, with an NWell ring and its
+# n+ tap around them. The kit's deep_nwell_draw leaves only 0.365 um of NWell
+# inside the nBuLay (nmosi.d asks 0.62 um), so the well is drawn here. From
+# the ring's outer active edge: NWell from 0.4 um (nmosi.c, 0.39 um), n+ tap
+# at 0.8 to 1.24 um, nBuLay edge at 1.45 um (nmosi.b, 1.24 um), NWell out to
+# 1.85 um, which leaves 1.05 um of NWell inside the nBuLay. The substrate ring
+# is a plain ptap, not butted to n+, so no nSD:block is needed.
+# Returns the centre lines of the tap ring.
+proc core::isolated_well {device} {
+    set x1 [- [dict get $device left] 0.15]
+    set x2 [+ [dict get $device right] 0.15]
+    set y1 [- [dict get $device ring_bottom] 0.15]
+    set y2 [+ [dict get $device ring_top] 0.15]
+    tech unlock *
+    rect dnwell [- $x1 1.45] [- $y1 1.45] [+ $x2 1.45] [+ $y2 1.45]
+    frame nwell [- $x1 1.85] [- $y1 1.85] [+ $x2 1.85] [+ $y2 1.85] 1.45
+    frame nsd [- $x1 1.24] [- $y1 1.24] [+ $x2 1.24] [+ $y2 1.24] 0.44
+    frame nsc [- $x1 1.17] [- $y1 1.17] [+ $x2 1.17] [+ $y2 1.17] 0.3
+    frame m1 [- $x1 1.17] [- $y1 1.17] [+ $x2 1.17] [+ $y2 1.17] 0.3
+    return [dict create left [- $x1 1.02] right [+ $x2 1.02] bottom [- $y1 1.02] top [+ $y2 1.02]]
+}
+
 # Gate to drain, for the mirror diodes.
 proc core::diode {device} {
     dict with device {}
@@ -917,7 +957,8 @@ proc core::cs_stage {} {
     open_cell cs_stage
     set c1 [mim C1 dev_C1 44 3]
     set m2 [nmos M2 97.79 8 down 2.0 30]
-    vss_riser [ring_tap $m2] [dict get $m2 y]
+    ring_to_top $m2
+    set well [isolated_well $m2]
 
     # G2IN
     rect m5 48 0 50 [+ [lindex $c1 1] 0.5]
@@ -943,6 +984,13 @@ proc core::cs_stage {} {
     set rd [resistor Rd 124.5 20]
     rect m2 124.0 4.0 125.0 [+ [dict get $rd bottom] 0.2]
     rect m2 [- [dict get $m2 x1] 0.2] 4.0 125.0 5.5
+
+    # VDD OF THE M2 WELL
+    set x [dict get $well right]
+    rect m1 [- $x 0.2] 7.0 [+ $x 0.2] 9.0
+    vias 1 2 [- $x 0.2] 7.0 [+ $x 0.2] 9.0
+    rect m2 [- $x 0.2] 7.0 123.6 9.0
+    vias 2 6 121.6 7.0 123.6 9.0
 
     # VDD OF RD
     set y [dict get $rd top]
@@ -994,8 +1042,13 @@ proc core::out_buffer {} {
     ring_to_bottom $m4
     ring_to_bottom $m4r
     ring_bridge $m4 $m4r
-    set x [dict get $m3 right]
-    rect m1 [- $x 0.15] [- [dict get $m4 ring_top] 0.08] [+ $x 0.15] [+ [dict get $m3 ring_bottom] 0.08]
+    ring_to_bottom $m3
+
+    # M3 WELL
+    # The tap ring's upper side lies under M3's drain bus, which is VDD.
+    set well [isolated_well $m3]
+    set y [dict get $well top]
+    vias 1 2 [- [dict get $m3 x0] 0.1] [- $y 0.15] [+ [dict get $m3 x1] 0.1] [+ $y 0.15]
 
     # VSS
     # The M4 source bus passes under M4r, below M4r's own bus, to the riser.
