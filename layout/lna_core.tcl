@@ -628,11 +628,13 @@ namespace eval core {
     set size(Cs2)  {cmim 72 72}
     set size(Cmid) {cmim 75 75}
     set size(Rd)   {rppd 2 3.6}
+    set size(Rf)   {rppd 0.5 3.5}
+    set size(Cf)   {cmim 26 26}
     set size(Cc)   {cmim 30 30}
     set size(Rb)   {rppd 0.5 6.6}
     set size(M3)   {nmos 102 0.13 51}
-    set size(M4)   {nmos 128 0.13 64}
-    set size(M4r)  {nmos 2.6 0.13 2}
+    set size(M4)   {nmos 256 0.13 128}
+    set size(M4r)  {nmos 5.2 0.13 4}
     set size(Rb4)  {rppd 1 7}
     set size(Cb4)  {cmim 52 52}
     set size(Cout) {cmim 68 68}
@@ -648,6 +650,9 @@ namespace eval core {
     variable exit {86.7 88.5}      ;# landing pads of the bypass row's top plates
     variable row2 89.0
     variable row3 168.0
+    variable feedback {88.0 37.5}  ;# lower-left corner of Cf, room for 32 um
+    variable rf_centre {128.5 36.5} ;# room for Rf up to 6 um
+    variable cout_left 266.0       ;# right of M4 and M4r at 256 um
     variable bias_origin {220.1 157}
     variable block {}
     variable extblock {}
@@ -882,13 +887,16 @@ proc core::track_top {net} {
 
 # From the top of a gate resistor at ($x, $y) up to the GB track: a Metal2
 # pad from the resistor to $top above it, $half to each side of $x, and a
-# Metal3 riser.
-proc core::gb_riser {x half y top} {
+# Metal3 riser up to $end, the track by default.
+proc core::gb_riser {x half y top {end ""}} {
+    if {$end eq ""} {
+        set end [track_top GB]
+    }
     set x1 [- $x $half]
     set x2 [+ $x $half]
     rect m2 $x1 [- $y 0.2] $x2 [+ $y $top]
     vias 2 3 $x1 [+ $y $top -1.0] $x2 [+ $y $top]
-    rect m3 $x1 [+ $y $top -1.0] $x2 [track_top GB]
+    rect m3 $x1 [+ $y $top -1.0] $x2 $end
 }
 
 proc core::pin {name layer x1 y1 x2 y2} {
@@ -954,6 +962,8 @@ proc core::cs_stage {} {
     variable at
     variable exit
     variable row2
+    variable feedback
+    variable rf_centre
     open_cell cs_stage
     set c1 [mim C1 dev_C1 44 3]
     set m2 [nmos M2 97.79 8 down 2.0 30]
@@ -972,7 +982,31 @@ proc core::cs_stage {} {
     rect m2 95.2 7.85 [+ [dict get $m2 bar] 0.3] 8.15
     set r1 [resistor R1 96 20]
     rect m2 95.8 8.5 96.2 [+ [dict get $r1 bottom] 0.2]
-    gb_riser 96 0.4 [dict get $r1 top] 1.7
+
+    # GB OF R1
+    # GB rises in the gap between C1 and Cf, not under Cf's bottom plate.
+    gb_riser 96 0.4 [dict get $r1 top] 1.7 36.2
+    rect m3 86.9 35.4 96.4 36.2
+    rect m3 86.9 35.4 87.7 [track_top GB]
+
+    # FEEDBACK
+    # Cf stands above M2 with its top plate (G2IN) next to C1's corner. Rf
+    # stands between Cf and the corner of Cc, whose bottom plate is CSD.
+    lassign $feedback x y
+    set cf [mim Cf dev_Cf $x $y]
+    rect m5 84.9 44.7 86.7 48.1
+    vias 5 6 84.9 46.3 86.7 48.1
+    rect m6 84.9 46.3 [+ $x 1.5] 48.1
+    lassign $rf_centre x y
+    set rf [resistor Rf $x $y]
+    set y [dict get $rf top]
+    rect m2 [- $x 0.9] [- $y 0.2] [+ $x 0.9] [+ $y 1.8]
+    vias 2 5 [- $x 0.9] $y [+ $x 0.9] [+ $y 1.8]
+    rect m5 [- [lindex $cf 2] 0.5] $y [+ $x 0.9] [+ $y 1.8]
+    set y [dict get $rf bottom]
+    rect m2 [- $x 0.9] [- $y 1.8] [+ $x 0.9] [+ $y 0.2]
+    vias 2 5 [- $x 0.9] [- $y 1.8] [+ $x 0.9] $y
+    rect m5 [- $x 0.9] [- $y 1.8] 132.5 $y
 
     # CSD
     lassign [dict get $m2 bottom] y1 y2
@@ -1005,13 +1039,17 @@ proc core::cs_stage {} {
     vias 2 6 107.0 33.0 113.0 35.0
     rect m6 90.5 33.0 113.0 35.0
     rect m6 90.5 0 93.5 35.0
-    rect m4 107.0 33.0 116.0 35.0
-    rect m4 114.0 33.0 116.0 [lindex $exit 1]
-    vias 4 5 114.0 [lindex $exit 0] 116.0 [lindex $exit 1]
-    rect m5 114.0 [lindex $exit 0] 116.0 [+ $row2 0.5]
+
+    # Both risers to Cs2 pass right of Cf: MID on Metal4, S2 on Metal3.
+    rect m4 107.0 33.0 126.0 35.0
+    rect m4 124.4 33.0 126.0 [lindex $exit 1]
+    vias 4 5 124.4 [lindex $exit 0] 126.4 [lindex $exit 1]
+    rect m5 124.4 [lindex $exit 0] 126.4 [+ $row2 0.5]
     set cs2 [mim Cs2 dev_Cs2 63.2 $row2]
-    rect m4 103.6 [lindex [dict get $m2 top] 0] 104.4 [lindex $exit 1]
-    plate_exit 103.1 4
+    lassign [dict get $m2 top] y1 y2
+    rect m3 [dict get $m2 x1] $y1 122.4 $y2
+    rect m3 121.6 $y1 122.4 [lindex $exit 1]
+    plate_exit 121.6 3
 
     # CMID
     # Cmid's top plate meets Cs2's bottom plate in the gap between them.
@@ -1027,16 +1065,14 @@ proc core::cs_stage {} {
 # OUTPUT BUFFER
 proc core::out_buffer {} {
     variable at
-    variable size
     variable exit
     variable row2
     variable vdd_strap
+    variable cout_left
     open_cell out_buffer
     set cc [mim Cc dev_Cc 132 3]
     set m4 [nmos M4 190.18 8 up 3.0]
-    set centre [/ [+ [dict get $m4 x0] [dict get $m4 x1]] 2.0]
-    set m3_half [* [lindex $size(M3) 3] [+ [lindex $size(M3) 2] 0.38] 0.5]
-    set m3 [nmos M3 [- $centre $m3_half 1.5] 15.6 up 3.0]
+    set m3 [nmos M3 193.5 15.6 up 3.0]
     set m4r [nmos M4r [+ [dict get $m4 outer] 0.5] 8 up 1.0]
     diode $m4r
     ring_to_bottom $m4
@@ -1080,18 +1116,23 @@ proc core::out_buffer {} {
     rect m2 [- 229 [dict get $rb4 half]] [- $y 0.2] [+ 229 [dict get $rb4 half]] [+ $y 1.4]
     vias 2 3 228.5 [+ $y 0.4] 229.5 [+ $y 1.4]
     rect m3 228.5 [+ $y 0.4] 229.5 [lindex $exit 1]
+
+    # IB4 rises right of M4r, where M4's source bus stays below it.
+    set x [+ $tap 3.5]
+    set at(ib4) $x
     set y [dict get $rb4 bottom]
-    rect m2 [- 229 [dict get $rb4 half]] [- $y 0.2] 233.0 [+ $y 0.2]
-    vias 2 3 232.0 [- $y 0.5] 233.0 [+ $y 0.5]
+    rect m2 [- 229 [dict get $rb4 half]] [- $y 0.2] [+ $x 1.0] [+ $y 0.2]
+    vias 2 3 $x [- $y 0.5] [+ $x 1.0] [+ $y 0.5]
     lassign [dict get $m4r top] y1 y2
-    rect m3 [- [dict get $m4r x1] 0.5] $y1 233.0 $y2
-    rect m3 232.0 $y1 233.0 [track_top IB4]
+    rect m3 [- [dict get $m4r x1] 0.5] $y1 [+ $x 1.0] $y2
+    rect m3 $x $y1 [+ $x 1.0] [track_top IB4]
     set cb4 [mim Cb4 dev_Cb4 [+ [lindex $at(cmid) 2] 3.5] $row2]
     plate_exit 228.5 3
     rect m5 250 79 260 [+ $row2 0.5]
 
     # S3 AND RFOUT
-    set cout [mim Cout dev_Cout 236 3]
+    set cout [mim Cout dev_Cout $cout_left 3]
+    set at(rfout) [+ [lindex $cout 2] 1.0]
     lassign [dict get $m4 top] y1 y2
     set x [- [dict get $m4 x1] 1.9]
     vias 4 5 $x [+ $y1 0.6] [+ $x 1.8] [- $y2 0.6]
@@ -1168,7 +1209,7 @@ proc core::lna_core {} {
     # bias_pd pins: PD TRIM2 TRIM1 TRIM0 IB1 VB1 IB4 VB4 GB VDD VSS, 5 um apart.
     # Each output drops on Metal3 to its track, which runs on Metal2 to the
     # Metal3 risers of the RF blocks.
-    foreach net {IB1 VB1 IB4 VB4 GB} index {4 5 6 7 8} start {24.5 2.0 232.0 187.8 95.6} {
+    foreach net {IB1 VB1 IB4 VB4 GB} index {4 5 6 7 8} start [list 24.5 2.0 $at(ib4) 187.8 86.9] {
         set x [+ $bx 2.5 [* 5 $index]]
         rect m3 $x [dict get $track $net] [+ $x 1] [+ $by 1]
         vias 2 3 $x $by [+ $x 1] [+ $by 1]
@@ -1177,10 +1218,10 @@ proc core::lna_core {} {
     }
     track_via IB1 24.5
     track_via VB1 2.0
-    track_via IB4 232.0
+    track_via IB4 $at(ib4)
     track_via VB4 187.8
     track_via VB4 228.5
-    track_via GB 95.6 0.8
+    track_via GB 86.9 0.8
     track_via GB 190.0
 
     # BIAS SUPPLY
@@ -1199,7 +1240,7 @@ proc core::lna_core {} {
     pin G2IN m5 48 0 50 1.8
     pin MID m6 90.5 0 93.5 1.8
     pin CSD m5 $at(csd) 0 [+ $at(csd) 4.0] 1.8
-    pin RFOUT m6 306.2 0 309.7 1.8
+    pin RFOUT m6 $at(rfout) 0 [+ $at(rfout) 3.5] 1.8
     pin VDD m6 122.5 0 125.5 1.8
     pin VSS m5 0 [lindex $vss_strap 0] 2 [lindex $vss_strap 1]
     foreach name {PD TRIM2 TRIM1 TRIM0} index {0 1 2 3} {
