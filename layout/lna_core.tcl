@@ -650,9 +650,9 @@ namespace eval core {
     variable exit {86.7 88.5}      ;# landing pads of the bypass row's top plates
     variable row2 89.0
     variable row3 168.0
-    variable feedback {88.0 37.5}  ;# lower-left corner of Cf, room for 32 um
-    variable rf_centre {128.5 36.5} ;# room for Rf up to 6 um
-    variable cout_left 266.0       ;# right of M4 and M4r at 256 um
+    variable c1_left 37.6          ;# clear of M1r's VSS riser
+    variable cf_room 32            ;# side of the largest Cf
+    variable cout_left 265.0       ;# right of M4 and M4r at 256 um
     variable bias_origin {220.1 157}
     variable block {}
     variable extblock {}
@@ -926,11 +926,12 @@ proc core::cg_stage {} {
     lassign [dict get $m1 bottom] y1 y2
     vias 4 6 9.4 [+ $y1 0.1] 12.4 [- $y2 0.1]
     rect m6 9.4 0 12.4 [- $y2 0.1]
+    # CGD drops to its pin straight from the end of M1's drain bus.
     lassign [dict get $m1 top] y1 y2
     set x [- [dict get $m1 x1] 3.6]
     vias 4 6 $x [+ $y1 0.1] [+ $x 3.6] [- $y2 0.1]
-    rect m6 $x [+ $y1 0.1] 40.0 [- $y2 0.1]
-    rect m6 37.0 0 40.0 [- $y2 0.1]
+    rect m6 $x 0 [+ $x 3.6] [- $y2 0.1]
+    set at(cgd) $x
 
     # VB1
     set bar [dict get $m1 bar]
@@ -958,47 +959,61 @@ proc core::cg_stage {} {
 }
 
 # COMMON-SOURCE STAGE
+# Along the coil edge: C1, the MID pin, M2, the VDD pin with Rd, then Cc.
+# Cf stands above M2 beside C1's corner, in room for the largest Cf, and the
+# risers to Cs2 pass right of that room.
 proc core::cs_stage {} {
     variable at
     variable exit
     variable row2
-    variable feedback
-    variable rf_centre
+    variable c1_left
+    variable cf_room
+    variable size
     open_cell cs_stage
-    set c1 [mim C1 dev_C1 44 3]
-    set m2 [nmos M2 97.79 8 down 2.0 30]
+    set c1 [mim C1 dev_C1 $c1_left 3]
+    set gap [lindex $c1 2]
+    set mid [+ $gap 4.3]
+    set m2 [nmos M2 [+ $mid 7.29] 8 down 1.2 30]
+    set cf_left [+ $gap 1.8]
+    set room [+ $cf_left $cf_room 1.2]
+    set vdd [+ $room 0.9]
+    set at(mid) $mid
+    set at(vdd) $vdd
+    set at(cc) [+ $vdd 4.0]
     ring_to_top $m2
     set well [isolated_well $m2]
 
     # G2IN
-    rect m5 48 0 50 [+ [lindex $c1 1] 0.5]
+    rect m5 [+ $c1_left 4.0] 0 [+ $c1_left 6.0] [+ [lindex $c1 1] 0.5]
+    set at(g2in) [+ $c1_left 4.0]
 
     # G2
-    set x [lindex $c1 2]
-    rect m6 [- $x 1.2] 7.1 [+ $x 2.6] 8.9
-    vias 5 6 [+ $x 0.8] 7.1 [+ $x 2.6] 8.9
-    rect m5 [+ $x 0.8] 7.1 97.0 8.9
-    vias 2 5 95.2 7.1 97.0 8.9
-    rect m2 95.2 7.85 [+ [dict get $m2 bar] 0.3] 8.15
-    set r1 [resistor R1 96 20]
-    rect m2 95.8 8.5 96.2 [+ [dict get $r1 bottom] 0.2]
+    set left [dict get $m2 bar]
+    rect m6 [- $gap 1.2] 7.1 [+ $gap 2.6] 8.9
+    vias 5 6 [+ $gap 0.8] 7.1 [+ $gap 2.6] 8.9
+    rect m5 [+ $gap 0.8] 7.1 [- $left 0.89] 8.9
+    vias 2 5 [- $left 2.69] 7.1 [- $left 0.89] 8.9
+    rect m2 [- $left 2.69] 7.85 [+ $left 0.3] 8.15
+    set r1 [resistor R1 [- $left 1.89] 20]
+    set x [dict get $r1 x]
+    rect m2 [- $x 0.2] 8.5 [+ $x 0.2] [+ [dict get $r1 bottom] 0.2]
 
     # GB OF R1
     # GB rises in the gap between C1 and Cf, not under Cf's bottom plate.
-    gb_riser 96 0.4 [dict get $r1 top] 1.7 36.2
-    rect m3 86.9 35.4 96.4 36.2
-    rect m3 86.9 35.4 87.7 [track_top GB]
+    gb_riser $x 0.4 [dict get $r1 top] 1.7 36.2
+    rect m3 [+ $gap 0.5] 35.4 [+ $x 0.4] 36.2
+    rect m3 [+ $gap 0.5] 35.4 [+ $gap 1.3] [track_top GB]
+    set at(gb) [+ $gap 0.5]
 
     # FEEDBACK
-    # Cf stands above M2 with its top plate (G2IN) next to C1's corner. Rf
-    # stands between Cf and the corner of Cc, whose bottom plate is CSD.
-    lassign $feedback x y
-    set cf [mim Cf dev_Cf $x $y]
-    rect m5 84.9 44.7 86.7 48.1
-    vias 5 6 84.9 46.3 86.7 48.1
-    rect m6 84.9 46.3 [+ $x 1.5] 48.1
-    lassign $rf_centre x y
-    set rf [resistor Rf $x $y]
+    # G2IN reaches Cf's top plate on TopMetal1 over C1's corner. Rf stands
+    # on the corner of Cc, whose bottom plate is CSD.
+    set cf [mim Cf dev_Cf $cf_left 37.5]
+    rect m5 [- $gap 1.3] 44.7 [+ $gap 0.5] 48.1
+    vias 5 6 [- $gap 1.3] 46.3 [+ $gap 0.5] 48.1
+    rect m6 [- $gap 1.3] 46.3 [+ $cf_left 1.5] 48.1
+    set rf [resistor Rf [+ $at(cc) 1.5] [+ 35.74 [/ [lindex $size(Rf) 2] 2.0]]]
+    set x [dict get $rf x]
     set y [dict get $rf top]
     rect m2 [- $x 0.9] [- $y 0.2] [+ $x 0.9] [+ $y 1.8]
     vias 2 5 [- $x 0.9] $y [+ $x 0.9] [+ $y 1.8]
@@ -1006,7 +1021,7 @@ proc core::cs_stage {} {
     set y [dict get $rf bottom]
     rect m2 [- $x 0.9] [- $y 1.8] [+ $x 0.9] [+ $y 0.2]
     vias 2 5 [- $x 0.9] [- $y 1.8] [+ $x 0.9] $y
-    rect m5 [- $x 0.9] [- $y 1.8] 132.5 $y
+    rect m5 [- $x 0.9] 33.7 [+ $x 0.9] [- $y 1.8]
 
     # CSD
     lassign [dict get $m2 bottom] y1 y2
@@ -1014,42 +1029,43 @@ proc core::cs_stage {} {
     vias 4 5 $x [+ $y1 0.1] [+ $x 4.0] [- $y2 0.1]
     rect m5 $x 0 [+ $x 4.0] [- $y2 0.1]
     set at(csd) $x
-    rect m5 $x [+ $y1 0.1] 132.5 [- $y2 0.1]
-    set rd [resistor Rd 124.5 20]
-    rect m2 124.0 4.0 125.0 [+ [dict get $rd bottom] 0.2]
-    rect m2 [- [dict get $m2 x1] 0.2] 4.0 125.0 5.5
+    rect m5 $x [+ $y1 0.1] [+ $at(cc) 0.5] [- $y2 0.1]
+    set rd [resistor Rd [+ $vdd 1.5] 11.5]
+    set x [dict get $rd x]
+    rect m2 [- $x 0.5] [+ $y1 0.1] [+ $x 0.5] [+ [dict get $rd bottom] 0.2]
+    vias 2 5 [- $x 0.5] [+ $y1 0.1] [+ $x 0.5] [- $y2 0.1]
 
-    # VDD OF THE M2 WELL
-    set x [dict get $well right]
-    rect m1 [- $x 0.2] 7.0 [+ $x 0.2] 9.0
-    vias 1 2 [- $x 0.2] 7.0 [+ $x 0.2] 9.0
-    rect m2 [- $x 0.2] 7.0 123.6 9.0
-    vias 2 6 121.6 7.0 123.6 9.0
-
-    # VDD OF RD
+    # VDD OF RD AND THE M2 WELL
     set y [dict get $rd top]
-    rect m2 [- 124.5 [dict get $rd half]] [- $y 0.2] [+ 124.5 [dict get $rd half]] [+ $y 1.6]
-    vias 2 6 123.5 [- $y 0.2] 125.5 [+ $y 1.6]
+    rect m2 [- $x [dict get $rd half]] [- $y 0.2] [+ $x [dict get $rd half]] [+ $y 1.6]
+    vias 2 6 [- $x 1.0] [- $y 0.2] [+ $x 1.0] [+ $y 1.6]
+    set tap [dict get $well right]
+    rect m1 [- $tap 0.2] 9.5 [+ $tap 0.2] 11.0
+    vias 1 2 [- $tap 0.2] 9.5 [+ $tap 0.2] 11.0
+    rect m2 [- $tap 0.2] 9.5 [+ $tap 0.2] [+ $y 0.5]
+    rect m2 [- $tap 0.2] [- $y 0.5] $x [+ $y 0.5]
 
     # S2, RS2 AND MID
-    set rs2 [resistor Rs2 110 26]
-    rect m2 105.5 [- [lindex [dict get $m2 top] 1] 0.3] 114.5 [+ [dict get $rs2 bottom] 0.1]
+    set rs2 [resistor Rs2 [+ [dict get $m2 bar] 11.31] 26]
+    set x [dict get $rs2 x]
+    rect m2 [- $x 4.5] [- [lindex [dict get $m2 top] 1] 0.3] [+ $x 4.5] [+ [dict get $rs2 bottom] 0.1]
     set y [dict get $rs2 top]
-    rect m2 105.5 [- $y 0.1] 114.5 35.0
-    vias 2 6 107.0 33.0 113.0 35.0
-    rect m6 90.5 33.0 113.0 35.0
-    rect m6 90.5 0 93.5 35.0
+    rect m2 [- $x 4.5] [- $y 0.1] [+ $x 4.5] 35.0
+    vias 2 6 [- $x 3.0] 33.0 [+ $x 3.0] 35.0
+    rect m6 $mid 33.0 [+ $x 3.0] 35.0
+    rect m6 $mid 0 [+ $mid 3.0] 35.0
 
-    # Both risers to Cs2 pass right of Cf: MID on Metal4, S2 on Metal3.
-    rect m4 107.0 33.0 126.0 35.0
-    rect m4 124.4 33.0 126.0 [lindex $exit 1]
-    vias 4 5 124.4 [lindex $exit 0] 126.4 [lindex $exit 1]
-    rect m5 124.4 [lindex $exit 0] 126.4 [+ $row2 0.5]
+    # Both risers to Cs2 pass right of Cf's room, under the VDD pin's
+    # TopMetal1: S2 on Metal3, MID on Metal4.
+    rect m4 [- $x 3.0] 33.0 [+ $room 4.5] 35.0
+    rect m4 [+ $room 2.9] 33.0 [+ $room 4.5] [lindex $exit 1]
+    vias 4 5 [+ $room 2.9] [lindex $exit 0] [+ $room 4.9] [lindex $exit 1]
+    rect m5 [+ $room 2.9] [lindex $exit 0] [+ $room 4.9] [+ $row2 0.5]
     set cs2 [mim Cs2 dev_Cs2 63.2 $row2]
     lassign [dict get $m2 top] y1 y2
-    rect m3 [dict get $m2 x1] $y1 122.4 $y2
-    rect m3 121.6 $y1 122.4 [lindex $exit 1]
-    plate_exit 121.6 3
+    rect m3 [dict get $m2 x1] $y1 [+ $room 1.0] $y2
+    rect m3 [+ $room 0.2] $y1 [+ $room 1.0] [lindex $exit 1]
+    plate_exit [+ $room 0.2] 3
 
     # CMID
     # Cmid's top plate meets Cs2's bottom plate in the gap between them.
@@ -1063,6 +1079,8 @@ proc core::cs_stage {} {
 }
 
 # OUTPUT BUFFER
+# Cc stands between the CSD bus and M3's gate. M3 and M4 stand side by side
+# with S3 on both lower buses, and M4r at the end of M4.
 proc core::out_buffer {} {
     variable at
     variable exit
@@ -1070,15 +1088,16 @@ proc core::out_buffer {} {
     variable vdd_strap
     variable cout_left
     open_cell out_buffer
-    set cc [mim Cc dev_Cc 132 3]
-    set m4 [nmos M4 190.18 8 up 3.0]
-    set m3 [nmos M3 193.5 15.6 up 3.0]
+    set cc [mim Cc dev_Cc $at(cc) 3]
+    set edge [lindex $cc 2]
+    set m3 [nmos M3 [+ $edge 3.1] 8 up 3.0]
+    set m4 [nmos M4 [+ [dict get $m3 outer] 3.0] 8 down 3.0]
     set m4r [nmos M4r [+ [dict get $m4 outer] 0.5] 8 up 1.0]
     diode $m4r
-    ring_to_bottom $m4
+    ring_to_bottom $m3
+    ring_to_top $m4
     ring_to_bottom $m4r
     ring_bridge $m4 $m4r
-    ring_to_bottom $m3
 
     # M3 WELL
     # The tap ring's upper side lies under M3's drain bus, which is VDD.
@@ -1086,39 +1105,40 @@ proc core::out_buffer {} {
     set y [dict get $well top]
     vias 1 2 [- [dict get $m3 x0] 0.1] [- $y 0.15] [+ [dict get $m3 x1] 0.1] [+ $y 0.15]
 
-    # VSS
-    # The M4 source bus passes under M4r, below M4r's own bus, to the riser.
-    set tap [ring_tap $m4r]
-    lassign [dict get $m4 bottom] y1 y2
-    set y3 [- [lindex [dict get $m4r bottom] 0] 0.3]
+    # S3
+    lassign [dict get $m3 bottom] y1 y2
     foreach layer {m2 m3 m4} {
-        rect $layer [+ [dict get $m4 x1] 0.1] $y1 [+ $tap 3.0] $y3
+        rect $layer [dict get $m3 x1] $y1 [dict get $m4 x0] $y2
     }
-    vias 2 4 $tap $y1 [+ $tap 3.0] $y3
-    vss_riser $tap $y1 3.0
+
+    # VSS
+    vss_riser [+ [dict get $m4 x0] 20.0] [lindex [dict get $m4 top] 0] 3.0
+    set tap [ring_tap $m4r]
+    vss_riser $tap [dict get $m4r y]
 
     # G3
-    set x [lindex $cc 2]
-    rect m6 [- $x 1.2] 14.7 191.3 16.5
-    vias 2 6 189.5 14.7 191.3 16.5
-    rect m2 189.5 15.45 [+ [dict get $m3 bar] 0.3] 15.75
-    set rb [resistor Rb 190.4 30]
-    rect m2 190.2 15.0 190.6 [+ [dict get $rb bottom] 0.2]
-    gb_riser 190.5 0.5 [dict get $rb top] 1.2
+    rect m6 [- $edge 1.2] 7.1 [+ $edge 2.9] 8.9
+    vias 2 6 [+ $edge 1.1] 7.1 [+ $edge 2.9] 8.9
+    rect m2 [+ $edge 1.1] 7.85 [+ [dict get $m3 bar] 0.3] 8.15
+    set rb [resistor Rb [+ $edge 2.0] 20]
+    set x [dict get $rb x]
+    rect m2 [- $x 0.2] 8.5 [+ $x 0.2] [+ [dict get $rb bottom] 0.2]
+    gb_riser $x 0.5 [dict get $rb top] 1.2
+    set at(rb) [- $x 0.5]
 
     # VB4 AND IB4
-    rect m2 187.8 7.85 [+ [dict get $m4 bar] 0.3] 8.15
-    rect m2 187.8 7.5 188.8 8.5
-    vias 2 3 187.8 7.5 188.8 8.5
-    rect m3 187.8 7.5 188.8 [track_top VB4]
+    set x [- [dict get $m4 bar] 3.13]
+    set at(vb4) $x
+    rect m2 $x 7.85 [+ [dict get $m4 bar] 0.3] 8.15
+    rect m2 $x 7.5 [+ $x 1.0] 8.5
+    vias 2 3 $x 7.5 [+ $x 1.0] 8.5
+    rect m3 $x 7.5 [+ $x 1.0] [track_top VB4]
     set rb4 [resistor Rb4 229 28]
     set y [dict get $rb4 top]
     rect m2 [- 229 [dict get $rb4 half]] [- $y 0.2] [+ 229 [dict get $rb4 half]] [+ $y 1.4]
     vias 2 3 228.5 [+ $y 0.4] 229.5 [+ $y 1.4]
     rect m3 228.5 [+ $y 0.4] 229.5 [lindex $exit 1]
-
-    # IB4 rises right of M4r, where M4's source bus stays below it.
-    set x [+ $tap 3.5]
+    set x [+ $tap 1.6]
     set at(ib4) $x
     set y [dict get $rb4 bottom]
     rect m2 [- 229 [dict get $rb4 half]] [- $y 0.2] [+ $x 1.0] [+ $y 0.2]
@@ -1133,7 +1153,7 @@ proc core::out_buffer {} {
     # S3 AND RFOUT
     set cout [mim Cout dev_Cout $cout_left 3]
     set at(rfout) [+ [lindex $cout 2] 1.0]
-    lassign [dict get $m4 top] y1 y2
+    lassign [dict get $m4 bottom] y1 y2
     set x [- [dict get $m4 x1] 1.9]
     vias 4 5 $x [+ $y1 0.6] [+ $x 1.8] [- $y2 0.6]
     rect m5 $x [+ $y1 0.6] [+ [lindex $cout 0] 0.5] [- $y2 0.6]
@@ -1142,9 +1162,12 @@ proc core::out_buffer {} {
     rect m6 [+ $x 1.0] 0 [+ $x 4.5] 33.0
 
     # VDD OF M3
+    # Its landing on the VDD strap must stay clear of the Metal5 link from
+    # Cmid down to the VSS strap at x = 170.
     lassign $vdd_strap v1 v2
-    rect m4 198.0 [lindex [dict get $m3 top] 0] 204.0 [- $v2 0.5]
-    vias 4 6 198.0 [+ $v1 0.5] 204.0 [- $v2 0.5]
+    set x [+ [dict get $m3 x0] 1.0]
+    rect m4 $x [lindex [dict get $m3 top] 0] [+ $x 6.0] [- $v2 0.5]
+    vias 4 6 $x [+ $v1 0.5] [+ $x 6.0] [- $v2 0.5]
     set at(cb4) $cb4
 }
 
@@ -1201,15 +1224,14 @@ proc core::lna_core {} {
     # SUPPLY STRAPS
     # Every crossing passes under them on Metal2 to Metal4.
     rect m5 0 [lindex $vss_strap 0] 340 [lindex $vss_strap 1]
-    rect m6 120 [lindex $vdd_strap 0] 340 [lindex $vdd_strap 1]
-    # VDD comes up 7 um clear of Cc, whose top plate is G3.
-    rect m6 122.5 0 125.5 [lindex $vdd_strap 1]
+    rect m6 $at(vdd) [lindex $vdd_strap 0] 340 [lindex $vdd_strap 1]
+    rect m6 $at(vdd) 0 [+ $at(vdd) 3.0] [lindex $vdd_strap 1]
 
     # BIAS TRACKS
     # bias_pd pins: PD TRIM2 TRIM1 TRIM0 IB1 VB1 IB4 VB4 GB VDD VSS, 5 um apart.
     # Each output drops on Metal3 to its track, which runs on Metal2 to the
     # Metal3 risers of the RF blocks.
-    foreach net {IB1 VB1 IB4 VB4 GB} index {4 5 6 7 8} start [list 24.5 2.0 $at(ib4) 187.8 86.9] {
+    foreach net {IB1 VB1 IB4 VB4 GB} index {4 5 6 7 8} start [list 24.5 2.0 $at(ib4) $at(vb4) $at(gb)] {
         set x [+ $bx 2.5 [* 5 $index]]
         rect m3 $x [dict get $track $net] [+ $x 1] [+ $by 1]
         vias 2 3 $x $by [+ $x 1] [+ $by 1]
@@ -1219,10 +1241,10 @@ proc core::lna_core {} {
     track_via IB1 24.5
     track_via VB1 2.0
     track_via IB4 $at(ib4)
-    track_via VB4 187.8
+    track_via VB4 $at(vb4)
     track_via VB4 228.5
-    track_via GB 86.9 0.8
-    track_via GB 190.0
+    track_via GB $at(gb) 0.8
+    track_via GB $at(rb)
 
     # BIAS SUPPLY
     set x [+ $bx 47]
@@ -1236,12 +1258,12 @@ proc core::lna_core {} {
 
     # PINS
     pin RFIN m6 9.4 0 12.4 1.8
-    pin CGD m6 37.0 0 40.0 1.8
-    pin G2IN m5 48 0 50 1.8
-    pin MID m6 90.5 0 93.5 1.8
+    pin CGD m6 $at(cgd) 0 [+ $at(cgd) 3.6] 1.8
+    pin G2IN m5 $at(g2in) 0 [+ $at(g2in) 2.0] 1.8
+    pin MID m6 $at(mid) 0 [+ $at(mid) 3.0] 1.8
     pin CSD m5 $at(csd) 0 [+ $at(csd) 4.0] 1.8
     pin RFOUT m6 $at(rfout) 0 [+ $at(rfout) 3.5] 1.8
-    pin VDD m6 122.5 0 125.5 1.8
+    pin VDD m6 $at(vdd) 0 [+ $at(vdd) 3.0] 1.8
     pin VSS m5 0 [lindex $vss_strap 0] 2 [lindex $vss_strap 1]
     foreach name {PD TRIM2 TRIM1 TRIM0} index {0 1 2 3} {
         set x [+ $bx 2 [* 5 $index]]
