@@ -1,8 +1,49 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
+# DRAWING PRIMITIVES
+# Coordinates are in um and snap to the 5 nm grid.
+namespace eval core {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+}
+
+proc core::grid {value} {
+    return [format %.3f [/ [round [* $value 200.0]] 200.0]]
+}
+
+proc core::rect {layer x1 y1 x2 y2} {
+    box values [grid [min $x1 $x2]]um [grid [min $y1 $y2]]um [grid [max $x1 $x2]]um [grid [max $y1 $y2]]um
+    paint $layer
+}
+
+# Vias from metal $from up to metal $to over one rectangle; Magic places the cuts.
+# TopVia1 is drawn 0.32 um inside the rectangle, because Magic keeps only
+# 0.1 um around its cuts and TopMetal1 must enclose them by 0.42 um.
+proc core::vias {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 5} {
+            rect m5 $x1 $y1 $x2 $y2
+            rect m6 $x1 $y1 $x2 $y2
+            rect via5 [+ $x1 0.32] [+ $y1 0.32] [- $x2 0.32] [- $y2 0.32]
+        } else {
+            rect via$level $x1 $y1 $x2 $y2
+        }
+    }
+}
+
+# A cell with its origin at ($x, $y), optionally rotated.
+proc core::put {cell x y {orient ""}} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    if {$orient eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+    }
+}
+
 # BIAS AND POWER-DOWN
 namespace eval biaslayout {
+    namespace path ::core
     variable top bias_pd
     variable bus_y
     variable bus_x
@@ -12,36 +53,10 @@ namespace eval biaslayout {
     variable cursor
 }
 
-# DRAWING PRIMITIVES
-
-proc biaslayout::um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc biaslayout::rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc biaslayout::via {layer x y {width 0.2} {height 0.2}} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
 # Via1 on a Metal1 riser, whose Metal1 needs 0.05 um of endcap beyond the cut
 proc biaslayout::riser_via {x y} {
-    via via1 $x $y
+    vias 1 2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-}
-
-proc biaslayout::place {cell x y {orient ""}} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell $orient child 0 0 parent [um $x] [um $y]
-    }
 }
 
 # DEVICE CELLS
@@ -61,7 +76,7 @@ proc biaslayout::generated {name type parameters} {
 proc biaslayout::mos {type w l nf x y {polycov 100}} {
     set name [string map {. p} bias_pd_${type}_${w}_${l}_${nf}_$polycov]
     set parameters [list w $w l $l nf $nf topc 1 botc 1 viagate 0 guard 0 doports 0 polycov $polycov]
-    place [generated $name sg13_lv_$type $parameters] $x $y
+    put [generated $name sg13_lv_$type $parameters] $x $y
 
     # Contact and gate-contact offsets as the generator computes them
     set contact_gap [expr {$w < 0.2995 ? 0.22 : 0.19}]
@@ -128,7 +143,7 @@ proc biaslayout::to_bus {channel net x y} {
     set level $bus_y($channel,$net)
     set end [expr {$level > $y ? $level + 0.15 : $level - 0.15}]
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $end
-    via via2 $x $level
+    vias 2 3 [expr {$x - 0.1}] [expr {$level - 0.1}] [expr {$x + 0.1}] [expr {$level + 0.1}]
     lappend bus_x($channel,$net) $x
 }
 
@@ -141,7 +156,8 @@ proc biaslayout::to_spine {net x y} {
     set half [expr {$spine_width($net) / 2.0}]
     rect m3 [expr {min($x, $sx - $half) - 0.25}] [expr {$y - 0.15}] \
         [expr {max($x, $sx + $half) + 0.25}] [expr {$y + 0.15}]
-    via via3 $sx $y [expr {$spine_width($net) - 0.1}]
+    set half [expr {$spine_width($net) / 2.0 - 0.05}]
+    vias 3 4 [expr {$sx - $half}] [expr {$y - 0.1}] [expr {$sx + $half}] [expr {$y + 0.1}]
     lappend spine_y($net) $y
 }
 
@@ -295,9 +311,7 @@ proc biaslayout::tap {kind x1 x2 y net} {
         rect $contact $start [expr {$y - 0.15}] $end [expr {$y + 0.15}]
     }
     rect m1 [expr {min($x1, $sx - $half)}] [expr {$y - 0.15}] [expr {max($x2, $sx + $half)}] [expr {$y + 0.15}]
-    foreach layer {via1 via2 via3} {
-        via $layer $sx $y [expr {2 * $half - 0.2}]
-    }
+    vias 1 4 [expr {$sx - $half + 0.1}] [expr {$y - 0.1}] [expr {$sx + $half - 0.1}] [expr {$y + 0.1}]
     foreach layer {m2 m3} {
         rect $layer [expr {$sx - $half}] [expr {$y - 0.15}] [expr {$sx + $half}] [expr {$y + 0.15}]
     }
@@ -459,7 +473,7 @@ proc bias_gen {} {
     set pmos_right [expr {$x - $pitch + $offset + 1.0}]
     biaslayout::tap n 1.0 $pmos_right $pmos_bottom_tap VDD
     biaslayout::tap n 1.0 $pmos_right $pmos_top_tap VDD
-    biaslayout::rect nwell 0 [expr {$pmos_bottom_tap - 0.5}] [expr {$pmos_right + 0.5}] [expr {$pmos_top_tap + 0.5}]
+    core::rect nwell 0 [expr {$pmos_bottom_tap - 0.5}] [expr {$pmos_right + 0.5}] [expr {$pmos_top_tap + 0.5}]
 
     # NMOS MIRROR, COMMON CENTROID
     set unit_nmos {5 0.5}
@@ -492,14 +506,14 @@ proc bias_gen {} {
     set right [expr {$centre + $end}]
     for {set k 0} {$k < 4} {incr k} {
         set level($k) [expr {$resistor_y + 2.0 * $k}]
-        biaslayout::place $bar $centre $level($k) 90
+        core::put $bar $centre $level($k) 90
     }
     foreach {from to side} [list 0 1 $right 1 2 $left 2 3 $right] {
-        biaslayout::rect m2 [expr {$side - 0.145}] $level($from) [expr {$side + 0.145}] $level($to)
+        core::rect m2 [expr {$side - 0.145}] $level($from) [expr {$side + 0.145}] $level($to)
     }
-    biaslayout::via via2 $left $level(0)
+    core::vias 2 3 [expr {$left - 0.1}] [expr {$level(0) - 0.1}] [expr {$left + 0.1}] [expr {$level(0) + 0.1}]
     biaslayout::to_spine SOURCE2 $left $level(0)
-    biaslayout::via via2 $left $level(3)
+    core::vias 2 3 [expr {$left - 0.1}] [expr {$level(3) - 0.1}] [expr {$left + 0.1}] [expr {$level(3) + 0.1}]
     biaslayout::to_spine VSS $left $level(3)
 
     # SMALL NMOS: DRAIN SWITCH, START-UP, TRIM INVERTERS
@@ -543,21 +557,21 @@ proc pd_ctrl {} {
     # The top plate (GB) is reached on TopMetal1 from a via stack on the GB bus
     # left of the plate. The bottom plate (VSS) lands on the Metal4 VSS strap.
     set cap [biaslayout::generated bias_pd_cap_cmim_40 cap_cmim {w 40 l 40 doports 0}]
-    biaslayout::place $cap $cap_x $cap_y
+    core::put $cap $cap_x $cap_y
     set plate [expr {$cap_x - 20.6}]
     set level $bus_y(small_n_high,GB)
     set x [expr {$plate - 8.0}]
     lappend bus_x(small_n_high,GB) $x
-    biaslayout::via via3 $x $level
-    biaslayout::rect m4 [expr {$x - 0.2}] [expr {$level - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
-    biaslayout::via via4 $x $level
-    biaslayout::rect m5 [expr {$x - 0.5}] [expr {$level - 0.5}] [expr {$x + 0.5}] [expr {$level + 0.5}]
-    biaslayout::via via5 $x $level 0.62 0.62
-    biaslayout::rect m6 [expr {$x - 1.0}] [expr {$level - 1.0}] [expr {$plate + 3.0}] [expr {$level + 1.0}]
+    core::vias 3 4 [expr {$x - 0.1}] [expr {$level - 0.1}] [expr {$x + 0.1}] [expr {$level + 0.1}]
+    core::rect m4 [expr {$x - 0.2}] [expr {$level - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
+    core::vias 4 5 [expr {$x - 0.1}] [expr {$level - 0.1}] [expr {$x + 0.1}] [expr {$level + 0.1}]
+    core::rect m5 [expr {$x - 0.5}] [expr {$level - 0.5}] [expr {$x + 0.5}] [expr {$level + 0.5}]
+    core::rect via5 [expr {$x - 0.31}] [expr {$level - 0.31}] [expr {$x + 0.31}] [expr {$level + 0.31}]
+    core::rect m6 [expr {$x - 1.0}] [expr {$level - 1.0}] [expr {$plate + 3.0}] [expr {$level + 1.0}]
 
-    biaslayout::rect m5 [expr {$plate + 0.4}] 3.2 [expr {$plate + 40.8}] [expr {$cap_y - 19.0}]
-    biaslayout::via via4 [expr {$cap_x}] 4.1 38.0 1.0
-    biaslayout::rect m4 52.0 3.0 [expr {$plate + 41.2}] 5.2
+    core::rect m5 [expr {$plate + 0.4}] 3.2 [expr {$plate + 40.8}] [expr {$cap_y - 19.0}]
+    core::vias 4 5 [expr {$cap_x - 19.0}] 3.6 [expr {$cap_x + 19.0}] 4.6
+    core::rect m4 52.0 3.0 [expr {$plate + 41.2}] 5.2
 }
 
 # MACRO CELL
@@ -585,7 +599,7 @@ proc bias_pd {} {
     # SMALL ROW TAPS AND WELL
     biaslayout::tap p 1.0 [expr {$cursor(small_n) - 0.5}] $small_n_tap VSS
     biaslayout::tap n 1.0 [expr {$cursor(small_p) - 0.5}] $small_p_tap VDD
-    biaslayout::rect nwell 0.5 [expr {$small_p_tap - 0.5}] $cursor(small_p) [expr {$small_p_y + 2.0}]
+    core::rect nwell 0.5 [expr {$small_p_tap - 0.5}] $cursor(small_p) [expr {$small_p_y + 2.0}]
 
     # PINS
     set index 0
@@ -612,8 +626,6 @@ proc bias_pd {} {
 # RF BLOCKS AND TOP CELL
 
 namespace eval core {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
-
     # DEVICE SIZES
     # Total w, l and ng as in circuits/; the MOS generator takes w per finger.
     variable size
@@ -658,42 +670,13 @@ namespace eval core {
     variable extblock {}
 }
 
-# DRAWING HELPERS
-proc core::grid {value} {
-    return [format %.3f [/ [round [* $value 200.0]] 200.0]]
-}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# Vias from metal $from up to metal $to over one rectangle; Magic places the cuts.
-# TopVia1 is drawn 0.32 um inside the rectangle, because Magic keeps only
-# 0.1 um around its cuts and TopMetal1 must enclose them by 0.42 um.
-proc core::vias {from to x1 y1 x2 y2} {
-    for {set level $from} {$level < $to} {incr level} {
-        if {$level == 5} {
-            rect m5 $x1 $y1 $x2 $y2
-            rect m6 $x1 $y1 $x2 $y2
-            rect via5 [+ $x1 0.32] [+ $y1 0.32] [- $x2 0.32] [- $y2 0.32]
-        } else {
-            rect via$level $x1 $y1 $x2 $y2
-        }
-    }
-}
-
+# DEVICE CELLS AND BLOCKS
 proc core::make_device {cell generator params} {
     variable block
     load $cell
     box values 0 0 0 0
     sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $params]
     load $block
-}
-
-proc core::put {cell x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell child 0 0
 }
 
 proc core::open_cell {name} {
