@@ -143,3 +143,12 @@ Testbench that Debian's Icarus could not build
 ----------------------------------------------
 
 The model first compiled with Icarus 13 alone. Icarus 12, the version that Debian serves and ``.ci/run`` installs, stopped on a ``return`` inside a task and on ``$fgets`` into a string. The parser now wraps the record in an ``if``, and it reads each line into a 1024-byte vector that it turns into a string. ``tests/model.test`` passes with either version first on the path.
+
+Drawing the isolated wells
+--------------------------
+
+The p-wells of M2 and M3 were drawn by the layout script at the distances given in the README's layout section, and they passed the kit's DRC and LVS on the first run. Magic extracts each well as the bulk of its device and adds no diode, so the well's junction capacitance to the nBuLay is not in the extracted netlist.
+
+After the RF row was rerouted, LVS reported VDD and VSS shorted as soon as C1 moved 1.2 um to the right. The whole row moved with it, and the Metal5 pad under M3's TopVia1 landing on the VDD strap reached the Metal5 link from Cmid down to the VSS strap at x = 170. The landing was moved to the left end of M3's drain bus, 4 um clear of that link.
+
+The first reroute left CSD at 32.0 fF and G2IN at 29.5 fF against the 30 fF budget (``signoff extract``). CSD carried a 13 um Metal2 run from M2's drain bus to Rd beside its Metal5 link, a 2 um drain bus over M2's well, and a VDD pin held 5 um right of Cf's room by the risers to Cs2, while C1's bottom plate ran 0.5 um from M1r's VSS riser. Rd now lands on a via stack from the Metal5 link, the drain bus is 1.2 um, the risers pass under the VDD pin so that Cc stands 4.3 um closer to M2, and C1 keeps 1.7 um from the riser, which gives 29.9 fF on CSD and 28.4 fF on G2IN.

@@ -80,21 +80,26 @@ The Rs2 drop and the trim legs meet their budgets at every corner and gate CI. T
 
 The plot is made by `make layout-plot` (Magic under Xvfb, from the built GDS).
 
-- The RF row stands on the lower edge, which faces the coils, in signal order: RFIN, M1 with M1r at the end of its fingers, CGD, G2IN under C1, MID, M2, CSD, VDD, Cc, M3 over M4 with M4r beside it, Cout and RFOUT. Each transistor has its own substrate ring.
-- Above the RF row, the bias tracks (IB1, VB1, IB4, VB4, GB) run on Metal2 under a Metal5 VSS strap, next to a TopMetal1 VDD strap. The bypass row (Cb1, Cs2, Cmid, Cb4 and one decoupling plate) stands on the straps. The other three decoupling plates and the bias cell form the top row, with the bias cell in the right corner.
+- The RF row stands on the lower edge, which faces the coils, in signal order: RFIN, M1 with M1r at the end of its fingers, CGD dropping from the end of M1's drain bus, C1 with G2IN under it, MID, M2, VDD with Rd, Cc, M3 beside M4 with M4r at the end of M4, Cout and RFOUT. Cc stands between the CSD bus and M3's gate, and M3 and M4 share their lower bus (S3).
+- Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands on Cc's corner, whose bottom plate is CSD. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um, and every device is drawn from the size table at the head of the script's RF part.
+- Each transistor has its own substrate ring. M2 and M3 stand in isolated p-wells, with the ring on their own source (S2, S3) and an NWell ring with its n+ tap on VDD around it. The script draws the nBuLay and the NWell ring itself, because the kit's `deep_nwell_draw` leaves only 0.365 um of NWell inside the nBuLay. Measured from the ring's outer active edge, the NWell starts at 0.4 um, the n+ tap lies at 0.8 to 1.24 um, the nBuLay ends at 1.45 um and the NWell at 1.85 um, which meets nmosi.b, .c and .d. The well's tap is a plain ptap, not butted to n+, so nmosi.f and .g do not apply.
+- Above the RF row, the bias tracks (IB1, VB1, IB4, VB4, GB) run on Metal2 under a Metal5 VSS strap, next to a TopMetal1 VDD strap. The bypass row (Cb1, Cs2, Cmid, Cb4 and one decoupling plate) stands on the straps. The other three decoupling plates and the bias cell form the top row, with the bias cell in the right corner. S2 and MID rise to Cs2 right of Cf, under the VDD pin's TopMetal1.
 - In the bias cell the PMOS reference, mirror and trim legs are 3 um units in one interleaved row with their source switches in a second row of the same order, XMN1 and XMN2 form one mirrored row of 5 um units, and every row has a dummy at each end.
-- A MIM's top plate is its first terminal in the schematic. C1, Cc and Cout have their bottom plates on the driven side (G2IN, CSD, S3).
+- A MIM's top plate is its first terminal in the schematic. C1, Cc and Cout have their bottom plates on the driven side (G2IN, CSD, S3). Cf has its top plate on G2IN and its bottom plate on FB, behind Rf.
 - Magic writes rppd without EXTBlock (111/0), so the script adds one rectangle per rppd to the written GDS.
+- The whole script draws with one set of primitives: `core::rect`, `core::vias` and `core::put` on the 5 nm grid of `core::grid`.
 
 `signoff/lna_core.toml` (kind analog) checks DRC with the kit's KLayout deck and LVS with netgen, both clean, and runs the `core` bench on the extracted core at every corner. Its planted fault leaves out the via from M1's gate to VB1 and is caught by LVS.
 
+Magic extracts each finger of M2 and M3 with its isolated p-well as the bulk net (`xcs_s2`, `xbuf_s3`) and adds no diode or other device for the wells. The junction capacitance of the p-well to the nBuLay and the NWell ring is therefore not in the extracted netlist, and it lands on S2 and S3.
+
 Extracted capacitance of the RF nets, the sum of their capacitors in `build/extracted/lna_core.spice`:
 
-| Net | RFIN | CGD | G2IN | G2 | CSD | G3 | S3 | RFOUT |
-|---|---|---|---|---|---|---|---|---|
-| Capacitance (fF) | 17.0 | 18.9 | 20.9 | 18.6 | 29.1 | 20.8 | 102.3 | 17.6 |
+| Net | RFIN | CGD | G2IN | G2 | CSD | G3 | S2 | S3 | FB | RFOUT |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Capacitance (fF) | 17.5 | 18.1 | 28.4 | 19.3 | 29.9 | 20.2 | 51.3 | 148.2 | 14.7 | 17.5 |
 
-The plan allows 30 fF a net. S3 misses it, mostly through the bottom plate of Cout. Cc is 1.35 pF, small enough that its bottom plate leaves CSD under 30 fF. Against the schematic at tt on code 0, S21 at 10.6 GHz is 11.32 dB extracted and 14.86 dB schematic, well over the planned 0.5 dB. The noise figure at 10.6 GHz is 3.52 dB extracted against 3.36 dB, within the planned 0.2 dB. The wiring budget stands in `signoff/pending`.
+The wiring budget allows 30 fF on each high-impedance net (CGD, G2IN, G2, CSD and G3), and each holds it. CSD keeps 0.1 fF of margin, so any wire added to it must take something off. Of its 29.9 fF, 14.6 fF goes to VSS, mostly from Cc's bottom plate, and 8.1 fF to S2 inside M2. G3 carries 8.4 fF to S3 inside M3, which the follower bootstraps. S2 and S3 are low-impedance nodes, and S3 carries the bottom plate of Cout and the drain of the 256 um M4. On this extraction the `rf` bench at tt gives 11.18 to 17.20 dB of S21 on code 0, lowest at 10.6 GHz, with a highest noise figure of 4.23 dB. At ss_hot it picks code 7 and reaches only 8.92 dB at 10.6 GHz, under the 9 dB row, with the feedback not yet tuned on this extraction. The wiring budget stands in `signoff/pending` until the layout cost at 10.6 GHz is measured again on this core.
 
 Inner nets of the extracted core keep their schematic names, flattened and in lower case: nets of `lna_core` by their own name (`v(xlna.xcore.vbn)`) and nets inside a block as instance and net (`v(xlna.xcore.xcs_s2)`). Devices are renumbered, so the benches take currents from branches outside the core.
 
