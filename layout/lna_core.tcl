@@ -156,8 +156,7 @@ proc biaslayout::to_spine {net x y} {
     set half [expr {$spine_width($net) / 2.0}]
     rect m3 [expr {min($x, $sx - $half) - 0.25}] [expr {$y - 0.15}] \
         [expr {max($x, $sx + $half) + 0.25}] [expr {$y + 0.15}]
-    set half [expr {$spine_width($net) / 2.0 - 0.05}]
-    vias 3 4 [expr {$sx - $half}] [expr {$y - 0.1}] [expr {$sx + $half}] [expr {$y + 0.1}]
+    vias 3 4 [expr {$sx - $half + 0.05}] [expr {$y - 0.1}] [expr {$sx + $half - 0.05}] [expr {$y + 0.1}]
     lappend spine_y($net) $y
 }
 
@@ -971,13 +970,13 @@ proc core::cs_stage {} {
     set at(g2in) [+ $c1_left 4.0]
 
     # G2
-    set left [dict get $m2 bar]
+    set bar [dict get $m2 bar]
     rect m6 [- $gap 1.2] 7.1 [+ $gap 2.6] 8.9
     vias 5 6 [+ $gap 0.8] 7.1 [+ $gap 2.6] 8.9
-    rect m5 [+ $gap 0.8] 7.1 [- $left 0.89] 8.9
-    vias 2 5 [- $left 2.69] 7.1 [- $left 0.89] 8.9
-    rect m2 [- $left 2.69] 7.85 [+ $left 0.3] 8.15
-    set r1 [resistor R1 [- $left 1.89] 20]
+    rect m5 [+ $gap 0.8] 7.1 [- $bar 0.89] 8.9
+    vias 2 5 [- $bar 2.69] 7.1 [- $bar 0.89] 8.9
+    rect m2 [- $bar 2.69] 7.85 [+ $bar 0.3] 8.15
+    set r1 [resistor R1 [- $bar 1.89] 20]
     set x [dict get $r1 x]
     rect m2 [- $x 0.2] 8.5 [+ $x 0.2] [+ [dict get $r1 bottom] 0.2]
 
@@ -990,12 +989,14 @@ proc core::cs_stage {} {
 
     # FEEDBACK
     # G2IN reaches Cf's top plate on TopMetal1 over C1's corner. Rf stands
-    # on the corner of Cc, whose bottom plate is CSD.
+    # on the corner of Cc, whose bottom plate is CSD, and its lower via
+    # stack lands on Cc's upper edge.
     set cf [mim Cf dev_Cf $cf_left 37.5]
     rect m5 [- $gap 1.3] 44.7 [+ $gap 0.5] 48.1
     vias 5 6 [- $gap 1.3] 46.3 [+ $gap 0.5] 48.1
     rect m6 [- $gap 1.3] 46.3 [+ $cf_left 1.5] 48.1
-    set rf [resistor Rf [+ $at(cc) 1.5] [+ 35.74 [/ [lindex $size(Rf) 2] 2.0]]]
+    set cc_top [+ 3 [lindex $size(Cc) 2] 1.2]
+    set rf [resistor Rf [+ $at(cc) 1.5] [+ $cc_top 1.54 [/ [lindex $size(Rf) 2] 2.0]]]
     set x [dict get $rf x]
     set y [dict get $rf top]
     rect m2 [- $x 0.9] [- $y 0.2] [+ $x 0.9] [+ $y 1.8]
@@ -1004,7 +1005,7 @@ proc core::cs_stage {} {
     set y [dict get $rf bottom]
     rect m2 [- $x 0.9] [- $y 1.8] [+ $x 0.9] [+ $y 0.2]
     vias 2 5 [- $x 0.9] [- $y 1.8] [+ $x 0.9] $y
-    rect m5 [- $x 0.9] 33.7 [+ $x 0.9] [- $y 1.8]
+    rect m5 [- $x 0.9] [- $cc_top 0.5] [+ $x 0.9] [- $y 1.8]
 
     # CSD
     lassign [dict get $m2 bottom] y1 y2
