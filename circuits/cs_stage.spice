@@ -7,7 +7,8 @@ XC1 G2 G2IN cap_cmim w=41u l=41u
 XR1 GB G2 VSS rppd w=0.5u l=2.3u
 * 64 um rather than 84 um, because on the extracted core the gate and drain
 * capacitance cost more at 10.6 GHz than the lost gm
-XM2 CSD G2 S2 VSS sg13_lv_nmos w=64u l=0.13u ng=32
+* own isolated p-well with the bulk on S2, so no body effect takes VGS out of MID
+XM2 CSD G2 S2 S2 sg13_lv_nmos w=64u l=0.13u ng=32
 
 * SOURCE NETWORK
 * 4 ohm drops 15 mV at code 7 at tt and 21 mV at ff_hot, so MID keeps its headroom
@@ -19,4 +20,11 @@ XCmid MID VSS cap_cmim w=75u l=75u
 * LOAD DAMPING
 * 480 ohm across Lcs carries no DC
 XRd VDD CSD VSS rppd w=2u l=3.6u
+
+* SHUNT FEEDBACK
+* about 2 kohm through 1 pF from CSD to G2IN; the CS gain multiplies its damping,
+* so it lowers the 3.8 GHz peak far more than the top of the band
+XRf FB CSD VSS rppd w=0.5u l=3.5u
+* blocks DC, so power-down draws no current from CSD through Rf and R1
+XCf G2IN FB cap_cmim w=26u l=26u
 .ends cs_stage

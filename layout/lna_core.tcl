@@ -1,8 +1,49 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
+# DRAWING PRIMITIVES
+# Coordinates are in um and snap to the 5 nm grid.
+namespace eval core {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+}
+
+proc core::grid {value} {
+    return [format %.3f [/ [round [* $value 200.0]] 200.0]]
+}
+
+proc core::rect {layer x1 y1 x2 y2} {
+    box values [grid [min $x1 $x2]]um [grid [min $y1 $y2]]um [grid [max $x1 $x2]]um [grid [max $y1 $y2]]um
+    paint $layer
+}
+
+# Vias from metal $from up to metal $to over one rectangle; Magic places the cuts.
+# TopVia1 is drawn 0.32 um inside the rectangle, because Magic keeps only
+# 0.1 um around its cuts and TopMetal1 must enclose them by 0.42 um.
+proc core::vias {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 5} {
+            rect m5 $x1 $y1 $x2 $y2
+            rect m6 $x1 $y1 $x2 $y2
+            rect via5 [+ $x1 0.32] [+ $y1 0.32] [- $x2 0.32] [- $y2 0.32]
+        } else {
+            rect via$level $x1 $y1 $x2 $y2
+        }
+    }
+}
+
+# A cell with its origin at ($x, $y), optionally rotated.
+proc core::put {cell x y {orient ""}} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    if {$orient eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+    }
+}
+
 # BIAS AND POWER-DOWN
 namespace eval biaslayout {
+    namespace path ::core
     variable top bias_pd
     variable bus_y
     variable bus_x
@@ -12,36 +53,10 @@ namespace eval biaslayout {
     variable cursor
 }
 
-# DRAWING PRIMITIVES
-
-proc biaslayout::um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc biaslayout::rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc biaslayout::via {layer x y {width 0.2} {height 0.2}} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
 # Via1 on a Metal1 riser, whose Metal1 needs 0.05 um of endcap beyond the cut
 proc biaslayout::riser_via {x y} {
-    via via1 $x $y
+    vias 1 2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-}
-
-proc biaslayout::place {cell x y {orient ""}} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell $orient child 0 0 parent [um $x] [um $y]
-    }
 }
 
 # DEVICE CELLS
@@ -61,7 +76,7 @@ proc biaslayout::generated {name type parameters} {
 proc biaslayout::mos {type w l nf x y {polycov 100}} {
     set name [string map {. p} bias_pd_${type}_${w}_${l}_${nf}_$polycov]
     set parameters [list w $w l $l nf $nf topc 1 botc 1 viagate 0 guard 0 doports 0 polycov $polycov]
-    place [generated $name sg13_lv_$type $parameters] $x $y
+    put [generated $name sg13_lv_$type $parameters] $x $y
 
     # Contact and gate-contact offsets as the generator computes them
     set contact_gap [expr {$w < 0.2995 ? 0.22 : 0.19}]
@@ -128,7 +143,7 @@ proc biaslayout::to_bus {channel net x y} {
     set level $bus_y($channel,$net)
     set end [expr {$level > $y ? $level + 0.15 : $level - 0.15}]
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $end
-    via via2 $x $level
+    vias 2 3 [expr {$x - 0.1}] [expr {$level - 0.1}] [expr {$x + 0.1}] [expr {$level + 0.1}]
     lappend bus_x($channel,$net) $x
 }
 
@@ -141,7 +156,7 @@ proc biaslayout::to_spine {net x y} {
     set half [expr {$spine_width($net) / 2.0}]
     rect m3 [expr {min($x, $sx - $half) - 0.25}] [expr {$y - 0.15}] \
         [expr {max($x, $sx + $half) + 0.25}] [expr {$y + 0.15}]
-    via via3 $sx $y [expr {$spine_width($net) - 0.1}]
+    vias 3 4 [expr {$sx - $half + 0.05}] [expr {$y - 0.1}] [expr {$sx + $half - 0.05}] [expr {$y + 0.1}]
     lappend spine_y($net) $y
 }
 
@@ -295,9 +310,7 @@ proc biaslayout::tap {kind x1 x2 y net} {
         rect $contact $start [expr {$y - 0.15}] $end [expr {$y + 0.15}]
     }
     rect m1 [expr {min($x1, $sx - $half)}] [expr {$y - 0.15}] [expr {max($x2, $sx + $half)}] [expr {$y + 0.15}]
-    foreach layer {via1 via2 via3} {
-        via $layer $sx $y [expr {2 * $half - 0.2}]
-    }
+    vias 1 4 [expr {$sx - $half + 0.1}] [expr {$y - 0.1}] [expr {$sx + $half - 0.1}] [expr {$y + 0.1}]
     foreach layer {m2 m3} {
         rect $layer [expr {$sx - $half}] [expr {$y - 0.15}] [expr {$sx + $half}] [expr {$y + 0.15}]
     }
@@ -459,7 +472,7 @@ proc bias_gen {} {
     set pmos_right [expr {$x - $pitch + $offset + 1.0}]
     biaslayout::tap n 1.0 $pmos_right $pmos_bottom_tap VDD
     biaslayout::tap n 1.0 $pmos_right $pmos_top_tap VDD
-    biaslayout::rect nwell 0 [expr {$pmos_bottom_tap - 0.5}] [expr {$pmos_right + 0.5}] [expr {$pmos_top_tap + 0.5}]
+    core::rect nwell 0 [expr {$pmos_bottom_tap - 0.5}] [expr {$pmos_right + 0.5}] [expr {$pmos_top_tap + 0.5}]
 
     # NMOS MIRROR, COMMON CENTROID
     set unit_nmos {5 0.5}
@@ -492,14 +505,14 @@ proc bias_gen {} {
     set right [expr {$centre + $end}]
     for {set k 0} {$k < 4} {incr k} {
         set level($k) [expr {$resistor_y + 2.0 * $k}]
-        biaslayout::place $bar $centre $level($k) 90
+        core::put $bar $centre $level($k) 90
     }
     foreach {from to side} [list 0 1 $right 1 2 $left 2 3 $right] {
-        biaslayout::rect m2 [expr {$side - 0.145}] $level($from) [expr {$side + 0.145}] $level($to)
+        core::rect m2 [expr {$side - 0.145}] $level($from) [expr {$side + 0.145}] $level($to)
     }
-    biaslayout::via via2 $left $level(0)
+    core::vias 2 3 [expr {$left - 0.1}] [expr {$level(0) - 0.1}] [expr {$left + 0.1}] [expr {$level(0) + 0.1}]
     biaslayout::to_spine SOURCE2 $left $level(0)
-    biaslayout::via via2 $left $level(3)
+    core::vias 2 3 [expr {$left - 0.1}] [expr {$level(3) - 0.1}] [expr {$left + 0.1}] [expr {$level(3) + 0.1}]
     biaslayout::to_spine VSS $left $level(3)
 
     # SMALL NMOS: DRAIN SWITCH, START-UP, TRIM INVERTERS
@@ -543,21 +556,21 @@ proc pd_ctrl {} {
     # The top plate (GB) is reached on TopMetal1 from a via stack on the GB bus
     # left of the plate. The bottom plate (VSS) lands on the Metal4 VSS strap.
     set cap [biaslayout::generated bias_pd_cap_cmim_40 cap_cmim {w 40 l 40 doports 0}]
-    biaslayout::place $cap $cap_x $cap_y
+    core::put $cap $cap_x $cap_y
     set plate [expr {$cap_x - 20.6}]
     set level $bus_y(small_n_high,GB)
     set x [expr {$plate - 8.0}]
     lappend bus_x(small_n_high,GB) $x
-    biaslayout::via via3 $x $level
-    biaslayout::rect m4 [expr {$x - 0.2}] [expr {$level - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
-    biaslayout::via via4 $x $level
-    biaslayout::rect m5 [expr {$x - 0.5}] [expr {$level - 0.5}] [expr {$x + 0.5}] [expr {$level + 0.5}]
-    biaslayout::via via5 $x $level 0.62 0.62
-    biaslayout::rect m6 [expr {$x - 1.0}] [expr {$level - 1.0}] [expr {$plate + 3.0}] [expr {$level + 1.0}]
+    core::vias 3 4 [expr {$x - 0.1}] [expr {$level - 0.1}] [expr {$x + 0.1}] [expr {$level + 0.1}]
+    core::rect m4 [expr {$x - 0.2}] [expr {$level - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
+    core::vias 4 5 [expr {$x - 0.1}] [expr {$level - 0.1}] [expr {$x + 0.1}] [expr {$level + 0.1}]
+    core::rect m5 [expr {$x - 0.5}] [expr {$level - 0.5}] [expr {$x + 0.5}] [expr {$level + 0.5}]
+    core::rect via5 [expr {$x - 0.31}] [expr {$level - 0.31}] [expr {$x + 0.31}] [expr {$level + 0.31}]
+    core::rect m6 [expr {$x - 1.0}] [expr {$level - 1.0}] [expr {$plate + 3.0}] [expr {$level + 1.0}]
 
-    biaslayout::rect m5 [expr {$plate + 0.4}] 3.2 [expr {$plate + 40.8}] [expr {$cap_y - 19.0}]
-    biaslayout::via via4 [expr {$cap_x}] 4.1 38.0 1.0
-    biaslayout::rect m4 52.0 3.0 [expr {$plate + 41.2}] 5.2
+    core::rect m5 [expr {$plate + 0.4}] 3.2 [expr {$plate + 40.8}] [expr {$cap_y - 19.0}]
+    core::vias 4 5 [expr {$cap_x - 19.0}] 3.6 [expr {$cap_x + 19.0}] 4.6
+    core::rect m4 52.0 3.0 [expr {$plate + 41.2}] 5.2
 }
 
 # MACRO CELL
@@ -585,7 +598,7 @@ proc bias_pd {} {
     # SMALL ROW TAPS AND WELL
     biaslayout::tap p 1.0 [expr {$cursor(small_n) - 0.5}] $small_n_tap VSS
     biaslayout::tap n 1.0 [expr {$cursor(small_p) - 0.5}] $small_p_tap VDD
-    biaslayout::rect nwell 0.5 [expr {$small_p_tap - 0.5}] $cursor(small_p) [expr {$small_p_y + 2.0}]
+    core::rect nwell 0.5 [expr {$small_p_tap - 0.5}] $cursor(small_p) [expr {$small_p_y + 2.0}]
 
     # PINS
     set index 0
@@ -612,8 +625,6 @@ proc bias_pd {} {
 # RF BLOCKS AND TOP CELL
 
 namespace eval core {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
-
     # DEVICE SIZES
     # Total w, l and ng as in circuits/; the MOS generator takes w per finger.
     variable size
@@ -628,11 +639,13 @@ namespace eval core {
     set size(Cs2)  {cmim 72 72}
     set size(Cmid) {cmim 75 75}
     set size(Rd)   {rppd 2 3.6}
+    set size(Rf)   {rppd 0.5 3.5}
+    set size(Cf)   {cmim 26 26}
     set size(Cc)   {cmim 30 30}
     set size(Rb)   {rppd 0.5 6.6}
     set size(M3)   {nmos 102 0.13 51}
-    set size(M4)   {nmos 128 0.13 64}
-    set size(M4r)  {nmos 2.6 0.13 2}
+    set size(M4)   {nmos 256 0.13 128}
+    set size(M4r)  {nmos 5.2 0.13 4}
     set size(Rb4)  {rppd 1 7}
     set size(Cb4)  {cmim 52 52}
     set size(Cout) {cmim 68 68}
@@ -648,47 +661,21 @@ namespace eval core {
     variable exit {86.7 88.5}      ;# landing pads of the bypass row's top plates
     variable row2 89.0
     variable row3 168.0
+    variable c1_left 37.6          ;# clear of M1r's VSS riser
+    variable cf_room 32            ;# side of the largest Cf
+    variable cout_left 265.0       ;# right of M4 and M4r at 256 um
     variable bias_origin {220.1 157}
     variable block {}
     variable extblock {}
 }
 
-# DRAWING HELPERS
-proc core::grid {value} {
-    return [format %.3f [/ [round [* $value 200.0]] 200.0]]
-}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# Vias from metal $from up to metal $to over one rectangle; Magic places the cuts.
-# TopVia1 is drawn 0.32 um inside the rectangle, because Magic keeps only
-# 0.1 um around its cuts and TopMetal1 must enclose them by 0.42 um.
-proc core::vias {from to x1 y1 x2 y2} {
-    for {set level $from} {$level < $to} {incr level} {
-        if {$level == 5} {
-            rect m5 $x1 $y1 $x2 $y2
-            rect m6 $x1 $y1 $x2 $y2
-            rect via5 [+ $x1 0.32] [+ $y1 0.32] [- $x2 0.32] [- $y2 0.32]
-        } else {
-            rect via$level $x1 $y1 $x2 $y2
-        }
-    }
-}
-
+# DEVICE CELLS AND BLOCKS
 proc core::make_device {cell generator params} {
     variable block
     load $cell
     box values 0 0 0 0
     sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $params]
     load $block
-}
-
-proc core::put {cell x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell child 0 0
 }
 
 proc core::open_cell {name} {
@@ -771,6 +758,46 @@ proc core::ring_bridge {first second} {
     rect m1 [- [dict get $first right] 0.08] [- $y 0.5] [+ [dict get $second left] 0.08] [+ $y 0.5]
 }
 
+# The ring's upper side joins the upper bus, for devices with their source on top.
+proc core::ring_to_top {device} {
+    dict with device {}
+    set y1 [- $ring_top 0.15]
+    rect m1 [- $x0 0.1] $y1 [+ $x1 0.1] [+ $y1 0.3]
+    vias 1 2 [- $x0 0.1] $y1 [+ $x1 0.1] [+ $y1 0.3]
+    rect m2 [- $x0 0.1] $y1 [+ $x1 0.1] [lindex $top 0]
+}
+
+# A ring of $width inside the box from ($x1, $y1) to ($x2, $y2).
+proc core::frame {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [+ $y1 $width]
+    rect $layer $x1 [- $y2 $width] $x2 $y2
+    rect $layer $x1 $y1 [+ $x1 $width] $y2
+    rect $layer [- $x2 $width] $y1 $x2 $y2
+}
+
+# ISOLATED P-WELL
+# nBuLay under the device and its substrate ring, with an NWell ring and its
+# n+ tap around them. The kit's deep_nwell_draw leaves only 0.365 um of NWell
+# inside the nBuLay (nmosi.d asks 0.62 um), so the well is drawn here. From
+# the ring's outer active edge: NWell from 0.4 um (nmosi.c, 0.39 um), n+ tap
+# at 0.8 to 1.24 um, nBuLay edge at 1.45 um (nmosi.b, 1.24 um), NWell out to
+# 1.85 um, which leaves 1.05 um of NWell inside the nBuLay. The substrate ring
+# is a plain ptap, not butted to n+, so no nSD:block is needed.
+# Returns the centre lines of the tap ring.
+proc core::isolated_well {device} {
+    set x1 [- [dict get $device left] 0.15]
+    set x2 [+ [dict get $device right] 0.15]
+    set y1 [- [dict get $device ring_bottom] 0.15]
+    set y2 [+ [dict get $device ring_top] 0.15]
+    tech unlock *
+    rect dnwell [- $x1 1.45] [- $y1 1.45] [+ $x2 1.45] [+ $y2 1.45]
+    frame nwell [- $x1 1.85] [- $y1 1.85] [+ $x2 1.85] [+ $y2 1.85] 1.45
+    frame nsd [- $x1 1.24] [- $y1 1.24] [+ $x2 1.24] [+ $y2 1.24] 0.44
+    frame nsc [- $x1 1.17] [- $y1 1.17] [+ $x2 1.17] [+ $y2 1.17] 0.3
+    frame m1 [- $x1 1.17] [- $y1 1.17] [+ $x2 1.17] [+ $y2 1.17] 0.3
+    return [dict create left [- $x1 1.02] right [+ $x2 1.02] bottom [- $y1 1.02] top [+ $y2 1.02]]
+}
+
 # Gate to drain, for the mirror diodes.
 proc core::diode {device} {
     dict with device {}
@@ -842,13 +869,16 @@ proc core::track_top {net} {
 
 # From the top of a gate resistor at ($x, $y) up to the GB track: a Metal2
 # pad from the resistor to $top above it, $half to each side of $x, and a
-# Metal3 riser.
-proc core::gb_riser {x half y top} {
+# Metal3 riser up to $end, the track by default.
+proc core::gb_riser {x half y top {end ""}} {
+    if {$end eq ""} {
+        set end [track_top GB]
+    }
     set x1 [- $x $half]
     set x2 [+ $x $half]
     rect m2 $x1 [- $y 0.2] $x2 [+ $y $top]
     vias 2 3 $x1 [+ $y $top -1.0] $x2 [+ $y $top]
-    rect m3 $x1 [+ $y $top -1.0] $x2 [track_top GB]
+    rect m3 $x1 [+ $y $top -1.0] $x2 $end
 }
 
 proc core::pin {name layer x1 y1 x2 y2} {
@@ -878,11 +908,12 @@ proc core::cg_stage {} {
     lassign [dict get $m1 bottom] y1 y2
     vias 4 6 9.4 [+ $y1 0.1] 12.4 [- $y2 0.1]
     rect m6 9.4 0 12.4 [- $y2 0.1]
+    # CGD drops to its pin straight from the end of M1's drain bus.
     lassign [dict get $m1 top] y1 y2
     set x [- [dict get $m1 x1] 3.6]
     vias 4 6 $x [+ $y1 0.1] [+ $x 3.6] [- $y2 0.1]
-    rect m6 $x [+ $y1 0.1] 40.0 [- $y2 0.1]
-    rect m6 37.0 0 40.0 [- $y2 0.1]
+    rect m6 $x 0 [+ $x 3.6] [- $y2 0.1]
+    set at(cgd) $x
 
     # VB1
     set bar [dict get $m1 bar]
@@ -910,28 +941,71 @@ proc core::cg_stage {} {
 }
 
 # COMMON-SOURCE STAGE
+# Along the coil edge: C1, the MID pin, M2, the VDD pin with Rd, then Cc.
+# Cf stands above M2 beside C1's corner, in room for the largest Cf, and the
+# risers to Cs2 pass right of that room.
 proc core::cs_stage {} {
     variable at
     variable exit
     variable row2
+    variable c1_left
+    variable cf_room
+    variable size
     open_cell cs_stage
-    set c1 [mim C1 dev_C1 44 3]
-    set m2 [nmos M2 97.79 8 down 2.0 30]
-    vss_riser [ring_tap $m2] [dict get $m2 y]
+    set c1 [mim C1 dev_C1 $c1_left 3]
+    set gap [lindex $c1 2]
+    set mid [+ $gap 4.3]
+    set m2 [nmos M2 [+ $mid 7.29] 8 down 1.2 30]
+    set cf_left [+ $gap 1.8]
+    set room [+ $cf_left $cf_room 1.2]
+    set vdd [+ $room 0.9]
+    set at(mid) $mid
+    set at(vdd) $vdd
+    set at(cc) [+ $vdd 4.0]
+    ring_to_top $m2
+    set well [isolated_well $m2]
 
     # G2IN
-    rect m5 48 0 50 [+ [lindex $c1 1] 0.5]
+    rect m5 [+ $c1_left 4.0] 0 [+ $c1_left 6.0] [+ [lindex $c1 1] 0.5]
+    set at(g2in) [+ $c1_left 4.0]
 
     # G2
-    set x [lindex $c1 2]
-    rect m6 [- $x 1.2] 7.1 [+ $x 2.6] 8.9
-    vias 5 6 [+ $x 0.8] 7.1 [+ $x 2.6] 8.9
-    rect m5 [+ $x 0.8] 7.1 97.0 8.9
-    vias 2 5 95.2 7.1 97.0 8.9
-    rect m2 95.2 7.85 [+ [dict get $m2 bar] 0.3] 8.15
-    set r1 [resistor R1 96 20]
-    rect m2 95.8 8.5 96.2 [+ [dict get $r1 bottom] 0.2]
-    gb_riser 96 0.4 [dict get $r1 top] 1.7
+    set bar [dict get $m2 bar]
+    rect m6 [- $gap 1.2] 7.1 [+ $gap 2.6] 8.9
+    vias 5 6 [+ $gap 0.8] 7.1 [+ $gap 2.6] 8.9
+    rect m5 [+ $gap 0.8] 7.1 [- $bar 0.89] 8.9
+    vias 2 5 [- $bar 2.69] 7.1 [- $bar 0.89] 8.9
+    rect m2 [- $bar 2.69] 7.85 [+ $bar 0.3] 8.15
+    set r1 [resistor R1 [- $bar 1.89] 20]
+    set x [dict get $r1 x]
+    rect m2 [- $x 0.2] 8.5 [+ $x 0.2] [+ [dict get $r1 bottom] 0.2]
+
+    # GB OF R1
+    # GB rises in the gap between C1 and Cf, not under Cf's bottom plate.
+    gb_riser $x 0.4 [dict get $r1 top] 1.7 36.2
+    rect m3 [+ $gap 0.5] 35.4 [+ $x 0.4] 36.2
+    rect m3 [+ $gap 0.5] 35.4 [+ $gap 1.3] [track_top GB]
+    set at(gb) [+ $gap 0.5]
+
+    # FEEDBACK
+    # G2IN reaches Cf's top plate on TopMetal1 over C1's corner. Rf stands
+    # on the corner of Cc, whose bottom plate is CSD, and its lower via
+    # stack lands on Cc's upper edge.
+    set cf [mim Cf dev_Cf $cf_left 37.5]
+    rect m5 [- $gap 1.3] 44.7 [+ $gap 0.5] 48.1
+    vias 5 6 [- $gap 1.3] 46.3 [+ $gap 0.5] 48.1
+    rect m6 [- $gap 1.3] 46.3 [+ $cf_left 1.5] 48.1
+    set cc_top [+ 3 [lindex $size(Cc) 2] 1.2]
+    set rf [resistor Rf [+ $at(cc) 1.5] [+ $cc_top 1.54 [/ [lindex $size(Rf) 2] 2.0]]]
+    set x [dict get $rf x]
+    set y [dict get $rf top]
+    rect m2 [- $x 0.9] [- $y 0.2] [+ $x 0.9] [+ $y 1.8]
+    vias 2 5 [- $x 0.9] $y [+ $x 0.9] [+ $y 1.8]
+    rect m5 [- [lindex $cf 2] 0.5] $y [+ $x 0.9] [+ $y 1.8]
+    set y [dict get $rf bottom]
+    rect m2 [- $x 0.9] [- $y 1.8] [+ $x 0.9] [+ $y 0.2]
+    vias 2 5 [- $x 0.9] [- $y 1.8] [+ $x 0.9] $y
+    rect m5 [- $x 0.9] [- $cc_top 0.5] [+ $x 0.9] [- $y 1.8]
 
     # CSD
     lassign [dict get $m2 bottom] y1 y2
@@ -939,31 +1013,43 @@ proc core::cs_stage {} {
     vias 4 5 $x [+ $y1 0.1] [+ $x 4.0] [- $y2 0.1]
     rect m5 $x 0 [+ $x 4.0] [- $y2 0.1]
     set at(csd) $x
-    rect m5 $x [+ $y1 0.1] 132.5 [- $y2 0.1]
-    set rd [resistor Rd 124.5 20]
-    rect m2 124.0 4.0 125.0 [+ [dict get $rd bottom] 0.2]
-    rect m2 [- [dict get $m2 x1] 0.2] 4.0 125.0 5.5
+    rect m5 $x [+ $y1 0.1] [+ $at(cc) 0.5] [- $y2 0.1]
+    set rd [resistor Rd [+ $vdd 1.5] 11.5]
+    set x [dict get $rd x]
+    rect m2 [- $x 0.5] [+ $y1 0.1] [+ $x 0.5] [+ [dict get $rd bottom] 0.2]
+    vias 2 5 [- $x 0.5] [+ $y1 0.1] [+ $x 0.5] [- $y2 0.1]
 
-    # VDD OF RD
+    # VDD OF RD AND THE M2 WELL
     set y [dict get $rd top]
-    rect m2 [- 124.5 [dict get $rd half]] [- $y 0.2] [+ 124.5 [dict get $rd half]] [+ $y 1.6]
-    vias 2 6 123.5 [- $y 0.2] 125.5 [+ $y 1.6]
+    rect m2 [- $x [dict get $rd half]] [- $y 0.2] [+ $x [dict get $rd half]] [+ $y 1.6]
+    vias 2 6 [- $x 1.0] [- $y 0.2] [+ $x 1.0] [+ $y 1.6]
+    set tap [dict get $well right]
+    rect m1 [- $tap 0.2] 9.5 [+ $tap 0.2] 11.0
+    vias 1 2 [- $tap 0.2] 9.5 [+ $tap 0.2] 11.0
+    rect m2 [- $tap 0.2] 9.5 [+ $tap 0.2] [+ $y 0.5]
+    rect m2 [- $tap 0.2] [- $y 0.5] $x [+ $y 0.5]
 
     # S2, RS2 AND MID
-    set rs2 [resistor Rs2 110 26]
-    rect m2 105.5 [- [lindex [dict get $m2 top] 1] 0.3] 114.5 [+ [dict get $rs2 bottom] 0.1]
+    set rs2 [resistor Rs2 [+ [dict get $m2 bar] 11.31] 26]
+    set x [dict get $rs2 x]
+    rect m2 [- $x 4.5] [- [lindex [dict get $m2 top] 1] 0.3] [+ $x 4.5] [+ [dict get $rs2 bottom] 0.1]
     set y [dict get $rs2 top]
-    rect m2 105.5 [- $y 0.1] 114.5 35.0
-    vias 2 6 107.0 33.0 113.0 35.0
-    rect m6 90.5 33.0 113.0 35.0
-    rect m6 90.5 0 93.5 35.0
-    rect m4 107.0 33.0 116.0 35.0
-    rect m4 114.0 33.0 116.0 [lindex $exit 1]
-    vias 4 5 114.0 [lindex $exit 0] 116.0 [lindex $exit 1]
-    rect m5 114.0 [lindex $exit 0] 116.0 [+ $row2 0.5]
+    rect m2 [- $x 4.5] [- $y 0.1] [+ $x 4.5] 35.0
+    vias 2 6 [- $x 3.0] 33.0 [+ $x 3.0] 35.0
+    rect m6 $mid 33.0 [+ $x 3.0] 35.0
+    rect m6 $mid 0 [+ $mid 3.0] 35.0
+
+    # Both risers to Cs2 pass right of Cf's room, under the VDD pin's
+    # TopMetal1: S2 on Metal3, MID on Metal4.
+    rect m4 [- $x 3.0] 33.0 [+ $room 4.5] 35.0
+    rect m4 [+ $room 2.9] 33.0 [+ $room 4.5] [lindex $exit 1]
+    vias 4 5 [+ $room 2.9] [lindex $exit 0] [+ $room 4.9] [lindex $exit 1]
+    rect m5 [+ $room 2.9] [lindex $exit 0] [+ $room 4.9] [+ $row2 0.5]
     set cs2 [mim Cs2 dev_Cs2 63.2 $row2]
-    rect m4 103.6 [lindex [dict get $m2 top] 0] 104.4 [lindex $exit 1]
-    plate_exit 103.1 4
+    lassign [dict get $m2 top] y1 y2
+    rect m3 [dict get $m2 x1] $y1 [+ $room 1.0] $y2
+    rect m3 [+ $room 0.2] $y1 [+ $room 1.0] [lindex $exit 1]
+    plate_exit [+ $room 0.2] 3
 
     # CMID
     # Cmid's top plate meets Cs2's bottom plate in the gap between them.
@@ -977,69 +1063,81 @@ proc core::cs_stage {} {
 }
 
 # OUTPUT BUFFER
+# Cc stands between the CSD bus and M3's gate. M3 and M4 stand side by side
+# with S3 on both lower buses, and M4r at the end of M4.
 proc core::out_buffer {} {
     variable at
-    variable size
     variable exit
     variable row2
     variable vdd_strap
+    variable cout_left
     open_cell out_buffer
-    set cc [mim Cc dev_Cc 132 3]
-    set m4 [nmos M4 190.18 8 up 3.0]
-    set centre [/ [+ [dict get $m4 x0] [dict get $m4 x1]] 2.0]
-    set m3_half [* [lindex $size(M3) 3] [+ [lindex $size(M3) 2] 0.38] 0.5]
-    set m3 [nmos M3 [- $centre $m3_half 1.5] 15.6 up 3.0]
+    set cc [mim Cc dev_Cc $at(cc) 3]
+    set edge [lindex $cc 2]
+    set m3 [nmos M3 [+ $edge 3.1] 8 up 3.0]
+    set m4 [nmos M4 [+ [dict get $m3 outer] 3.0] 8 down 3.0]
     set m4r [nmos M4r [+ [dict get $m4 outer] 0.5] 8 up 1.0]
     diode $m4r
-    ring_to_bottom $m4
+    ring_to_bottom $m3
+    ring_to_top $m4
     ring_to_bottom $m4r
     ring_bridge $m4 $m4r
-    set x [dict get $m3 right]
-    rect m1 [- $x 0.15] [- [dict get $m4 ring_top] 0.08] [+ $x 0.15] [+ [dict get $m3 ring_bottom] 0.08]
+
+    # M3 WELL
+    # The tap ring's upper side lies under M3's drain bus, which is VDD.
+    set well [isolated_well $m3]
+    set y [dict get $well top]
+    vias 1 2 [- [dict get $m3 x0] 0.1] [- $y 0.15] [+ [dict get $m3 x1] 0.1] [+ $y 0.15]
+
+    # S3
+    lassign [dict get $m3 bottom] y1 y2
+    foreach layer {m2 m3 m4} {
+        rect $layer [dict get $m3 x1] $y1 [dict get $m4 x0] $y2
+    }
 
     # VSS
-    # The M4 source bus passes under M4r, below M4r's own bus, to the riser.
+    vss_riser [+ [dict get $m4 x0] 20.0] [lindex [dict get $m4 top] 0] 3.0
     set tap [ring_tap $m4r]
-    lassign [dict get $m4 bottom] y1 y2
-    set y3 [- [lindex [dict get $m4r bottom] 0] 0.3]
-    foreach layer {m2 m3 m4} {
-        rect $layer [+ [dict get $m4 x1] 0.1] $y1 [+ $tap 3.0] $y3
-    }
-    vias 2 4 $tap $y1 [+ $tap 3.0] $y3
-    vss_riser $tap $y1 3.0
+    vss_riser $tap [dict get $m4r y]
 
     # G3
-    set x [lindex $cc 2]
-    rect m6 [- $x 1.2] 14.7 191.3 16.5
-    vias 2 6 189.5 14.7 191.3 16.5
-    rect m2 189.5 15.45 [+ [dict get $m3 bar] 0.3] 15.75
-    set rb [resistor Rb 190.4 30]
-    rect m2 190.2 15.0 190.6 [+ [dict get $rb bottom] 0.2]
-    gb_riser 190.5 0.5 [dict get $rb top] 1.2
+    rect m6 [- $edge 1.2] 7.1 [+ $edge 2.9] 8.9
+    vias 2 6 [+ $edge 1.1] 7.1 [+ $edge 2.9] 8.9
+    rect m2 [+ $edge 1.1] 7.85 [+ [dict get $m3 bar] 0.3] 8.15
+    set rb [resistor Rb [+ $edge 2.0] 20]
+    set x [dict get $rb x]
+    rect m2 [- $x 0.2] 8.5 [+ $x 0.2] [+ [dict get $rb bottom] 0.2]
+    gb_riser $x 0.5 [dict get $rb top] 1.2
+    set at(rb) [- $x 0.5]
 
     # VB4 AND IB4
-    rect m2 187.8 7.85 [+ [dict get $m4 bar] 0.3] 8.15
-    rect m2 187.8 7.5 188.8 8.5
-    vias 2 3 187.8 7.5 188.8 8.5
-    rect m3 187.8 7.5 188.8 [track_top VB4]
+    set x [- [dict get $m4 bar] 3.13]
+    set at(vb4) $x
+    rect m2 $x 7.85 [+ [dict get $m4 bar] 0.3] 8.15
+    rect m2 $x 7.5 [+ $x 1.0] 8.5
+    vias 2 3 $x 7.5 [+ $x 1.0] 8.5
+    rect m3 $x 7.5 [+ $x 1.0] [track_top VB4]
     set rb4 [resistor Rb4 229 28]
     set y [dict get $rb4 top]
     rect m2 [- 229 [dict get $rb4 half]] [- $y 0.2] [+ 229 [dict get $rb4 half]] [+ $y 1.4]
     vias 2 3 228.5 [+ $y 0.4] 229.5 [+ $y 1.4]
     rect m3 228.5 [+ $y 0.4] 229.5 [lindex $exit 1]
+    set x [+ $tap 1.6]
+    set at(ib4) $x
     set y [dict get $rb4 bottom]
-    rect m2 [- 229 [dict get $rb4 half]] [- $y 0.2] 233.0 [+ $y 0.2]
-    vias 2 3 232.0 [- $y 0.5] 233.0 [+ $y 0.5]
+    rect m2 [- 229 [dict get $rb4 half]] [- $y 0.2] [+ $x 1.0] [+ $y 0.2]
+    vias 2 3 $x [- $y 0.5] [+ $x 1.0] [+ $y 0.5]
     lassign [dict get $m4r top] y1 y2
-    rect m3 [- [dict get $m4r x1] 0.5] $y1 233.0 $y2
-    rect m3 232.0 $y1 233.0 [track_top IB4]
+    rect m3 [- [dict get $m4r x1] 0.5] $y1 [+ $x 1.0] $y2
+    rect m3 $x $y1 [+ $x 1.0] [track_top IB4]
     set cb4 [mim Cb4 dev_Cb4 [+ [lindex $at(cmid) 2] 3.5] $row2]
     plate_exit 228.5 3
     rect m5 250 79 260 [+ $row2 0.5]
 
     # S3 AND RFOUT
-    set cout [mim Cout dev_Cout 236 3]
-    lassign [dict get $m4 top] y1 y2
+    set cout [mim Cout dev_Cout $cout_left 3]
+    set at(rfout) [+ [lindex $cout 2] 1.0]
+    lassign [dict get $m4 bottom] y1 y2
     set x [- [dict get $m4 x1] 1.9]
     vias 4 5 $x [+ $y1 0.6] [+ $x 1.8] [- $y2 0.6]
     rect m5 $x [+ $y1 0.6] [+ [lindex $cout 0] 0.5] [- $y2 0.6]
@@ -1048,9 +1146,12 @@ proc core::out_buffer {} {
     rect m6 [+ $x 1.0] 0 [+ $x 4.5] 33.0
 
     # VDD OF M3
+    # Its landing on the VDD strap must stay clear of the Metal5 link from
+    # Cmid down to the VSS strap at x = 170.
     lassign $vdd_strap v1 v2
-    rect m4 198.0 [lindex [dict get $m3 top] 0] 204.0 [- $v2 0.5]
-    vias 4 6 198.0 [+ $v1 0.5] 204.0 [- $v2 0.5]
+    set x [+ [dict get $m3 x0] 1.0]
+    rect m4 $x [lindex [dict get $m3 top] 0] [+ $x 6.0] [- $v2 0.5]
+    vias 4 6 $x [+ $v1 0.5] [+ $x 6.0] [- $v2 0.5]
     set at(cb4) $cb4
 }
 
@@ -1107,15 +1208,14 @@ proc core::lna_core {} {
     # SUPPLY STRAPS
     # Every crossing passes under them on Metal2 to Metal4.
     rect m5 0 [lindex $vss_strap 0] 340 [lindex $vss_strap 1]
-    rect m6 120 [lindex $vdd_strap 0] 340 [lindex $vdd_strap 1]
-    # VDD comes up 7 um clear of Cc, whose top plate is G3.
-    rect m6 122.5 0 125.5 [lindex $vdd_strap 1]
+    rect m6 $at(vdd) [lindex $vdd_strap 0] 340 [lindex $vdd_strap 1]
+    rect m6 $at(vdd) 0 [+ $at(vdd) 3.0] [lindex $vdd_strap 1]
 
     # BIAS TRACKS
     # bias_pd pins: PD TRIM2 TRIM1 TRIM0 IB1 VB1 IB4 VB4 GB VDD VSS, 5 um apart.
     # Each output drops on Metal3 to its track, which runs on Metal2 to the
     # Metal3 risers of the RF blocks.
-    foreach net {IB1 VB1 IB4 VB4 GB} index {4 5 6 7 8} start {24.5 2.0 232.0 187.8 95.6} {
+    foreach net {IB1 VB1 IB4 VB4 GB} index {4 5 6 7 8} start [list 24.5 2.0 $at(ib4) $at(vb4) $at(gb)] {
         set x [+ $bx 2.5 [* 5 $index]]
         rect m3 $x [dict get $track $net] [+ $x 1] [+ $by 1]
         vias 2 3 $x $by [+ $x 1] [+ $by 1]
@@ -1124,11 +1224,11 @@ proc core::lna_core {} {
     }
     track_via IB1 24.5
     track_via VB1 2.0
-    track_via IB4 232.0
-    track_via VB4 187.8
+    track_via IB4 $at(ib4)
+    track_via VB4 $at(vb4)
     track_via VB4 228.5
-    track_via GB 95.6 0.8
-    track_via GB 190.0
+    track_via GB $at(gb) 0.8
+    track_via GB $at(rb)
 
     # BIAS SUPPLY
     set x [+ $bx 47]
@@ -1142,12 +1242,12 @@ proc core::lna_core {} {
 
     # PINS
     pin RFIN m6 9.4 0 12.4 1.8
-    pin CGD m6 37.0 0 40.0 1.8
-    pin G2IN m5 48 0 50 1.8
-    pin MID m6 90.5 0 93.5 1.8
+    pin CGD m6 $at(cgd) 0 [+ $at(cgd) 3.6] 1.8
+    pin G2IN m5 $at(g2in) 0 [+ $at(g2in) 2.0] 1.8
+    pin MID m6 $at(mid) 0 [+ $at(mid) 3.0] 1.8
     pin CSD m5 $at(csd) 0 [+ $at(csd) 4.0] 1.8
-    pin RFOUT m6 306.2 0 309.7 1.8
-    pin VDD m6 122.5 0 125.5 1.8
+    pin RFOUT m6 $at(rfout) 0 [+ $at(rfout) 3.5] 1.8
+    pin VDD m6 $at(vdd) 0 [+ $at(vdd) 3.0] 1.8
     pin VSS m5 0 [lindex $vss_strap 0] 2 [lindex $vss_strap 1]
     foreach name {PD TRIM2 TRIM1 TRIM0} index {0 1 2 3} {
         set x [+ $bx 2 [* 5 $index]]
