@@ -6,6 +6,8 @@ BENCHES := $(CROSSING_BENCHES) model
 BUDGET_BENCHES := stack bias_gen
 CORNER ?= tt
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold
+GDS := build/layout/lna_core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all benches test unit signoff layout layout-plot crossings coil-search records iip3 plots $(BENCHES) $(BUDGET_BENCHES)
 
@@ -14,36 +16,41 @@ all: benches
 
 benches: $(BENCHES) $(BUDGET_BENCHES)
 
-$(BENCHES):
+$(BENCHES): $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-$(BUDGET_BENCHES):
+$(BUDGET_BENCHES): $(GDS)
 	signoff sim $(BUDGETS) $@ --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: unit signoff
+test: $(GDS) unit signoff
 
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: $(GDS)
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # DRAWN CORE
+# The GDS is rebuilt when the script or a block file is newer, and make layout
+# always rebuilds it.
+$(GDS): layout/lna_core.tcl $(wildcard circuits/*.spice)
+	$(MAGIC) layout/lna_core.tcl </dev/null
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl </dev/null
+	$(MAGIC) layout/lna_core.tcl </dev/null
 
 # Magic draws every layer only on a real display, so the plot runs under Xvfb
 # (Debian packages xvfb and netpbm).
-layout-plot: layout
+layout-plot: $(GDS)
 	xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/plot.tcl </dev/null
 	pnmtopng build/layout/lna_core.pnm > doc/lna_core_layout.png
 
 # CROSSINGS
 # Outside CI. Each bench runs once at the added corners only, without mismatch samples.
-crossings:
+crossings: $(GDS)
 	@status=0; \
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/keawideband || status=1; \
 	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/budgets || status=1; \
@@ -61,13 +68,13 @@ coil-search:
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 IIP3_CORNERS := tt,ss_hot,ss_cold
 
-records:
+records: $(GDS)
 	@status=0; \
 	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j 5 --out build/records/model || status=1; \
 	tclsh records/model_records.tcl build/records/model "make records" > doc/records_model.rst || status=1; \
 	exit $$status
 
-iip3:
+iip3: $(GDS)
 	@status=0; \
 	signoff sim records/records.toml iip3 --corner $(IIP3_CORNERS) --samples 0 -j 3 --out build/records/iip3 || status=1; \
 	tclsh records/iip3_table.tcl build/records/iip3 "make iip3" > doc/records_iip3.rst || status=1; \
