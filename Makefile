@@ -9,7 +9,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold
 GDS := build/layout/lna_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all benches test unit signoff layout layout-plot crossings coil-search records iip3 plots $(BENCHES) $(BUDGET_BENCHES)
+.PHONY: all benches test unit signoff layout layout-plot crossings coil-search records iip3 wiring plots $(BENCHES) $(BUDGET_BENCHES)
 
 # BENCHES AT ONE CORNER
 all: benches
@@ -79,6 +79,12 @@ iip3: $(GDS)
 	signoff sim records/records.toml iip3 --corner $(IIP3_CORNERS) --samples 0 -j 3 --out build/records/iip3 || status=1; \
 	tclsh records/iip3_table.tcl build/records/iip3 "make iip3" > doc/records_iip3.rst || status=1; \
 	exit $$status
+
+# WIRING
+# Outside CI. Capacitance of the RF nets and the layout's cost, S21 at 10.6 GHz
+# on code 0 against the extraction without its wiring capacitors.
+wiring: $(GDS)
+	signoff sim records/records.toml wiring --corner tt --samples 0 -j 1 --out build/records/wiring
 
 # DATASHEET PLOTS
 # From a whole sign-off run of keawideband and the model records (Debian

@@ -13,13 +13,16 @@ proc near {value expected tolerance} {
 
 # Runs a bench on the matched 6 dB pi attenuator, which stands in for the
 # macro with the same pins. ngspice must be on the path, or the bench fails.
-proc run_bench {bench header vdd temp} {
+proc run_bench {bench header vdd temp {netlist ""}} {
+    if {$netlist eq ""} {
+        set netlist [file join $::attenuator cells.spice]
+    }
     set work [file join $::scratch $bench-[file rootname [file tail $header]]]
     file delete -force $work
     file mkdir $work
     set saved [array get ::env]
     array set ::env [list SIGNOFF_HEADER [file join $::attenuator $header] \
-        SIGNOFF_NETLIST [file join $::attenuator cells.spice] SIGNOFF_DIR $work SIGNOFF_CORNER test \
+        SIGNOFF_NETLIST $netlist SIGNOFF_DIR $work SIGNOFF_CORNER test \
         SIGNOFF_PROCESS tt SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp SIGNOFF_SEED {}]
     set here [pwd]
     cd $::attenuator
@@ -147,6 +150,26 @@ test bench-p1db-insertion {the p1db search also runs at the insertion supply and
     list [regexp {analysis temperatures: 27\.0+ 85\.0+ C} $log] [regexp {insertion: 1\.080 V, 85\.00 C} $log] \
         [regexp {no further runs} $log]
 } -result {1 1 1}
+
+# WIRING ON THE ATTENUATOR
+# The core netlist is the known case, which the attenuator never instantiates,
+# so stripping it leaves S21 as it was.
+test bench-wiring-known {the wiring bench gives the known sums and no layout cost} -body {
+    lassign [run_bench wiring header_27.spice 1.2 27 [file join $root tests cases wiring_known.spice]] output work
+    set figures [figures $output]
+    list [lmap name {cgd_ff g2in_ff g2_ff csd_ff g3_ff s2_ff s3_ff rfin_ff rfout_ff} {dict get $figures $name}] \
+        [dict get $figures s21_10g6_db] [dict get $figures layout_cost_db] \
+        [regexp -line {^Cw} [read_text [file join $work stripped.spice]]] \
+        [regexp {highest of CGD, G2IN, G2, CSD, G3: CGD with 14\.00 fF} [read_text [file join $work wiring.log]]]
+} -result {{14.00 0.25 13.75 4.00 3.00 0.00 0.00 2.50 0.00} -6.021 0.000 0 1}
+
+test bench-wiring-no-core {the wiring bench fails on a netlist without the core's nets} -body {
+    run_bench wiring header_27.spice 1.2 27
+} -returnCodes error -match glob -result {wiring failed: the netlist holds no capacitors*}
+
+test bench-wiring-garbled {the wiring bench fails on a garbled capacitor} -body {
+    run_bench wiring header_27.spice 1.2 27 [file join $root tests cases wiring_garbled_value.spice]
+} -returnCodes error -match glob -result {wiring failed: garbled capacitor line*}
 
 file delete -force $scratch
 cleanupTests
