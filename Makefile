@@ -67,11 +67,13 @@ coil-search:
 # the datasheet, with the command and the date of the run.
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 IIP3_CORNERS := tt,ss_hot,ss_cold
+PEAK_CORNERS := tt,ss_hot,ss_cold
 
 records: $(GDS)
 	@status=0; \
-	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j 5 --out build/records/model || status=1; \
-	tclsh records/model_records.tcl build/records/model "make records" > doc/records_model.rst || status=1; \
+	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j 2 --out build/records/model || status=1; \
+	signoff sim records/records.toml p1db_peak --corner $(PEAK_CORNERS) --samples 0 -j 2 --out build/records/peak || status=1; \
+	tclsh records/model_records.tcl build/records/model build/records/peak "make records" > doc/records_model.rst || status=1; \
 	exit $$status
 
 iip3: $(GDS)

@@ -185,8 +185,8 @@ proc run_model {} {
 
     # TRANSISTOR RUNS
     set tables [model::tables $corner $gains $code]
-    set small_db [tone::gain $corner $code $gains $model::small_dbm]
-    set large_db [tone::gain $corner $code $gains $model::large_dbm]
+    set small_db [tone::gain $corner $code $gains [tone::window] $model::small_dbm]
+    set large_db [tone::gain $corner $code $gains [tone::window] $model::large_dbm]
     set cubic [model::cubic $model::small_dbm $small_db $model::large_dbm $large_db]
     bench::note [format "cubic: a1 %.5f, a3 %.5f 1/V^2" [dict get $cubic a1] [dict get $cubic a3]]
     # The wake run is at its own code, the one with the least stack current.
@@ -200,7 +200,7 @@ proc run_model {} {
 
     # OVERDRIVE
     set overdrive_dbm [expr {[dict get $result ip1db_model_dbm] + $model::overdrive_db}]
-    set overdrive_db [tone::gain $corner $code $gains $overdrive_dbm]
+    set overdrive_db [tone::gain $corner $code $gains [tone::window] $overdrive_dbm]
 
     # FIGURES
     bench::figure code %d $code

@@ -36,7 +36,7 @@ proc p1db::bisect {corner code gains small_gain} {
     variable low_dbm
     variable high_dbm
     variable runs
-    set result [compression::search [list tone::gain $corner $code $gains] $small_gain $low_dbm $high_dbm $runs]
+    set result [compression::search [list tone::gain $corner $code $gains [tone::window]] $small_gain $low_dbm $high_dbm $runs]
     foreach point [dict get $result points] {
         bench::note [format "code %d, %.3f dBm: %.4f dB, compression %.4f dB" $code {*}$point]
     }

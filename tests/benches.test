@@ -151,6 +151,19 @@ test bench-p1db-insertion {the p1db search also runs at the insertion supply and
         [regexp {no further runs} $log]
 } -result {1 1 1}
 
+# P1DB AT THE GAIN PEAK ON THE ATTENUATOR
+# The attenuator is flat, so the lowest frequency of the band is its peak, and
+# the tone at -46 dBm gives the .sp gain.
+test bench-p1db-peak-attenuator {the peak bench checks its window, then bisects in six runs at the peak} -body {
+    lassign [run_bench p1db_peak header_27.spice 1.2 27] output work
+    set figures [figures $output]
+    set log [read_text [file join $work p1db_peak.log]]
+    list [lsort [dict keys $figures]] [dict get $figures code] [dict get $figures peak_ghz] \
+        [dict get $figures ip1db_dbm] [expr {[dict get $figures check_offset_db] < 0.01}] \
+        [regexp {window 13 to 18\.16 ns, 16 cycles} $log] [regexp {check: -46\.0 dBm gives -6\.02} $log] \
+        [regexp {not bracketed in -44\.0 to -12\.0 dBm} $log] [llength [glob -directory $work tran_*.sp]]
+} -result {{check_offset_db code ip1db_dbm peak_ghz s21_peak_db} 0 3.10 -12.000 1 1 1 1 7}
+
 # WIRING ON THE ATTENUATOR
 # The core netlist is the known case, which the attenuator never instantiates,
 # so stripping it leaves S21 as it was.

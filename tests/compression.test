@@ -5,6 +5,7 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] keawideband-compression-[pid]]
 source [file join $root benches lib compression.tcl]
+source [file join $root benches lib tone.tcl]
 source [file join $root tests cases rf_cases.tcl]
 
 # CASE FILES
@@ -164,6 +165,31 @@ test compression-cases-repeatable {a second write of the cases gives the same wa
 } -cleanup {
     file delete -force $again
 } -result 1
+
+# TONE WINDOWS
+test compression-window-6g {the window of p1db.tcl holds 18 whole cycles at 6 GHz} -body {
+    set window [tone::window]
+    list [dict get $window frequency] [format %.6f [expr {([dict get $window stop] - [dict get $window start]) * 6e9}]]
+} -result {6e9 18.000000}
+
+test compression-window-peak {a 3.8 GHz window from 13 ns holds 19 whole cycles and stops at 18 ns} -body {
+    set window [tone::cycles_window 3.8e9 13e-9 5e-9]
+    list [dict get $window stop] [format %.4g [dict get $window save]] [dict get $window max_step]
+} -result {1.8e-8 1.25e-08 1.6667e-12}
+
+test compression-window-whole-cycles {a window at 3.9 GHz rounds to 20 whole cycles that the fundamental accepts} -body {
+    set window [tone::cycles_window 3.9e9 13e-9 5e-9]
+    set cycles [expr {([dict get $window stop] - 13e-9) * 3.9e9}]
+    list [expr {abs($cycles - 20.0) < 1e-6}] [format %.9e [dict get $window stop]]
+} -result {1 1.812820513e-08}
+
+test compression-window-bad {a window needs a positive frequency} -body {
+    tone::cycles_window 0 13e-9 5e-9
+} -returnCodes error -result {a window needs a positive frequency, start and length}
+
+test compression-window-garbled {a frequency that is no number is an error} -body {
+    tone::cycles_window nan 13e-9 5e-9
+} -returnCodes error -result {tone frequency is not a number: 'nan'}
 
 file delete -force $cases
 cleanupTests

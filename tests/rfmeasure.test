@@ -169,5 +169,35 @@ test rf-zero-s11 {S11 of exactly zero has no dB value and is an error} -body {
     rf::db20 {0 0}
 } -returnCodes error -match glob -result {*zero magnitude*}
 
+# GAIN PEAK
+# S21 of 2, 3, 2.83 and 4 at 3.1, 3.8, 6.0 and 10.6 GHz in one file, with 4 and
+# 2 at the ends swapped in the other, and higher points outside the band.
+set peak_cases [file join $root tests cases]
+
+proc peak_of {name} {
+    set peak [rf::peak [rf::read_sparameters [file join $::peak_cases $name] s_2_1] 3.1e9 10.6e9]
+    return [list [format %.4g [dict get $peak frequency]] [format %.4f [dict get $peak s21_db]]]
+}
+
+test rf-peak-high-end {the highest in-band S21 stands when it lies at the top of the band} -body {
+    peak_of peak_high_end.txt
+} -result {1.06e+10 12.0412}
+
+test rf-peak-low-end {the highest in-band S21 stands when it lies at the bottom of the band} -body {
+    peak_of peak_low_end.txt
+} -result {3.1e+09 12.0412}
+
+test rf-peak-garbled {a garbled sweep is an error} -body {
+    peak_of peak_garbled.txt
+} -returnCodes error -match glob -result {*garbled: nan*}
+
+test rf-peak-missing {a missing sweep is an error} -body {
+    peak_of no_such_sweep.txt
+} -returnCodes error -match glob -result {*missing or unreadable*}
+
+test rf-peak-off-grid {a band whose ends are not on the grid is an error} -body {
+    rf::peak [rf::read_sparameters [file join $peak_cases peak_low_end.txt] s_2_1] 3.1e9 10.0e9
+} -returnCodes error -result {no point at 1e+10 Hz on the grid}
+
 file delete -force $cases
 cleanupTests

@@ -156,6 +156,21 @@ proc rf::band_gain {sparameters low high} {
     return [dict create s21_min_db [lowest $s21] s21_max_db [highest $s21]]
 }
 
+# Frequency and S21 in dB of the highest S21 from low to high. Of equal
+# points the lowest in frequency stands.
+proc rf::peak {sparameters low high} {
+    set frequencies [dict get $sparameters frequency]
+    set values [dict get $sparameters s_2_1]
+    set peak {}
+    foreach index [band $frequencies $low $high] {
+        set gain [db20 [lindex $values $index]]
+        if {$peak eq "" || $gain > [dict get $peak s21_db]} {
+            set peak [dict create frequency [lindex $frequencies $index] s21_db $gain]
+        }
+    }
+    return $peak
+}
+
 proc rf::spot {values frequencies frequency} {
     return [lindex $values [index_of $frequencies $frequency]]
 }
