@@ -202,7 +202,11 @@ proc records::main {run peak_run command} {
         puts ""
     }
     if {[dict size $peaks]} {
-        puts "The same command ran the ``p1db_peak`` bench on the extracted core at [join [dict keys $peaks] {, }],"
+        set names [dict keys $peaks]
+        if {[llength $names] > 1} {
+            set names "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+        }
+        puts "The same command ran the ``p1db_peak`` bench on the extracted core at $names,"
         puts "at the code picked at each corner. The tone runs at the frequency of the highest"
         puts "S21 from 3.1 to 10.6 GHz in the corner's own .sp sweep, and its window holds whole"
         puts "cycles from 13 ns, after the CG tank's ring. A -46 dBm tone must give the .sp gain"
@@ -216,7 +220,7 @@ proc records::main {run peak_run command} {
         puts "     - Code"
         puts "     - Peak (GHz)"
         puts "     - S21 at the peak (dB)"
-        puts "     - Tone at -46 dBm against .sp (dB)"
+        puts "     - Tone at -46 dBm, off .sp by (dB)"
         puts "     - Input P-1dB, extracted (dBm)"
         puts "     - Input P-1dB, model (dBm)"
         dict for {corner peak} $peaks {
