@@ -348,7 +348,7 @@ The ``p1db`` bench finds the input level at which the 6 GHz gain from a transien
 .. image:: plots/p1db.png
 .. image:: plots/ip1db.png
 
-Both plots are from the records run (model). The model compresses at one output level at every frequency, as the output stages do, so its input P-1dB falls by as much as the gain rises. At the 3.8 GHz gain peak the input P-1dB is -24.0 dBm at tt and -25.5 dBm at ff_cold, 8 to 11 dB under the 6 GHz figure. The specification's row is at 6 GHz, where every corner holds. Input P-1dB falls under -20 dBm from about 3.4 to 4.5 GHz. This comes from the model alone, and no transistor run checks it at 3.8 GHz.
+Both plots are from the records run (model). The model compresses at one output level at every frequency, as the output stages do, so its input P-1dB falls by as much as the gain rises. At the 3.8 GHz gain peak the input P-1dB is -24.0 dBm at tt and -25.5 dBm at ff_cold, 8 to 11 dB under the 6 GHz figure. The specification's row is at 6 GHz, where every corner holds. Input P-1dB falls under -20 dBm from about 3.4 to 4.5 GHz. The transistors compress earlier still at the peak: the extracted core gives -31.87 dBm at tt, -29.96 dBm at ss_hot and -33.03 dBm at ss_cold (``make records``, extracted), 6 to 8 dB under the model, whose compression comes from the 6 GHz transients.
 
 The two-tone IIP3 at 6 GHz is -5.2 dBm at tt, -6.6 dBm at ss_hot and -7.1 dBm at ss_cold, with IM3 slopes of 3.01 to 3.03 (iip3 run, extracted). The records below give the levels and the numerical floor.
 
@@ -488,7 +488,7 @@ Open items
 
 - the two mismatch rows at the slow corners above,
 - the M1 and M4 headroom budgets at code 7 at the slow corners (schematic, three attempts recorded),
-- the wiring budget, where the extracted S21 at 10.6 GHz at tt is 3.5 dB under the schematic's,
+- the wiring budget, where the layout costs 2.57 dB of S21 at 10.6 GHz at tt against the same extraction without its wiring capacitors (``make wiring``),
 - the mirror-leg budgets at the ss_bcs_hot crossing (three attempts recorded),
 - the stretch row ``s21_flat_high``,
 - a second, low-power gain range, which is later work.

@@ -143,3 +143,13 @@ Testbench that Debian's Icarus could not build
 ----------------------------------------------
 
 The model first compiled with Icarus 13 alone. Icarus 12, the version that Debian serves and ``.ci/run`` installs, stopped on a ``return`` inside a task and on ``$fgets`` into a string. The parser now wraps the record in an ``if``, and it reads each line into a 1024-byte vector that it turns into a string. ``tests/model.test`` passes with either version first on the path.
+
+Layout missing on a fresh clone
+-------------------------------
+
+On a fresh clone ``make``, ``make rf`` and ``make test`` stopped with "there is no file build/layout/lna_core.gds", because only ``.ci/run`` built the layout before the benches. The GDS is now a file target of the Makefile, rebuilt when ``layout/lna_core.tcl`` or a block file in ``circuits/`` is newer, and every bench, test and record target depends on it. ``make layout`` still rebuilds it unconditionally.
+
+Stop time of the window at the gain peak
+----------------------------------------
+
+The first ``p1db_peak`` run at tt stopped with "waveform does not cover the window 1.3e-08 to 1.8e-08 s". Thirteen nanoseconds plus 19 cycles at 3.8 GHz come to 1.8000000000000002e-8 s in floating point, while wrdata printed the last sample at ten digits as 1.8e-8 s. The window's stop time is now rounded to ten significant digits before the transient is run, so the last sample and the stop time agree.

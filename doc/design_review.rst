@@ -125,7 +125,7 @@ Cases from the review of the first circuit
      - S21 peaks at 22 dB near 3.8 GHz, so the band edge sits on a steep skirt and compression at the peak is about 10 dB worse than at 6 GHz (estimated).
      - serious for the product
      - A bounded coil search (``make coil-search``) found no coil set that lowers the peak without losing the 9 dB row. Damping in the core waits until every part of the specification is built.
-     - Stretch row ``s21_flat_high``. P-1dB at the peak frequency from ``make records`` (model), -24.0 dBm at tt and -25.5 dBm at ff_cold, in the datasheet.
+     - Stretch row ``s21_flat_high``. P-1dB at the peak frequency from ``make records``, in the datasheet: -24.0 dBm at tt and -25.5 dBm at ff_cold from the model, and -31.87 dBm at tt and -33.03 dBm at ss_cold from the extracted core (``p1db_peak``).
    * - R18
      - The P-1dB window opens at 24 ns while Rb Cc is 14 ns.
      - minor

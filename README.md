@@ -90,11 +90,13 @@ The plot is made by `make layout-plot` (Magic under Xvfb, from the built GDS).
 
 Extracted capacitance of the RF nets, the sum of their capacitors in `build/extracted/lna_core.spice`:
 
-| Net | RFIN | CGD | G2IN | G2 | CSD | G3 | S3 | RFOUT |
-|---|---|---|---|---|---|---|---|---|
-| Capacitance (fF) | 17.0 | 18.9 | 20.9 | 18.6 | 29.1 | 20.8 | 102.3 | 17.6 |
+| Net | RFIN | CGD | G2IN | G2 | S2 | CSD | G3 | S3 | RFOUT |
+|---|---|---|---|---|---|---|---|---|---|
+| Capacitance (fF) | 16.99 | 18.90 | 20.89 | 18.59 | 42.09 | 29.14 | 20.80 | 102.27 | 17.57 |
 
-The plan allows 30 fF a net. S3 misses it, mostly through the bottom plate of Cout. Cc is 1.35 pF, small enough that its bottom plate leaves CSD under 30 fF. Against the schematic at tt on code 0, S21 at 10.6 GHz is 11.32 dB extracted and 14.86 dB schematic, well over the planned 0.5 dB. The noise figure at 10.6 GHz is 3.52 dB extracted against 3.36 dB, within the planned 0.2 dB. The wiring budget stands in `signoff/pending`.
+Each high-impedance net (CGD, G2IN, G2, CSD and G3) must stay under the specification's 30 fF, and all five do, CSD with the least to spare. Cc is 1.35 pF, small enough that its bottom plate leaves CSD under 30 fF. S2, S3, RFIN and RFOUT are low-impedance nodes and are reported only. S3 carries the bottom plate of Cout.
+
+The layout's cost is S21 at 10.6 GHz at tt on code 0, the extraction against the same extraction with its C lines removed (the MIM capacitors stay). It is 2.57 dB (11.32 against 13.89 dB), over the specification's 1.5 dB, so the wiring budget stands in `signoff/pending`. The noise figure at 10.6 GHz is 3.52 dB extracted against 3.36 dB on the schematic. The table and the cost are printed by `make wiring`.
 
 Inner nets of the extracted core keep their schematic names, flattened and in lower case: nets of `lna_core` by their own name (`v(xlna.xcore.vbn)`) and nets inside a block as instance and net (`v(xlna.xcore.xcs_s2)`). Devices are renumbered, so the benches take currents from branches outside the core.
 
@@ -129,7 +131,8 @@ The project needs these tools on the path:
 | `make crossings` | every bench once at the crossings of `crossings/corners.toml`, outside CI, recorded in `doc/crossings.rst` |
 | `make coil-search` | S21 and S11 at tt for 300 coil sets, outside CI, recorded in `doc/design_notes.rst` |
 | `make model` | the model bench at tt: tables and transients on the extracted core, the parameter file, the model's testbench |
-| `make records` | the model bench at the five corners and the model's compression records, written into `doc/records_model.rst`, outside CI |
+| `make records` | the model bench at the five corners, the model's compression records and the input P-1dB of the extracted core at its gain peak (tt and the slow corners), written into `doc/records_model.rst`, outside CI |
+| `make wiring` | the extracted capacitance of the RF nets and the layout's cost at 10.6 GHz, at tt, outside CI |
 | `make iip3` | the extracted two-tone IIP3 at 6 GHz at tt and the slow corners, written into `doc/records_iip3.rst`, outside CI |
 | `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
 | `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
@@ -144,5 +147,5 @@ These stand open in `signoff/pending`, each with its best figure:
 
 - Over ten mismatch samples at ss_hot two parts fall short of 9 dB at their kept code, by up to 0.09 dB, and half of the samples at both slow corners keep code 7 (`s21_fixed_code_mismatch`, `trim_code_kept_mismatch`).
 - The M1 and M4 headroom budgets at the slow corners, the wiring budget, and the mirror legs at one crossing (`doc/crossings.rst`), each with three recorded attempts or its figures.
-- The stretch row `s21_flat_high`, from the gain peak at 3.8 GHz, where the model also puts the input P-1dB at -24 to -25.5 dBm.
+- The stretch row `s21_flat_high`, from the gain peak at 3.8 GHz. There the extracted core compresses at -33.0 to -30.0 dBm of input over tt and the slow corners, and the model, which takes its compression from 6 GHz, puts it at -24 to -25.5 dBm (`make records`).
 - A second, low-power gain range, which is later work.
