@@ -152,3 +152,13 @@ The p-wells of M2 and M3 were drawn by the layout script at the distances given 
 After the RF row was rerouted, LVS reported VDD and VSS shorted as soon as C1 moved 1.2 um to the right. The whole row moved with it, and the Metal5 pad under M3's TopVia1 landing on the VDD strap reached the Metal5 link from Cmid down to the VSS strap at x = 170. The landing was moved to the left end of M3's drain bus, 4 um clear of that link.
 
 The first reroute left CSD at 32.0 fF and G2IN at 29.5 fF against the 30 fF budget (``signoff extract``). CSD carried a 13 um Metal2 run from M2's drain bus to Rd beside its Metal5 link, a 2 um drain bus over M2's well, and a VDD pin held 5 um right of Cf's room by the risers to Cs2, while C1's bottom plate ran 0.5 um from M1r's VSS riser. Rd now lands on a via stack from the Metal5 link, the drain bus is 1.2 um, the risers pass under the VDD pin so that Cc stands 4.3 um closer to M2, and C1 keeps 1.7 um from the riser, which gives 29.9 fF on CSD and 28.4 fF on G2IN.
+
+Layout missing on a fresh clone
+-------------------------------
+
+On a fresh clone ``make``, ``make rf`` and ``make test`` stopped with "there is no file build/layout/lna_core.gds", because only ``.ci/run`` built the layout before the benches. The GDS is now a file target of the Makefile, rebuilt when ``layout/lna_core.tcl`` or a block file in ``circuits/`` is newer, and every bench, test and record target depends on it. ``make layout`` still rebuilds it unconditionally.
+
+Stop time of the window at the gain peak
+----------------------------------------
+
+The first ``p1db_peak`` run at tt stopped with "waveform does not cover the window 1.3e-08 to 1.8e-08 s". Thirteen nanoseconds plus 19 cycles at 3.8 GHz come to 1.8000000000000002e-8 s in floating point, while wrdata printed the last sample at ten digits as 1.8e-8 s. The window's stop time is now rounded to ten significant digits before the transient is run, so the last sample and the stop time agree.

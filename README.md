@@ -101,6 +101,8 @@ Extracted capacitance of the RF nets, the sum of their capacitors in `build/extr
 
 The wiring budget allows 30 fF on each high-impedance net (CGD, G2IN, G2, CSD and G3), and each holds it. CSD keeps 0.1 fF of margin, so any wire added to it must take something off. Of its 29.9 fF, 14.6 fF goes to VSS, mostly from Cc's bottom plate, and 8.1 fF to S2 inside M2. G3 carries 8.4 fF to S3 inside M3, which the follower bootstraps. S2 and S3 are low-impedance nodes, and S3 carries the bottom plate of Cout and the drain of the 256 um M4. On this extraction the `rf` bench at tt gives 11.18 to 17.20 dB of S21 on code 0, lowest at 10.6 GHz, with a highest noise figure of 4.23 dB. At ss_hot it picks code 7 and reaches only 8.92 dB at 10.6 GHz, under the 9 dB row, with the feedback not yet tuned on this extraction. The wiring budget stands in `signoff/pending` until the layout cost at 10.6 GHz is measured again on this core.
 
+The layout's cost is S21 at 10.6 GHz at tt on code 0, the extraction against the same extraction with its C lines removed (the MIM capacitors stay). It is 2.57 dB (11.32 against 13.89 dB), over the specification's 1.5 dB, so the wiring budget stands in `signoff/pending`. The noise figure at 10.6 GHz is 3.52 dB extracted against 3.36 dB on the schematic. The table and the cost are printed by `make wiring`.
+
 Inner nets of the extracted core keep their schematic names, flattened and in lower case: nets of `lna_core` by their own name (`v(xlna.xcore.vbn)`) and nets inside a block as instance and net (`v(xlna.xcore.xcs_s2)`). Devices are renumbered, so the benches take currents from branches outside the core.
 
 ## Trim
@@ -134,7 +136,8 @@ The project needs these tools on the path:
 | `make crossings` | every bench once at the crossings of `crossings/corners.toml`, outside CI, recorded in `doc/crossings.rst` |
 | `make coil-search` | S21 and S11 at tt for 300 coil sets, outside CI, recorded in `doc/design_notes.rst` |
 | `make model` | the model bench at tt: tables and transients on the extracted core, the parameter file, the model's testbench |
-| `make records` | the model bench at the five corners and the model's compression records, written into `doc/records_model.rst`, outside CI |
+| `make records` | the model bench at the five corners, the model's compression records and the input P-1dB of the extracted core at its gain peak (tt and the slow corners), written into `doc/records_model.rst`, outside CI |
+| `make wiring` | the extracted capacitance of the RF nets and the layout's cost at 10.6 GHz, at tt, outside CI |
 | `make iip3` | the extracted two-tone IIP3 at 6 GHz at tt and the slow corners, written into `doc/records_iip3.rst`, outside CI |
 | `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
 | `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
@@ -149,5 +152,5 @@ These stand open in `signoff/pending`, each with its best figure:
 
 - Over ten mismatch samples at ss_hot two parts fall short of 9 dB at their kept code, by up to 0.09 dB, and half of the samples at both slow corners keep code 7 (`s21_fixed_code_mismatch`, `trim_code_kept_mismatch`).
 - The M1 and M4 headroom budgets at the slow corners, the wiring budget, and the mirror legs at one crossing (`doc/crossings.rst`), each with three recorded attempts or its figures.
-- The stretch row `s21_flat_high`, from the gain peak at 3.8 GHz, where the model also puts the input P-1dB at -24 to -25.5 dBm.
+- The stretch row `s21_flat_high`, from the gain peak at 3.8 GHz. There the extracted core compresses at -33.0 to -30.0 dBm of input over tt and the slow corners, and the model, which takes its compression from 6 GHz, puts it at -24 to -25.5 dBm (`make records`).
 - A second, low-power gain range, which is later work.
