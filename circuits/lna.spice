@@ -6,5 +6,5 @@ Xcore RFIN CGD G2IN MID CSD RFOUT VDD VSS PD TRIM2 TRIM1 TRIM0 lna_core
 XLin RFIN VSS VSS coil l=5n          ; DC return of the input, 5 nH keeps its shunt loss off the match
 XLcg CGD MID VSS coil l=5n           ; CG load at the 5 nH ceiling, for gain at 3.1 GHz
 XLpk CGD G2IN VSS coil l=2.85n       ; series peaking into C1, lifts the upper band
-XLcs VDD CSD VSS coil l=2.95n        ; CS load with Rd, tilts the gain up towards 10.6 GHz
+XLcs VDD CSD VSS coil l=2.7n         ; CS load with Rd and the feedback, sets the gain at 10.6 GHz against 3.1 GHz
 .ends lna

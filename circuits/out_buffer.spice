@@ -9,10 +9,10 @@ XRb GB G3 VSS rppd w=0.5u l=6.6u
 * follower, about 8 mA at tt for a 2.5 mA peak load current at -20 dBm in
 * own isolated p-well with the bulk on S3, so gmb takes no gain from the follower
 XM3 VDD G3 S3 S3 sg13_lv_nmos w=102u l=0.13u ng=51
-* current source, 256 um for VDS margin at 1.08 V; its drain S3 is a node of about
-* 12 ohm, so the width costs no gain
-XM4 S3 VB4 VSS VSS sg13_lv_nmos w=256u l=0.13u ng=128
-XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=5.2u l=0.13u ng=4   ; 1/49 of M4, 179 uA in
+* current source; its VDS margin at 1.08 V is in the stack budget. At 256 um
+* the drain capacitance on S3 took 0.5 dB at 10.6 GHz, more than the codes buy back
+XM4 S3 VB4 VSS VSS sg13_lv_nmos w=128u l=0.13u ng=64
+XM4r IB4 IB4 VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=2   ; 1/49 of M4, 179 uA in
 
 * GATE BIAS
 XRb4 IB4 VB4 VSS rppd w=1u l=7u                     ; 1.9 kohm, filters the diode noise with Cb4

@@ -639,13 +639,13 @@ namespace eval core {
     set size(Cs2)  {cmim 72 72}
     set size(Cmid) {cmim 75 75}
     set size(Rd)   {rppd 2 3.6}
-    set size(Rf)   {rppd 0.5 3.5}
+    set size(Rf)   {rppd 0.5 4.5}
     set size(Cf)   {cmim 26 26}
     set size(Cc)   {cmim 30 30}
     set size(Rb)   {rppd 0.5 6.6}
     set size(M3)   {nmos 102 0.13 51}
-    set size(M4)   {nmos 256 0.13 128}
-    set size(M4r)  {nmos 5.2 0.13 4}
+    set size(M4)   {nmos 128 0.13 64}
+    set size(M4r)  {nmos 2.6 0.13 2}
     set size(Rb4)  {rppd 1 7}
     set size(Cb4)  {cmim 52 52}
     set size(Cout) {cmim 68 68}
@@ -666,6 +666,7 @@ namespace eval core {
     variable cout_left 265.0       ;# right of M4 and M4r at 256 um
     variable bias_origin {220.1 157}
     variable block {}
+    variable wells {}
     variable extblock {}
 }
 
@@ -784,11 +785,13 @@ proc core::frame {layer x1 y1 x2 y2 width} {
 # 1.85 um, which leaves 1.05 um of NWell inside the nBuLay. The substrate ring
 # is a plain ptap, not butted to n+, so no nSD:block is needed.
 # Returns the centre lines of the tap ring.
-proc core::isolated_well {device} {
+proc core::isolated_well {device block instance net} {
+    variable wells
     set x1 [- [dict get $device left] 0.15]
     set x2 [+ [dict get $device right] 0.15]
     set y1 [- [dict get $device ring_bottom] 0.15]
     set y2 [+ [dict get $device ring_top] 0.15]
+    lappend wells [list $block $instance $net [grid [+ [- $x2 $x1] 2.9]] [grid [+ [- $y2 $y1] 2.9]]]
     tech unlock *
     rect dnwell [- $x1 1.45] [- $y1 1.45] [+ $x2 1.45] [+ $y2 1.45]
     frame nwell [- $x1 1.85] [- $y1 1.85] [+ $x2 1.85] [+ $y2 1.85] 1.45
@@ -963,7 +966,7 @@ proc core::cs_stage {} {
     set at(vdd) $vdd
     set at(cc) [+ $vdd 4.0]
     ring_to_top $m2
-    set well [isolated_well $m2]
+    set well [isolated_well $m2 cs_stage xcs S2]
 
     # G2IN
     rect m5 [+ $c1_left 4.0] 0 [+ $c1_left 6.0] [+ [lindex $c1 1] 0.5]
@@ -1085,7 +1088,7 @@ proc core::out_buffer {} {
 
     # M3 WELL
     # The tap ring's upper side lies under M3's drain bus, which is VDD.
-    set well [isolated_well $m3]
+    set well [isolated_well $m3 out_buffer xbuf S3]
     set y [dict get $well top]
     vias 1 2 [- [dict get $m3 x0] 0.1] [- $y 0.15] [+ [dict get $m3 x1] 0.1] [+ $y 0.15]
 
@@ -1297,6 +1300,21 @@ proc core::write_gds {path} {
     close $file
 }
 
+# WELL LIST
+# The benches add the kit's isolbox at these sizes, because Magic extracts no
+# junction for an isolated p-well. The size is that of the nBuLay box, whose
+# inner 1.05 um a side the isolbox model takes as the NWell ring.
+proc core::write_wells {path} {
+    variable wells
+    set file [open $path w]
+    puts $file "# block instance net w_um l_um, written by layout/lna_core.tcl"
+    foreach well $wells {
+        puts $file $well
+    }
+    close $file
+}
+
 core::lna_core
 core::write_gds build/layout/lna_core.gds
+core::write_wells build/layout/lna_core.wells
 quit -noprompt

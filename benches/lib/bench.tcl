@@ -126,9 +126,22 @@ proc bench::temperatures {log_text} {
 
 # ISOLATED WELLS
 # Magic extracts no junction for the isolated p-wells of M2 and M3, and the
-# kit's isolbox in a block file stops LVS. Each run therefore adds the kit's
-# isolbox to the core at the size that the layout script drew and listed in
-# build/layout/lna_core.wells, one line a well: block, instance, net, w, l.
+# kit's isolbox in a block file stops LVS. Each run therefore adds the
+# junction of each well to the core, at the size that the layout script drew
+# and listed in build/layout/lna_core.wells (block, instance, net, w, l of the
+# nBuLay box in um). The kit's isolbox gives a few volts on an unbiased well
+# at -40 C in ngspice, so only its capacitance is taken: a diode with the
+# isolbox's area and sidewall terms, on the p-well inside the 1.05 um ring.
+namespace eval bench {
+    variable well_model ".model well_junction d is=1e-25 cj=967.2e-18 cjsw=436e-18 mj=0.3436 mjsw=0.3234 vj=0.7312 php=0.7036"
+}
+
+proc bench::well_junction {name net width length} {
+    set area [expr {($width - 2.1) * ($length - 2.1)}]
+    set perimeter [expr {2.0 * ($width + $length) - 8.4 - 3.0}]
+    return [format "D%s %s VDD well_junction area=%.4g pj=%.4g" $name $net $area $perimeter]
+}
+
 proc bench::read_wells {path} {
     if {![file readable $path]} {
         error "$path is missing, so the isolated wells of the core have no junction"
@@ -172,20 +185,20 @@ proc bench::with_wells {netlist wells} {
     set flat {}
     foreach well $wells {
         lassign $well block instance net width length
-        set line "Xwell_[string tolower $instance]_[string tolower $net] @NET@ VDD VSS isolbox w=${width}u l=${length}u"
+        set name well_[string tolower $instance]_[string tolower $net]
         if {[string tolower $block] in $names} {
             set pattern "(?in)^\\.ends\\s+$block\\s*$"
             if {![regexp -indices $pattern $netlist where]} {
                 error "block $block of the well list has no .ends line"
             }
             set netlist [string replace $netlist [lindex $where 0] [lindex $where 0] \
-                "[string map [list @NET@ $net] $line]\n."]
+                "[well_junction $name $net $width $length]\n."]
         } else {
             set flat_net [string tolower ${instance}_$net]
             if {![regexp "(?i)\\s${flat_net}(\\s|\$)" $netlist]} {
                 error "net $flat_net of the well list is not in the core's netlist"
             }
-            lappend flat [string map [list @NET@ $flat_net] $line]
+            lappend flat [well_junction $name $flat_net $width $length]
         }
     }
     if {[llength $flat]} {
@@ -194,7 +207,8 @@ proc bench::with_wells {netlist wells} {
         }
         set netlist [string replace $netlist [lindex $where 0] [lindex $where 0] "[join $flat \n]\n."]
     }
-    return $netlist
+    variable well_model
+    return "$netlist\n$well_model\n"
 }
 
 # CIRCUIT
