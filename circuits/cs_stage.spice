@@ -22,10 +22,10 @@ XCmid MID VSS cap_cmim w=75u l=75u
 XRd VDD CSD VSS rppd w=2u l=3.6u
 
 * SHUNT FEEDBACK
-* 2.4 kohm through 1 pF from CSD to G2IN; the CS gain multiplies its damping,
+* 2.2 kohm through 1 pF from CSD to G2IN; the CS gain multiplies its damping,
 * so it lowers the 3.8 GHz peak far more than the top of the band. 1.9 kohm
 * leaves a mismatch sample at ss_hot keeping code 7
-XRf FB CSD VSS rppd w=0.5u l=4.5u
+XRf FB CSD VSS rppd w=0.5u l=4u
 * blocks DC, so power-down draws no current from CSD through Rf and R1
 XCf G2IN FB cap_cmim w=26u l=26u
 .ends cs_stage

@@ -639,7 +639,7 @@ namespace eval core {
     set size(Cs2)  {cmim 72 72}
     set size(Cmid) {cmim 75 75}
     set size(Rd)   {rppd 2 3.6}
-    set size(Rf)   {rppd 0.5 4.5}
+    set size(Rf)   {rppd 0.5 4}
     set size(Cf)   {cmim 26 26}
     set size(Cc)   {cmim 30 30}
     set size(Rb)   {rppd 0.5 6.6}
