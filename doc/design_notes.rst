@@ -147,11 +147,78 @@ The model first compiled with Icarus 13 alone. Icarus 12, the version that Debia
 Drawing the isolated wells
 --------------------------
 
-The p-wells of M2 and M3 were drawn by the layout script at the distances given in the README's layout section, and they passed the kit's DRC and LVS on the first run. Magic extracts each well as the bulk of its device and adds no diode, so the well's junction capacitance to the nBuLay is not in the extracted netlist.
+The p-wells of M2 and M3 were drawn by the layout script at the distances given in the README's layout section, and they passed the kit's DRC and LVS on the first run. Magic extracts each well as the bulk of its device and adds no diode, so the well's junction capacitance to the nBuLay is not in the extracted netlist. The benches add it, as the next section describes.
 
 After the RF row was rerouted, LVS reported VDD and VSS shorted as soon as C1 moved 1.2 um to the right. The whole row moved with it, and the Metal5 pad under M3's TopVia1 landing on the VDD strap reached the Metal5 link from Cmid down to the VSS strap at x = 170. The landing was moved to the left end of M3's drain bus, 4 um clear of that link.
 
 The first reroute left CSD at 32.0 fF and G2IN at 29.5 fF against the 30 fF budget (``signoff extract``). CSD carried a 13 um Metal2 run from M2's drain bus to Rd beside its Metal5 link, a 2 um drain bus over M2's well, and a VDD pin held 5 um right of Cf's room by the risers to Cs2, while C1's bottom plate ran 0.5 um from M1r's VSS riser. Rd now lands on a via stack from the Metal5 link, the drain bus is 1.2 um, the risers pass under the VDD pin so that Cc stands 4.3 um closer to M2, and C1 keeps 1.7 um from the riser, which gives 29.9 fF on CSD and 28.4 fF on G2IN.
+
+Isolated wells and shunt feedback
+---------------------------------
+
+Every figure in this section is from the ``rf`` bench on the extraction of the named core, at the named corner, without mismatch unless samples are named. Runs on the first drawn core tied the bulks of M2 and M3 to their sources in a copy of its extraction. Runs on the redrawn core changed only the named device in a copy of its extraction, except where the layout was rebuilt.
+
+On the first drawn core the bulk ties alone raised the lowest in-band S21 at tt from 11.32 to 12.48 dB and let ss_hot meet 9 dB on code 1 (9.25 dB). That figure leaves out the junction of each isolated p-well to its nBuLay and NWell ring, which Magic does not extract. The kit's isolbox puts about 95 fF on S2 and 140 fF on S3 at zero bias, and with it tt fell back to 12.10 dB and ss_hot needed code 3 for 9.16 dB. All of the loss comes from S3, since Cs2 holds S2 to MID. M3's well is still worth having: with M2's well alone tt gave 11.63 dB.
+
+The kit's isolbox could not stay in the runs. In ngspice an unbiased isolbox with 1 kohm to VSS sat at -2.09 V with 2.1 mA flowing at -40 C, and at -5.76 V at 27 C, and the ``wake`` transient at ss_cold ended in NaN on every node. The benches therefore add a plain diode that carries the isolbox's area and sidewall capacitance (967.2 aF/um2 and 436 aF/um on the p-well inside the 1.05 um ring) and no leakage, sized from the well list that the layout script writes. Its zero-bias value is checked against ngspice in ``tests/wells.test``. The leakage left out is small: the kit's isolbox alone gives 38 pA for both wells at ff_hot and 1.32 V (an operating point of the model without the circuit), against 0.233 uA of power-down current.
+
+A wider current source M4 did not come for free. On the schematic with the wells (``stack``, code 7), M4 had 72.7 mV of VDS - VDSAT at ss_hot and 65.7 mV at ss_cold at 128 um, 97.1 and 90.5 mV at 192 um, and 112.2 and 106.3 mV at 256 um, so even twice the width leaves the 150 mV budget open. On the redrawn core at 256 um S3 carried 148 fF of wiring instead of 120 fF, and ss_hot then needed code 7 for 8.85 dB against code 4 for 9.14 dB at 128 um (Rf 2.4 kohm, Lcs 2.7 nH). S3 is not the quiet node that the plan took it for at 10.6 GHz, so M4 stays at 128 um and ``stack_m4_margin`` stays in ``signoff/pending``.
+
+On the redrawn core the feedback first ran at 1.9 kohm with Lcs at 2.95 nH. The low edge then stood 1.4 to 2.3 dB above the top one, so a narrow coil search (Lin 4.5 and 5, Lcg 4.6 and 5, Lpk 2.6 to 3.1, Lcs 2.6 to 2.9 nH) was run at ss_hot on code 4 and at tt on code 0, with 4.8 kohm of feedback. Lcs at 2.7 nH with the other coils unchanged gave 9.45 dB at ss_hot against 9.00 dB at 2.6 nH and 9.07 dB at 2.95 nH, with S11 at -10.3 dB, and it was kept. These search runs and the 256 um run above still carried the kit's isolbox, which gives the same small-signal figures as the diode within 0.01 dB where both were run (9.14 dB at ss_hot on code 4). The feedback was then swept on the redrawn core with the well junctions in and Lcs at 2.7 nH:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rf (rppd 0.5 um wide)
+     - tt, lowest and highest S21
+     - tt, NF
+     - ss_hot, code and lowest S21
+     - ss_hot, S21 at 10.6 GHz
+     - ss_hot, NF
+   * - 3.5 um, 1.92 kohm
+     - 11.48, 16.58 dB
+     - 4.25 dB
+     - 5, 9.10 dB
+     - 9.10 dB
+     - 5.18 dB
+   * - 4 um, 2.17 kohm
+     - 11.62, 17.10 dB
+     - 4.19 dB
+     - 4, 9.07 dB
+     - 9.07 dB
+     - 5.20 dB
+   * - 4.5 um, 2.43 kohm
+     - 11.72, 17.53 dB
+     - 4.15 dB
+     - 4, 9.14 dB
+     - 9.14 dB
+     - 5.15 dB
+   * - 5 um, 2.68 kohm
+     - 11.80, 17.89 dB
+     - 4.11 dB
+     - 4, 9.21 dB
+     - 9.21 dB
+     - 5.11 dB
+   * - 6.5 um, 3.44 kohm
+     - 11.95, 18.70 dB
+     - 4.04 dB
+     - 3, 9.10 dB
+     - 9.18 dB
+     - 5.10 dB
+   * - 8 um, 4.20 kohm
+     - 12.04, 19.26 dB
+     - 3.99 dB
+     - 3, 9.19 dB
+     - 9.26 dB
+     - 5.05 dB
+   * - 12 um, 6.23 kohm
+     - 12.16, 20.15 dB
+     - 3.92 dB
+     - 2, 9.01 dB
+     - 9.19 dB
+     - 5.06 dB
+
+The row that stops the feedback is ``trim_code_kept_mismatch``. Over the ten samples at ss_hot and ss_cold, 1.92 kohm left sample 5 at ss_hot keeping code 7, while 2.17 kohm keeps every sample on code 6 or lower at 9.04 dB or more, and 2.43 kohm on code 5 or lower. Rf is 2.17 kohm, the most feedback that the kept-code row allows. With it the band at tt spans 5.5 dB, against 12.5 dB on the first drawn core (11.32 to 23.79 dB), and the noise figure at ss_hot stays 0.3 dB under its row.
 
 Layout missing on a fresh clone
 -------------------------------

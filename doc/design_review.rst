@@ -174,3 +174,79 @@ Cases from the review of the drawing plan
      - serious for LVS
      - 26 units (78 um) in the schematic.
      - LVS of ``signoff/lna_core.toml``.
+
+Cases from the review of the drawn core
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - Two of ten mismatch samples at ss_hot stay under 9 dB on code 7 (8.91 and 8.95 dB, extracted), because M2's source at MID and M3's at S3 carry body effect, which takes VGS out of MID and gmb from the follower.
+     - serious
+     - M2 and M3 stand in isolated p-wells, each bulk on its own source, with the NWell ring and nBuLay on VDD. The PMOS source into MID was not used.
+     - Rows ``s21_fixed_code_mismatch`` and ``trim_code_kept_mismatch`` at ss_hot and ss_cold, now met. ``stack_m1_margin`` and ``stack_m4_margin`` in ``signoff/budgets.toml``.
+   * - R26
+     - A damping resistor on CGD takes 1.65 dB off the top of the band for 3.1 dB off the 3.8 GHz peak.
+     - serious for the product
+     - Shunt feedback from CSD through an rppd of 2.17 kohm and a 1 pF cap_cmim to G2IN, sized as the most that the kept-code row allows. The band at tt spans 5.5 dB, against 12.5 dB before. Lcs was retuned from 2.95 to 2.7 nH once the feedback had lifted the low edge.
+     - The binding rows at every corner with mismatch. Stretch rows ``s21_flat_low``, ``s21_flat_high`` and ``nf_typical``. The sizes tried are in the design notes, "Isolated wells and shunt feedback".
+   * - R27
+     - The layout's cost was taken against a schematic since retuned for the extraction, and S3 was held to the 30 fF meant for high-impedance nets.
+     - minor
+     - The 30 fF budget holds on CGD, G2IN, G2, CSD and G3, and the layout's cost is the extraction against itself with its C lines removed.
+     - ``make wiring``, recorded in the README. ``wiring_budget`` stays in ``signoff/pending`` while the cost (2.6 dB) is over 1.5 dB.
+   * - R28
+     - At the 3.8 GHz peak the transistors compress at -31.9 dBm in, while the model, which compresses at one output level, puts it at -24.0 dBm.
+     - serious
+     - The flatter band took the transistors' figure at the peak to -25.0 dBm at tt. ``make records`` runs the input P-1dB at the frequency of the highest gain on the extracted core at tt, ss_hot and ss_cold, after a -46 dBm check of the window, beside the model's figure. The model's compression at a second frequency is not built yet.
+     - The ``p1db_peak`` records in the datasheet. ``model_peak_compression`` in ``signoff/pending``.
+   * - R29
+     - A feedback resistor from CSD straight to M2's gate draws about 0.36 mA in power-down through R1 and the GB clamp.
+     - serious
+     - The feedback takes a cap_cmim in series (Cf), so it carries no DC.
+     - Row ``pd_current`` at ff_hot (0.233 uA) on the ``pdown`` bench.
+   * - R30
+     - The kit's deep n-well generator leaves 0.365 um of NWell inside the nBuLay, under rule nmosi.d.
+     - serious for DRC
+     - The layout script draws the nBuLay and its NWell ring itself, with 1.05 um of NWell inside the nBuLay.
+     - DRC of ``signoff/lna_core.toml``.
+   * - R31
+     - With the wells M1 and M4 keep about 73 mV of VDS - VDSAT at the slow corners on code 7, short of 120 and 150 mV.
+     - serious
+     - A wider M4 was tried at 192 and 256 um (97 and 112 mV at ss_hot, schematic), but at 256 um the drain capacitance on S3 took ss_hot from code 4 at 9.14 dB to code 7 at 8.85 dB on the extracted core. M4 stays at 128 um, and the PMOS source into MID was not used.
+     - ``stack_m1_margin`` and ``stack_m4_margin`` in ``signoff/budgets.toml``, printed and standing in ``signoff/pending`` with their attempts in the design notes.
+   * - R32
+     - The low-power range planned with half of XMB's units draws 8.2 to 8.9 mW at tt on code 7, over 8 mW.
+     - serious
+     - Six of XMB's sixteen units in the low-power range.
+     - ``low_power_range`` in ``signoff/pending``, not built yet.
+   * - R33
+     - The drawn core loses about 3 dB at 10.6 GHz against itself without its wiring, mostly on CSD, G3 and CGD.
+     - serious
+     - The RF row was rerouted: CGD drops from the end of M1's drain bus, Cc stands between the CSD bus and M3's gate, and M3 stands beside M4. The five high-impedance nets hold 30 fF each. Most of what remains is inside the devices (8.1 fF from CSD to S2 in M2, 8.4 fF from G3 to S3 in M3).
+     - ``make wiring``. ``wiring_budget`` in ``signoff/pending``.
+
+Cases found while redrawing the core
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - Magic extracts no junction for an isolated p-well, and the kit's isolbox in a block file stops LVS, so the extraction misses about 140 fF on S3, which costs 0.4 dB at 10.6 GHz at tt. The kit's isolbox itself gives volts on an unbiased well in ngspice and stops the ``wake`` transient at ss_cold.
+     - serious
+     - The layout script lists each well's size, and every command bench adds a diode with the isolbox's capacitance to the core. The plain decks (``power``, ``pdown``, ``startup``, ``core``) run without it.
+     - ``tests/wells.test``. ``isolated_well_junction``, a ``tool:`` row of ``signoff/pending``.

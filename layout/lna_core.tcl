@@ -1125,7 +1125,8 @@ proc core::out_buffer {} {
     rect m2 [- 229 [dict get $rb4 half]] [- $y 0.2] [+ 229 [dict get $rb4 half]] [+ $y 1.4]
     vias 2 3 228.5 [+ $y 0.4] 229.5 [+ $y 1.4]
     rect m3 228.5 [+ $y 0.4] 229.5 [lindex $exit 1]
-    set x [+ $tap 1.6]
+    # The IB4 riser keeps 1.5 um from Rb4's VB4 riser when M4 is short.
+    set x [max [+ $tap 1.6] 231.0]
     set at(ib4) $x
     set y [dict get $rb4 bottom]
     rect m2 [- 229 [dict get $rb4 half]] [- $y 0.2] [+ $x 1.0] [+ $y 0.2]

@@ -13,6 +13,8 @@ proc near {value expected tolerance} {
 
 # Runs a bench on the matched 6 dB pi attenuator, which stands in for the
 # macro with the same pins. ngspice must be on the path, or the bench fails.
+# The bench starts in a copy of the attenuator's folder, which holds the known
+# well list where the layout writes its own.
 proc run_bench {bench header vdd temp {netlist ""}} {
     if {$netlist eq ""} {
         set netlist [file join $::attenuator cells.spice]
@@ -20,12 +22,16 @@ proc run_bench {bench header vdd temp {netlist ""}} {
     set work [file join $::scratch $bench-[file rootname [file tail $header]]]
     file delete -force $work
     file mkdir $work
+    set folder [file join $work root]
+    file copy $::attenuator $folder
+    file mkdir [file join $folder build layout]
+    file copy [file join $::root tests cases wells known.wells] [file join $folder build layout lna_core.wells]
     set saved [array get ::env]
     array set ::env [list SIGNOFF_HEADER [file join $::attenuator $header] \
         SIGNOFF_NETLIST $netlist SIGNOFF_DIR $work SIGNOFF_CORNER test \
         SIGNOFF_PROCESS tt SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp SIGNOFF_SEED {}]
     set here [pwd]
-    cd $::attenuator
+    cd $folder
     set status [catch {exec [info nameofexecutable] [file join $::root benches $bench.tcl]} output]
     cd $here
     array unset ::env SIGNOFF_*

@@ -170,7 +170,8 @@ test iip3-fit-garbled {a fit point that is no number is an error} -body {
 
 # SECOND TONE
 proc circuit_text {} {
-    set corner [dict create header /models.spice netlist /cells.spice vdd 1.2 temp 27]
+    set netlist [file join $::root tests cases attenuator cells.spice]
+    set corner [dict create header /models.spice netlist $netlist vdd 1.2 temp 27]
     return [bench::circuit $corner "* title"]
 }
 

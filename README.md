@@ -2,15 +2,17 @@
 
 keawideband is a low-noise amplifier macro for a UWB receiver, covering 3.1 to 10.6 GHz with at least 9 dB of trimmed gain into the on-chip mixer. It is built on IHP SG13G2 with sg13_lv MOS, rppd, rsil and cap_cmim, at 1.2 V (1.08 to 1.32 V, -40 to 85 C), and has a power-down pin with a defined wake-up.
 
-A common-gate stage sets the wideband input match, and a common-source stage stacked on the same current supplies the gain, so the gain stage costs no current of its own. The CS load is a coil damped by a parallel rppd resistor, so no resistor carries the stacked current, and its source resistor (rsil, bypassed) drops 15 mV at tt. A source follower drives the mixer, which a 50 ohm port stands in for. The macro makes its own bias from a beta-multiplier reference with start-up, a 3-bit pin trim of the stack current and power-down clamps. The four coils are lumped Q = 10 models outside the core.
+A common-gate stage sets the wideband input match, and a common-source stage stacked on the same current supplies the gain, so the gain stage costs no current of its own. The CS load is a coil damped by a parallel rppd resistor, so no resistor carries the stacked current, and its source resistor (rsil, bypassed) drops 15 mV at tt. Shunt feedback from the CS drain through 2.2 kohm and 1 pF to the peaking node damps the CG tank's peak below the band. M2 and the follower M3 stand in isolated p-wells with their bulks on their sources, so neither loses headroom or gain to body effect. A source follower drives the mixer, which a 50 ohm port stands in for. The macro makes its own bias from a beta-multiplier reference with start-up, a 3-bit pin trim of the stack current and power-down clamps. The four coils are lumped Q = 10 models outside the core.
 
 ```
-RFIN --+-- M1 (CG) --CGD-- Lpk --C1-- M2 (CS) --CSD-- Cc -- M3 (follower) -- Cout -- RFOUT
-       |    gate VB1   |               |   gate GB/R1  |      gate GB/Rb  |
-      Lin             Lcg              Rs2 || Cs2     Lcs || Rd           M4 (mirror of IB4)
-       |               |               |               |                  |
-      VSS             MID -------------+              VDD                VSS
-                       |
+                                       +----- Cf -- Rf -----+
+                                       |                    |
+RFIN --+-- M1 (CG) --CGD-- Lpk --G2IN--+--C1-- M2 (CS) --CSD-+-- Cc -- M3 (follower) -- Cout -- RFOUT
+       |    gate VB1   |                 gate GB/R1  |       |     gate GB/Rb   |
+      Lin             Lcg                Rs2 || Cs2  |   Lcs || Rd              M4 (mirror of IB4)
+       |               |                     |       |       |                  |
+      VSS             MID -------------------+       |      VDD                VSS
+                       |                   M2 bulk S2, M3 bulk S3 (isolated p-wells)
                       Cmid
 
 DC stack: VDD - Lcs - M2 - Rs2 - MID - Lcg - M1 - Lin - VSS
@@ -27,12 +29,12 @@ pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 | Coil | `circuits/coil.spice` | lumped Q = 10 model (not drawn) |
 | Core | `circuits/lna_core.spice` | the five blocks and 24 pF of supply decoupling |
 | Common-gate stage | `circuits/cg_stage.spice` | M1, mirror diode M1r, VB1 filter |
-| Common-source stage | `circuits/cs_stage.spice` | M2, C1, R1, Rs2, Cs2, Cmid, Rd |
-| Output buffer | `circuits/out_buffer.spice` | M3, M4, its mirror diode, Cc, Rb, Cout |
+| Common-source stage | `circuits/cs_stage.spice` | M2 in its isolated p-well, C1, R1, Rs2, Cs2, Cmid, Rd, feedback Rf and Cf |
+| Output buffer | `circuits/out_buffer.spice` | M3 in its isolated p-well, M4, its mirror diode, Cc, Rb, Cout |
 | Bias | `circuits/bias_gen.spice` | beta multiplier, start-up, trim legs, mirror outputs |
 | Power-down | `circuits/pd_ctrl.spice` | PD inverter, GB header, bias clamps |
 
-Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `ad` are left at zero. An operating point at tt shows M1 with AD of 17.5 um2 and 17.7 fF of drain junction capacitance. The block files carry no wire loads, because the drawn core brings its own extracted capacitance.
+Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `ad` are left at zero. An operating point at tt shows M1 with AD of 17.5 um2 and 17.7 fF of drain junction capacitance. The block files carry no wire loads, because the drawn core brings its own extracted capacitance. Magic extracts no junction for the isolated p-wells, so `make layout` also writes `build/layout/lna_core.wells` with each well's size, and every command bench adds a diode with the capacitance of the kit's isolbox at that size (about 95 fF on S2 and 140 fF on S3 at zero bias). The plain decks (`power`, `pdown`, `startup`, `core`) run without it.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -81,7 +83,7 @@ The Rs2 drop and the trim legs meet their budgets at every corner and gate CI. T
 The plot is made by `make layout-plot` (Magic under Xvfb, from the built GDS).
 
 - The RF row stands on the lower edge, which faces the coils, in signal order: RFIN, M1 with M1r at the end of its fingers, CGD dropping from the end of M1's drain bus, C1 with G2IN under it, MID, M2, VDD with Rd, Cc, M3 beside M4 with M4r at the end of M4, Cout and RFOUT. Cc stands between the CSD bus and M3's gate, and M3 and M4 share their lower bus (S3).
-- Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands on Cc's corner, whose bottom plate is CSD. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um, and every device is drawn from the size table at the head of the script's RF part.
+- Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands on Cc's corner, whose bottom plate is CSD. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um (it is 128 um), and every device is drawn from the size table at the head of the script's RF part.
 - Each transistor has its own substrate ring. M2 and M3 stand in isolated p-wells, with the ring on their own source (S2, S3) and an NWell ring with its n+ tap on VDD around it. The script draws the nBuLay and the NWell ring itself, because the kit's `deep_nwell_draw` leaves only 0.365 um of NWell inside the nBuLay. Measured from the ring's outer active edge, the NWell starts at 0.4 um, the n+ tap lies at 0.8 to 1.24 um, the nBuLay ends at 1.45 um and the NWell at 1.85 um, which meets nmosi.b, .c and .d. The well's tap is a plain ptap, not butted to n+, so nmosi.f and .g do not apply.
 - Above the RF row, the bias tracks (IB1, VB1, IB4, VB4, GB) run on Metal2 under a Metal5 VSS strap, next to a TopMetal1 VDD strap. The bypass row (Cb1, Cs2, Cmid, Cb4 and one decoupling plate) stands on the straps. The other three decoupling plates and the bias cell form the top row, with the bias cell in the right corner. S2 and MID rise to Cs2 right of Cf, under the VDD pin's TopMetal1.
 - In the bias cell the PMOS reference, mirror and trim legs are 3 um units in one interleaved row with their source switches in a second row of the same order, XMN1 and XMN2 form one mirrored row of 5 um units, and every row has a dummy at each end.
@@ -91,17 +93,17 @@ The plot is made by `make layout-plot` (Magic under Xvfb, from the built GDS).
 
 `signoff/lna_core.toml` (kind analog) checks DRC with the kit's KLayout deck and LVS with netgen, both clean, and runs the `core` bench on the extracted core at every corner. Its planted fault leaves out the via from M1's gate to VB1 and is caught by LVS.
 
-Magic extracts each finger of M2 and M3 with its isolated p-well as the bulk net (`xcs_s2`, `xbuf_s3`) and adds no diode or other device for the wells. The junction capacitance of the p-well to the nBuLay and the NWell ring is therefore not in the extracted netlist, and it lands on S2 and S3.
+Magic extracts each finger of M2 and M3 with its isolated p-well as the bulk net (`xcs_s2`, `xbuf_s3`) and adds no diode or other device for the wells. The junction capacitance of the p-well to the nBuLay and the NWell ring is therefore not in the extracted netlist. It lands on S2 and S3, and the command benches add it from the well list.
 
 Extracted capacitance of the RF nets, the sum of their capacitors in `build/extracted/lna_core.spice`:
 
 | Net | RFIN | CGD | G2IN | G2 | CSD | G3 | S2 | S3 | FB | RFOUT |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Capacitance (fF) | 17.5 | 18.1 | 28.4 | 19.3 | 29.9 | 20.2 | 51.3 | 148.2 | 14.7 | 17.5 |
+| Capacitance (fF) | 17.5 | 18.1 | 28.4 | 19.3 | 29.9 | 20.2 | 51.3 | 119.8 | 14.7 | 17.4 |
 
-The wiring budget allows 30 fF on each high-impedance net (CGD, G2IN, G2, CSD and G3), and each holds it. CSD keeps 0.1 fF of margin, so any wire added to it must take something off. Of its 29.9 fF, 14.6 fF goes to VSS, mostly from Cc's bottom plate, and 8.1 fF to S2 inside M2. G3 carries 8.4 fF to S3 inside M3, which the follower bootstraps. S2 and S3 are low-impedance nodes, and S3 carries the bottom plate of Cout and the drain of the 256 um M4. On this extraction the `rf` bench at tt gives 11.18 to 17.20 dB of S21 on code 0, lowest at 10.6 GHz, with a highest noise figure of 4.23 dB. At ss_hot it picks code 7 and reaches only 8.92 dB at 10.6 GHz, under the 9 dB row, with the feedback not yet tuned on this extraction. The wiring budget stands in `signoff/pending` until the layout cost at 10.6 GHz is measured again on this core.
+The wiring budget allows 30 fF on each high-impedance net (CGD, G2IN, G2, CSD and G3), and each holds it. CSD keeps 0.1 fF of margin, so any wire added to it must take something off. Of its 29.9 fF, 14.6 fF goes to VSS, mostly from Cc's bottom plate, and 8.1 fF to S2 inside M2. G3 carries 8.4 fF to S3 inside M3, which the follower bootstraps. S2, S3, RFIN and RFOUT are low-impedance nodes and are reported only. S3 carries the bottom plate of Cout and the drain of M4. None of these figures holds the well junctions, which the benches add.
 
-The layout's cost is S21 at 10.6 GHz at tt on code 0, the extraction against the same extraction with its C lines removed (the MIM capacitors stay). It is 2.57 dB (11.32 against 13.89 dB), over the specification's 1.5 dB, so the wiring budget stands in `signoff/pending`. The noise figure at 10.6 GHz is 3.52 dB extracted against 3.36 dB on the schematic. The table and the cost are printed by `make wiring`.
+The layout's cost is S21 at 10.6 GHz at tt on code 0, the extraction against the same extraction with its C lines removed (the MIM capacitors stay). It is 2.59 dB (11.78 against 14.37 dB), over the budget's 1.5 dB, so the wiring budget stands in `signoff/pending`. The table and the cost are printed by `make wiring` (extracted, with the well junctions in both runs).
 
 Inner nets of the extracted core keep their schematic names, flattened and in lower case: nets of `lna_core` by their own name (`v(xlna.xcore.vbn)`) and nets inside a block as instance and net (`v(xlna.xcore.xcs_s2)`). Devices are renumbered, so the benches take currents from branches outside the core.
 
