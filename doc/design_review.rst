@@ -205,7 +205,7 @@ Cases from the review of the drawn core
    * - R28
      - At the 3.8 GHz peak the transistors compress at -31.9 dBm in, while the model, which compresses at one output level, puts it at -24.0 dBm.
      - serious
-     - The flatter band took the transistors' figure at the peak to -25.0 dBm at tt. ``make records`` runs the input P-1dB at the frequency of the highest gain on the extracted core at tt, ss_hot and ss_cold, after a -46 dBm check of the window, beside the model's figure. The model's compression at a second frequency is not built yet.
+     - The flatter band took the transistors' figure at the peak to -24.6 dBm at tt (the model gives -17.6 dBm). ``make records`` runs the input P-1dB at the frequency of the highest gain on the extracted core at tt, ss_hot and ss_cold, after a -46 dBm check of the window, beside the model's figure. The model's compression at a second frequency is not built yet.
      - The ``p1db_peak`` records in the datasheet. ``model_peak_compression`` in ``signoff/pending``.
    * - R29
      - A feedback resistor from CSD straight to M2's gate draws about 0.36 mA in power-down through R1 and the GB clamp.
