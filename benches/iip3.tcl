@@ -96,20 +96,13 @@ proc iip3::run {} {
     variable check_max_step
     variable check_options
 
-    set corner [bench::corner]
+    set corner [bench::begin iip3]
     set dir [dict get $corner dir]
-    bench::open_log [file join $dir iip3.log]
-    bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]'"
-    bench::note "core netlist [dict get $corner netlist]"
 
     # TRIM SEARCH
-    set search [bench::search $corner 0]
-    set pick [dict get $search corner]
+    set pick [bench::corner_pick $corner]
     set code [dict get $pick code]
     set gains [dict get $pick gains]
-    if {![dict get $pick met]} {
-        bench::note "no code meets 9 dB at this corner, so code $code (the highest gain) is used"
-    }
 
     # TWO TONES
     bench::note [format "tones %s GHz, third-order products %s GHz, floor read at %s GHz" \

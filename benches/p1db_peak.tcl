@@ -26,20 +26,13 @@ proc peak::run {} {
     variable check_dbm
     variable check_db
 
-    set corner [bench::corner]
+    set corner [bench::begin p1db_peak]
     set dir [dict get $corner dir]
-    bench::open_log [file join $dir p1db_peak.log]
-    bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]'"
-    bench::note "core netlist [dict get $corner netlist]"
 
     # TRIM SEARCH
-    set search [bench::search $corner 0]
-    set pick [dict get $search corner]
+    set pick [bench::corner_pick $corner]
     set code [dict get $pick code]
     set gains [dict get $pick gains]
-    if {![dict get $pick met]} {
-        bench::note "no code meets 9 dB at this corner, so code $code (the highest gain) is used"
-    }
 
     # GAIN PEAK
     # From the search's own .sp sweep at the picked code.

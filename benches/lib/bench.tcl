@@ -66,6 +66,25 @@ proc bench::fail {message} {
     exit 1
 }
 
+# BENCH START
+# Opens the bench's log in its run folder and notes the corner.
+proc bench::begin {name} {
+    set corner [corner]
+    open_log [file join [dict get $corner dir] $name.log]
+    note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]'"
+    note "core netlist [dict get $corner netlist]"
+    return $corner
+}
+
+# The code that the trim search picks at the corner itself, with its gains.
+proc bench::corner_pick {corner} {
+    set pick [dict get [search $corner 0] corner]
+    if {![dict get $pick met]} {
+        note "no code meets 9 dB at this corner, so code [dict get $pick code] (the highest gain) is used"
+    }
+    return $pick
+}
+
 # NGSPICE
 # Runs one deck in the work folder. Every listed output is deleted first, so a
 # run that stops early can never leave an old file to be read.
