@@ -50,7 +50,7 @@ Running
    signoff sim crossings/crossings.toml rf p1db power pdown wake startup --corner ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/keawideband
    signoff sim crossings/budgets.toml stack bias_gen --corner ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/budgets
 
-``--corner`` replaces the corners of every row, so only the four crossings are simulated. Note that rows limited to ``tt`` or ``ff_hot`` (``gain_typical``, ``power``, ``pd_current`` and the stretch rows) are then also judged at the crossings, which the specification does not ask for. ``--samples 0`` leaves out the mismatch rows. Both commands together took 4 min 8 s on six cores. ``make crossings`` then prints the table below into ``build/crossings/table.rst`` with ``tclsh crossings/table.tcl build/crossings``, which reads each figure from its bench's log and fails on a missing one.
+``--corner`` replaces the corners of every row, so only the four crossings are simulated. Note that rows limited to ``tt`` or ``ff_hot`` (``gain_typical``, ``power``, ``pd_current`` and the stretch rows) are then also judged at the crossings, which the specification does not ask for. ``--samples 0`` leaves out the mismatch rows. Both commands together took about 6 min on six cores. ``make crossings`` then prints the table below into ``build/crossings/table.rst`` with ``tclsh crossings/table.tcl build/crossings``, which reads each figure from its bench's log and fails on a missing one.
 
 Results
 -------
@@ -59,11 +59,11 @@ The figures of the ``rf``, ``p1db``, ``power``, ``pdown``, ``wake`` and ``startu
 
 Rows that miss at a crossing:
 
-- At ``ss_bcs_hot``, on code 7, the trim legs have 96 mV and the buffer mirror leg 72 mV of VSD - VDSAT against 100 mV (``stack_leg_margin`` and ``bias_leg_margin``, which gate CI at the sign-off corners), and M1 and M4 leave saturation (-24 and -20 mV). The low rsil of best-case passives raises the stack current against the 1.08 V supply. The part itself picks and keeps code 4 there, where S21 is 9.01 dB and every row of ``keawideband`` holds. Three attempts to close the leg margins are in ``doc/design_notes.rst`` ("Mirror legs at the ss_bcs_hot crossing"), and the case stands in ``signoff/pending``.
-- At ``ff_hot_lv`` M1 has 22 mV and M4 32 mV on code 7, and at ``ff_wcs_cold`` both have 89 mV. These are stretch rows of the plan's budgets.
+- At ``ss_bcs_hot``, on code 7, the trim legs have 96 mV and the buffer mirror leg 72 mV of VSD - VDSAT against 100 mV (``stack_leg_margin`` and ``bias_leg_margin``, which gate CI at the sign-off corners), and M1 and M4 keep only 3 and 4 mV. The low rsil of best-case passives raises the stack current against the 1.08 V supply. The part itself picks and keeps code 4 there, where S21 is 9.09 dB and every row of ``keawideband`` holds. The attempts to close the leg margins are in ``doc/design_notes.rst`` ("Mirror legs at the ss_bcs_hot crossing"), and the case stands in ``signoff/pending``.
+- At ``ff_hot_lv`` M1 has 58 mV and M4 65 mV on code 7, and at ``ff_wcs_cold`` 126 and 124 mV. These are stretch rows of the plan's budgets.
 - The stretch rows ``s21_flat_low``, ``s21_flat_high`` and ``nf_typical`` miss at some crossings. They are judged at tt alone in sign-off.
 
-Every binding row of ``keawideband`` holds at every crossing, the trim-reach rows included: the picked code is at most 4 and the kept code at most 6 (``ss_cold_hv``, where S21 at that code is 13.06 dB). S21 is at least 9.01 dB, S11 at most -8.51 dB, the noise figure at most 4.65 dB, P-1dB at least -16.44 dBm, wake-up at most 120.6 ns and the power-down current at most 0.20 uA.
+Every binding row of ``keawideband`` holds at every crossing, the trim-reach rows included: the picked and the kept code are at most 4 (``ss_cold_hv`` keeps code 4, where S21 is 13.20 dB). S21 is at least 9.09 dB, S11 at most -10.99 dB, the noise figure at most 5.04 dB, P-1dB at least -15.40 dBm, wake-up at most 120.4 ns and the power-down current at most 0.21 uA. The well junctions are in the ``rf``, ``p1db`` and ``wake`` runs and not in the plain decks.
 
 .. list-table::
    :header-rows: 1
@@ -79,140 +79,140 @@ Every binding row of ``keawideband`` holds at every crossing, the trim-reach row
      - 4
      - 0
    * - ``rf.s21_min_db``
-     - 11.8995
-     - 10.5066
-     - 9.0111
-     - 11.0025
+     - 12.4067
+     - 10.6421
+     - 9.0897
+     - 11.5949
    * - ``rf.s21_max_db``
-     - 25.5946
-     - 22.1292
-     - 20.0431
-     - 24.7028
+     - 18.2931
+     - 15.7918
+     - 14.4220
+     - 17.7171
    * - ``rf.s21_3g1_db``
-     - 12.3883
-     - 10.8352
-     - 9.2465
-     - 12.0926
+     - 12.5055
+     - 10.6421
+     - 9.0897
+     - 12.1725
    * - ``rf.s21_6g_db``
-     - 15.4663
-     - 14.0022
-     - 13.7197
-     - 14.7288
+     - 14.2886
+     - 12.8006
+     - 12.2761
+     - 13.7067
    * - ``rf.s21_10g6_db``
-     - 11.8995
-     - 10.5066
-     - 9.0111
-     - 11.0025
+     - 12.4067
+     - 10.9034
+     - 9.4168
+     - 11.5949
    * - ``rf.s11_max_db``
-     - -10.3447
-     - -9.5987
-     - -8.5109
-     - -9.6054
+     - -11.5335
+     - -11.4266
+     - -10.9914
+     - -11.3839
    * - ``rf.nf_max_db``
-     - 3.2032
-     - 4.3526
-     - 4.6471
-     - 3.2130
+     - 3.4773
+     - 4.7582
+     - 5.0418
+     - 3.4902
    * - ``rf.k_min``
-     - 9.66647
-     - 11.6151
-     - 12.5855
-     - 8.8152
+     - 26.5539
+     - 24.7673
+     - 22.1934
+     - 25.0501
    * - ``rf.mu_min``
-     - 1.04071
-     - 1.02452
-     - 1.02795
-     - 1.03927
+     - 1.04353
+     - 1.0269
+     - 1.03081
+     - 1.04248
    * - ``rf.trim_met``
      - 1
      - 1
      - 1
      - 1
    * - ``rf.code_fixed``
-     - 6
+     - 4
      - 0
      - 4
      - 0
    * - ``rf.s21_min_fixed_db``
-     - 13.0561
-     - 10.5066
-     - 9.0111
-     - 11.0025
+     - 13.2005
+     - 10.6421
+     - 9.0897
+     - 11.5949
    * - ``rf.s11_max_fixed_db``
-     - -9.4387
-     - -9.5987
-     - -8.5109
-     - -9.6054
+     - -11.1195
+     - -11.4266
+     - -10.9914
+     - -11.3839
    * - ``rf.nf_max_fixed_db``
-     - 2.8432
-     - 4.3526
-     - 4.6471
-     - 3.2130
+     - 3.1988
+     - 4.7582
+     - 5.0418
+     - 3.4902
    * - ``rf.k_min_fixed``
-     - 5.84013
-     - 11.6151
-     - 12.5855
-     - 8.8152
+     - 23.1134
+     - 24.7673
+     - 22.1934
+     - 25.0501
    * - ``p1db.ip1db_dbm``
-     - -15.216
-     - -16.347
-     - -16.440
-     - -16.337
+     - -14.547
+     - -15.076
+     - -14.781
+     - -15.402
    * - ``p1db.ip1db_fixed_dbm``
-     - -15.989
-     - -16.347
-     - -16.440
-     - -16.337
+     - -14.997
+     - -15.076
+     - -14.781
+     - -15.402
    * - ``power.supply_mw``
-     - 14.4723
-     - 14.7806
-     - 12.3118
-     - 11.1193
+     - 14.7283
+     - 15.1345
+     - 12.6051
+     - 11.3411
    * - ``pdown.ipd_ua``
-     - 0.00110032
-     - 0.204479
-     - 0.00855379
-     - 0.00547665
+     - 0.00125758
+     - 0.208946
+     - 0.00863345
+     - 0.00548568
    * - ``wake.wake_ns``
-     - 120.553
-     - 76.328
-     - 88.808
-     - 115.107
+     - 120.444
+     - 76.338
+     - 88.881
+     - 115.032
    * - ``wake.wake_vbn_ns``
-     - 3.399
-     - 9.289
-     - 14.971
-     - 8.004
+     - 3.412
+     - 9.280
+     - 14.966
+     - 8.001
    * - ``wake.wake_end_error_pct``
      - 0.0006
      - 0.0000
      - 0.0000
      - 0.0006
    * - ``startup.istack_ma``
-     - 2.47596
-     - 3.22465
-     - 2.68611
-     - 2.38349
+     - 2.52627
+     - 3.30057
+     - 2.74554
+     - 2.43419
    * - ``stack.m1_margin_mv``
-     - 212.806
-     - 21.7749
-     - -23.64
-     - 89.1185
+     - 258.779
+     - 58.1992
+     - 3.10132
+     - 125.845
    * - ``stack.m4_margin_mv``
-     - 209.482
-     - 31.6384
-     - -19.7046
-     - 89.1489
+     - 253.297
+     - 65.2111
+     - 4.45567
+     - 123.664
    * - ``stack.rs2_drop_mv``
-     - 11.7589
-     - 17.2516
-     - 14.4628
-     - 11.194
+     - 11.973
+     - 17.6837
+     - 14.8361
+     - 11.4206
    * - ``stack.leg_margin_mv``
-     - 385.699
-     - 190.222
-     - 96.0682
-     - 254.506
+     - 385.61
+     - 190.075
+     - 95.9515
+     - 254.413
    * - ``bias_gen.leg_margin_mv``
      - 364.366
      - 169.788

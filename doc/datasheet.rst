@@ -1,7 +1,7 @@
 keawideband datasheet
 =====================
 
-keawideband is a low-noise amplifier hard macro for a UWB receiver. It covers 3.1 to 10.6 GHz with at least 9 dB of trimmed gain into the on-chip mixer, on IHP SG13G2 with sg13_lv MOS, from 1.08 to 1.32 V and -40 to 85 C. A common-gate input stage sets the wideband match, and a common-source stage stacked on the same current gives the gain. A source follower drives the mixer. The macro biases itself from a beta-multiplier reference with start-up and a 3-bit pin trim, and a power-down pin clamps the bias and the gates. The four coils are off the drawn core and are modelled as lumped coils with a Q of 10.
+keawideband is a low-noise amplifier hard macro for a UWB receiver. It covers 3.1 to 10.6 GHz with at least 9 dB of trimmed gain into the on-chip mixer, on IHP SG13G2 with sg13_lv MOS, from 1.08 to 1.32 V and -40 to 85 C. A common-gate input stage sets the wideband match, and a common-source stage stacked on the same current gives the gain. Shunt feedback across the CS stage flattens the band, and the CS device and the follower stand in isolated p-wells with their bulks on their sources. A source follower drives the mixer. The macro biases itself from a beta-multiplier reference with start-up and a 3-bit pin trim, and a power-down pin clamps the bias and the gates. The four coils are off the drawn core and are modelled as lumped coils with a Q of 10.
 
 Pins
 ----
@@ -38,19 +38,21 @@ Block diagram
 
 ::
 
-   RFIN --+-- M1 (CG) --CGD-- Lpk --C1-- M2 (CS) --CSD-- Cc -- M3 (follower) -- Cout -- RFOUT
-          |    gate VB1   |               |   gate GB/R1  |      gate GB/Rb  |
-         Lin             Lcg              Rs2 || Cs2     Lcs || Rd           M4 (mirror of IB4)
-          |               |               |               |                  |
-         VSS             MID -------------+              VDD                VSS
-                          |
+                                          +----- Cf -- Rf -----+
+                                          |                    |
+   RFIN --+-- M1 (CG) --CGD-- Lpk --G2IN--+--C1-- M2 (CS) --CSD-+-- Cc -- M3 (follower) -- Cout -- RFOUT
+          |    gate VB1   |                 gate GB/R1  |       |     gate GB/Rb   |
+         Lin             Lcg                Rs2 || Cs2  |   Lcs || Rd              M4 (mirror of IB4)
+          |               |                     |       |       |                  |
+         VSS             MID -------------------+       |      VDD                VSS
+                          |                   M2 bulk S2, M3 bulk S3 (isolated p-wells)
                          Cmid
 
    DC stack: VDD - Lcs - M2 - Rs2 - MID - Lcg - M1 - Lin - VSS
    bias_gen: beta multiplier, start-up, trim legs -> IB1 (stack mirror), IB4 (buffer mirror)
    pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 
-M2 reuses the stack current of M1, so the gain stage costs no current of its own. The CS load is Lcs damped by a parallel rppd resistor (Rd), so no resistor carries the stack current. Rs2 (rsil, bypassed by Cs2) drops 15 mV at tt.
+M2 reuses the stack current of M1, so the gain stage costs no current of its own. The CS load is Lcs damped by a parallel rppd resistor (Rd), so no resistor carries the stack current. Rs2 (rsil, bypassed by Cs2) drops 15 mV at tt. Rf (2.2 kohm rppd) and Cf (1 pF cap_cmim) feed CSD back to G2IN. The CS gain multiplies their damping, so they lower the CG tank's peak below the band far more than the top of the band, and Cf keeps them from drawing current in power-down. The isolated wells keep body effect out of VGS2, which sets the stack's headroom, and out of the follower's gain. Their junctions to the n-well, which Magic does not extract, are added to the extracted core by every command bench.
 
 Operation
 ---------
@@ -80,22 +82,22 @@ Every figure below names one of these runs and says whether it comes from the ex
      - Command
      - Source
    * - CI
-     - ``.ci/run`` on a clean clone of commit 50f3a1e, CI=true, empty HOME, 2026-12-23 (``signoff run`` on each configuration in ``signoff/``)
+     - ``.ci/run`` on a clean clone of commit 6ff4fd8, CI=true, empty HOME, 2026-12-23 (``signoff run`` on each configuration in ``signoff/``)
      - extracted core (``keawideband``, ``lna_core``), schematic (``budgets``)
    * - schematic
      - ``signoff sim signoff/keawideband.toml rf p1db wake power pdown startup model --corner tt --schematic --samples 0``, 2026-12-23
-     - schematic of the five blocks, no wire loads
+     - schematic of the five blocks, no wire loads, with the well junctions
    * - records
      - ``make records``, 2026-12-23
-     - model, with parameters from the extracted core at each corner
+     - model, with parameters from the extracted core at each corner, and the extracted core at its gain peak
    * - iip3
      - ``make iip3``, 2026-12-23
      - extracted core
    * - crossings
-     - ``make crossings`` (``doc/crossings.rst``)
+     - ``make crossings`` (``doc/crossings.rst``), 2026-12-23
      - extracted core, ``stack`` and ``bias_gen`` on the schematic
 
-The circuit and the layout script of this release are those of commit 50f3a1e. Since then the ``p1db`` and ``wake`` benches moved their transient and settling procedures into ``benches/lib`` for the model bench to share, and at tt they give the same figures as before (``signoff sim``, 2026-12-23). The model rows are not in that CI run, so their figures come from the records run, which runs the same ``model`` bench at the five sign-off corners. A later ``.ci/run`` on a clean clone of commit af149cc, which holds the model, gave the same figure for every row of both runs.
+The circuit and the layout script of this release are those of commit 6ff4fd8, and every run above is on them. The schematic was retuned for the extracted core, so its column reads low at 3.1 GHz and is given for comparison only.
 
 Performance
 -----------
@@ -117,102 +119,102 @@ Binding rows (CI, extracted; schematic column from the schematic run):
      - tt, schematic
    * - S21, lowest in band (``s21``), dB
      - >= 9
-     - 11.32
-     - 9.52
-     - 9.00
-     - 12.53
-     - 14.05
-     - 9.37
+     - 11.62
+     - 9.79
+     - 9.06
+     - 12.68
+     - 14.59
+     - 9.26
    * - S11, highest in band (``s11``), dB
      - <= -7
-     - -10.01
-     - -9.61
-     - -7.88
-     - -9.57
-     - -9.26
-     - -10.10
+     - -11.45
+     - -11.54
+     - -10.85
+     - -11.26
+     - -10.12
+     - -11.01
    * - Noise figure, highest in band (``nf``), dB
      - <= 5.5
-     - 3.85
-     - 3.63
-     - 4.73
-     - 4.02
-     - 2.67
-     - 4.10
+     - 4.19
+     - 3.94
+     - 5.20
+     - 4.41
+     - 2.98
+     - 4.49
    * - Input P-1dB at 6 GHz (``p1db``), dBm
      - >= -20
-     - -15.43
-     - -16.82
-     - -16.40
-     - -15.60
-     - -15.71
-     - -17.19
+     - -14.45
+     - -15.68
+     - -14.97
+     - -14.71
+     - -14.64
+     - -16.14
    * - Supply power at code 7 (``power``), mW
      - <= 20 at tt
-     - 14.55
+     - 14.85
      -
      -
      -
      -
-     - 14.55
+     - 14.85
    * - Power-down current (``pd_current``), uA
      - <= 2 at ff_hot
      -
      -
      -
-     - 0.229
+     - 0.233
      -
      - 0.007 (tt)
    * - Wake-up (``wake``), ns
      - <= 300
-     - 97.7
-     - 135.3
-     - 130.8
-     - 71.6
+     - 97.6
+     - 135.2
+     - 130.7
+     - 71.5
      - 71.8
-     - 95.8
+     - 95.7
    * - Rollett K, 0.1 to 20 GHz (``stability_k``)
      - > 1
-     - 11.00
-     - 14.55
-     - 11.24
-     - 9.19
-     - 6.01
-     - 6.95
+     - 25.44
+     - 28.83
+     - 25.64
+     - 24.26
+     - 21.98
+     - 17.88
    * - mu, 0.1 to 20 GHz (``stability_mu``)
      - > 1
-     - 1.032
-     - 1.045
-     - 1.050
-     - 1.023
-     - 1.020
-     - 1.032
+     - 1.035
+     - 1.049
+     - 1.054
+     - 1.025
+     - 1.022
+     - 1.035
    * - Stack current after a 10 us supply ramp (``startup``), mA
      - >= 1
-     - 2.79
-     - 1.93
-     - 2.06
+     - 2.85
+     - 1.97
+     - 2.11
+     - 3.97
      - 3.88
-     - 3.80
-     - 2.79
+     - 2.85
    * - Core S21 at 6 GHz, code 7 (``core_gain``, ``signoff/lna_core.toml``), dB
      - >= 9
-     - 16.01
-     - 15.19
-     - 13.82
-     - 16.30
-     - 17.69
+     - 14.92
+     - 13.97
+     - 12.57
+     - 15.18
+     - 16.70
      -
    * - Model against transistors, S21 at 6 GHz (``model_agreement``), dB
      - <= 0.7
-     - 0.107
-     - 0.065
-     - 0.078
-     - 0.135
-     - 0.140
-     - 0.245
+     - 0.084
+     - 0.072
+     - 0.064
+     - 0.089
+     - 0.098
+     - 0.177
 
-The ``model_agreement`` figures come from the records run (model against the extracted core), the last column from the schematic run.
+The ``model_agreement`` figures come from the CI run (model against the extracted core), the last column from the schematic run.
 
 Trim rows (CI, extracted):
 
@@ -230,38 +232,38 @@ Trim rows (CI, extracted):
      - <= 6
      - 0
      - 0
-     - 6
+     - 4
      - 0
      - 0
    * - Code kept from insertion (``trim_code_kept``)
      - <= 6
      - 0
-     - 6
-     - 6
+     - 4
+     - 4
      - 0
      - 0
    * - S21 at the kept code (``s21_fixed_code``), dB
      - >= 9
-     - 11.32
-     - 10.55
-     - 9.00
-     - 12.53
-     - 14.05
+     - 11.62
+     - 10.76
+     - 9.06
+     - 12.68
+     - 14.59
    * - Input P-1dB at the kept code (``p1db_fixed_code``), dBm
      - >= -20
-     - -15.43
-     - -17.74
-     - -16.40
-     - -15.60
-     - -15.71
+     - -14.45
+     - -16.23
+     - -14.97
+     - -14.71
+     - -14.64
 
 Mismatch (CI, extracted, ten fixed-seed samples a corner):
 
-- ``s21_mismatch`` at tt holds, with 11.01 dB at the weakest sample.
-- ``s21_fixed_code_mismatch`` misses. At ss_hot two samples give 8.91 and 8.95 dB at their kept code 7, and the others hold up to 9.08 dB.
-- ``trim_code_kept_mismatch`` misses. Five samples of ten keep code 7 at ss_hot and five at ss_cold.
+- ``s21_mismatch`` at tt holds, with 11.12 dB at the weakest sample.
+- ``s21_fixed_code_mismatch`` holds at tt, ss_hot and ss_cold, with 9.04 dB at the weakest sample (ss_hot).
+- ``trim_code_kept_mismatch`` holds. At ss_hot and ss_cold every sample keeps code 4, 5 or 6, and two of the ten samples keep code 6.
 
-Both mismatch rows stand in ``signoff/pending``. The steps tried, and their figures, are in ``doc/design_notes.rst`` ("Gain on the extracted core"). About 0.2 dB more gain at 10.6 GHz on code 6 would close them.
+The shunt feedback was sized as the most that these rows allow. At 1.9 kohm one sample at ss_hot keeps code 7 (``doc/design_notes.rst``, "Isolated wells and shunt feedback").
 
 Figures at the band edges and the centre (CI, extracted, at the code picked at each corner):
 
@@ -273,31 +275,31 @@ Figures at the band edges and the centre (CI, extracted, at the code picked at e
      - S11 3.1 / 6 / 10.6 GHz (dB)
      - NF 3.1 / 6 / 10.6 GHz (dB)
    * - tt (code 0)
-     - 11.64 / 14.77 / 11.32
-     - -10.01 / -14.02 / -16.03
-     - 3.85 / 3.19 / 3.52
+     - 11.62 / 13.61 / 11.77
+     - -11.45 / -14.24 / -15.47
+     - 4.19 / 3.51 / 3.61
    * - ss_cold (code 0)
-     - 9.86 / 13.77 / 9.52
-     - -10.48 / -18.94 / -15.12
-     - 3.63 / 3.03 / 3.39
-   * - ss_hot (code 6)
-     - 9.55 / 13.66 / 9.00
-     - -9.25 / -16.06 / -13.74
-     - 4.73 / 3.96 / 4.51
+     - 9.79 / 12.45 / 9.96
+     - -11.54 / -19.20 / -14.84
+     - 3.94 / 3.34 / 3.47
+   * - ss_hot (code 4)
+     - 9.07 / 12.00 / 9.06
+     - -10.85 / -17.86 / -13.88
+     - 5.20 / 4.47 / 4.71
    * - ff_hot (code 0)
-     - 12.85 / 15.26 / 12.53
-     - -9.57 / -11.44 / -16.14
-     - 4.02 / 3.32 / 3.61
+     - 12.68 / 14.10 / 12.86
+     - -11.26 / -11.69 / -15.39
+     - 4.41 / 3.67 / 3.73
    * - ff_cold (code 0)
-     - 15.08 / 16.68 / 14.05
-     - -9.26 / -9.98 / -15.15
-     - 2.67 / 2.12 / 2.35
+     - 14.99 / 15.63 / 14.59
+     - -11.01 / -10.17 / -14.44
+     - 2.98 / 2.36 / 2.42
 
 .. image:: plots/s21.png
 .. image:: plots/s11.png
 .. image:: plots/nf.png
 
-The three plots are drawn by ``make plots`` from the rf bench's files of the CI run (extracted). The gain peaks near 3.8 GHz, where the CG tank resonates with the lowest loss. S21 at 10.6 GHz sets the lowest in-band gain at every corner.
+The three plots are drawn by ``make plots`` from the rf bench's files of the CI run (extracted). The gain peaks near 3.7 GHz, where the CG tank resonates with the lowest loss, and the feedback holds that peak to 5.5 dB over the band's lowest figure at tt. The two band edges stand within 0.5 dB of each other at every corner, with 3.1 GHz the lower at tt, ss_cold and ff_hot.
 
 Stretch rows
 ~~~~~~~~~~~~
@@ -313,23 +315,23 @@ Stretch rows are printed and gate nothing.
      - tt, schematic
    * - S21 within 13 +/- 1.8 dB, low side (``s21_flat_low``)
      - >= 11.2 dB
-     - 11.32 dB, met
-     - 9.37 dB, missed
+     - 11.62 dB, met
+     - 9.26 dB, missed
    * - S21 within 13 +/- 1.8 dB, high side (``s21_flat_high``)
      - <= 14.8 dB
-     - 23.79 dB at 3.8 GHz, missed
-     - 25.68 dB, missed
+     - 17.10 dB at 3.7 GHz, missed
+     - 19.05 dB, missed
    * - Noise figure at typical (``nf_typical``)
      - <= 4.3 dB
-     - 3.85 dB, met
-     - 4.10 dB, met
+     - 4.19 dB, met
+     - 4.49 dB, missed
 
-The peak at 3.8 GHz comes from the lightly damped CG tank below the band. A damping resistor on CGD would flatten it at the cost of noise figure at the slow corners, and a search over 300 coil sets found no better set (``doc/design_notes.rst``).
+The peak near 3.7 GHz comes from the CG tank below the band. The shunt feedback takes it from 23.79 dB on the first drawn core to 17.10 dB, and more feedback would leave a slow mismatch sample without a spare code (``doc/design_notes.rst``).
 
 Stability
 ~~~~~~~~~
 
-K stays above 6 and mu at or above 1.020 from 0.1 to 20 GHz at every corner (CI, extracted). K is lowest at the 3.8 GHz gain peak. mu is lowest at 0.1 GHz, the bottom of the sweep, at every corner. There S12 is about -82 dB, and mu reduces to 1 / abs(S22). abs(S22) is 0.95 to 0.98 there because Cout blocks the follower's output at low frequency, so mu near 1 reflects an almost lossless output port and not a loop near oscillation. We computed the frequency of the minimum and abs(S22) from the rf bench's S-parameter files of the CI run.
+K stays above 21 and mu at or above 1.022 from 0.1 to 20 GHz at every corner (CI, extracted). K is lowest near 9.8 GHz. mu is lowest at 0.1 GHz, the bottom of the sweep, at every corner. There S12 is about -81 to -83 dB, and mu reduces to 1 / abs(S22). abs(S22) is 0.95 to 0.98 there because Cout blocks the follower's output at low frequency, so mu near 1 reflects an almost lossless output port and not a loop near oscillation. We computed the frequency of the minimum and abs(S22) from the rf bench's S-parameter files of the CI run.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -343,14 +345,14 @@ The plot is drawn from the wake bench's files of the CI run (extracted). Both cu
 Compression
 ~~~~~~~~~~~
 
-The ``p1db`` bench finds the input level at which the 6 GHz gain from a transient falls 1 dB below its small-signal value from .sp, at the picked and at the kept code. The worst figure is -17.74 dBm at ss_cold on the kept code 6 (CI, extracted).
+The ``p1db`` bench finds the input level at which the 6 GHz gain from a transient falls 1 dB below its small-signal value from .sp, at the picked and at the kept code. The worst figure is -16.23 dBm at ss_cold on the kept code 4 (CI, extracted).
 
 .. image:: plots/p1db.png
 .. image:: plots/ip1db.png
 
-Both plots are from the records run (model). The model compresses at one output level at every frequency, as the output stages do, so its input P-1dB falls by as much as the gain rises. At the 3.8 GHz gain peak the input P-1dB is -24.0 dBm at tt and -25.5 dBm at ff_cold, 8 to 11 dB under the 6 GHz figure. The specification's row is at 6 GHz, where every corner holds. Input P-1dB falls under -20 dBm from about 3.4 to 4.5 GHz. The transistors compress earlier still at the peak: the extracted core gives -31.87 dBm at tt, -29.96 dBm at ss_hot and -33.03 dBm at ss_cold (``make records``, extracted), 6 to 8 dB under the model, whose compression comes from the 6 GHz transients.
+Both plots are from the records run (model). The model compresses at one output level at every frequency, as the output stages do, so its input P-1dB falls by as much as the gain rises. Its lowest figure in the band is -18.95 dBm at ss_cold, at the 3.7 GHz gain peak. The specification's row is at 6 GHz, where every corner holds. The transistors compress earlier at the peak, because there the CS device's gate swings more for each volt of input than at 6 GHz: the extracted core gives -24.55 dBm at tt, -23.56 dBm at ss_hot and -26.21 dBm at ss_cold (records run, extracted), 5.5 to 7.3 dB under the model. On the first drawn core, without the feedback, the same run gave -31.87 dBm at tt.
 
-The two-tone IIP3 at 6 GHz is -5.2 dBm at tt, -6.6 dBm at ss_hot and -7.1 dBm at ss_cold, with IM3 slopes of 3.01 to 3.03 (iip3 run, extracted). The records below give the levels and the numerical floor.
+The two-tone IIP3 at 6 GHz is -4.4 dBm at tt, -5.3 dBm at ss_hot and -5.8 dBm at ss_cold, with IM3 slopes of 3.00 to 3.02 (iip3 run, extracted). The records below give the levels and the numerical floor.
 
 Records
 -------
@@ -389,67 +391,67 @@ Model figures and agreement (records run, model and extracted core):
      -
      - 0
      - 0
-     - 6
+     - 4
      - 0
      - 0
    * - S21 at 6 GHz, transistor transient at -30 dBm, dB
      -
-     - 14.73
-     - 13.72
-     - 13.61
-     - 15.23
-     - 16.65
+     - 13.58
+     - 12.42
+     - 11.97
+     - 14.08
+     - 15.61
    * - S21 at 6 GHz, model (``model_s21_6g``), dB
      - >= 9
-     - 14.84
-     - 13.78
-     - 13.69
-     - 15.36
-     - 16.79
+     - 13.67
+     - 12.49
+     - 12.04
+     - 14.17
+     - 15.71
    * - Agreement (``model_agreement``), dB
      - <= 0.7
-     - 0.107
-     - 0.065
-     - 0.078
-     - 0.135
-     - 0.140
+     - 0.084
+     - 0.072
+     - 0.064
+     - 0.089
+     - 0.098
    * - Noise figure at 6 GHz, model (``model_nf_6g``), dB
      - <= 5.5
-     - 3.19
-     - 3.02
-     - 3.96
-     - 3.31
-     - 2.12
+     - 3.51
+     - 3.33
+     - 4.46
+     - 3.66
+     - 2.36
    * - Input P-1dB at 6 GHz, model (``model_ip1db``), dBm
      - >= -20
-     - -15.11
-     - -16.91
-     - -16.41
-     - -15.06
-     - -14.93
+     - -14.21
+     - -15.85
+     - -15.01
+     - -14.21
+     - -13.88
    * - Wake-up, model (``model_wake``), ns
      - <= 300
-     - 97.7
-     - 135.3
-     - 130.8
-     - 71.6
+     - 97.6
+     - 135.2
+     - 130.7
+     - 71.5
      - 71.8
    * - Gain at model P-1dB + 10 dB, model, dB
      -
-     - 6.21
-     - 5.17
-     - 5.07
-     - 6.73
-     - 8.16
+     - 5.03
+     - 3.87
+     - 3.41
+     - 5.54
+     - 7.08
    * - Gain at model P-1dB + 10 dB, transistors, dB
      -
-     - 7.76
-     - 7.47
-     - 7.11
-     - 8.60
-     - 9.28
+     - 6.66
+     - 6.22
+     - 5.44
+     - 7.58
+     - 8.21
 
-The model's input P-1dB is within 0.1 dB of the transistors' at the slow corners, and 0.3 to 0.8 dB higher at tt and the fast corners (the ``p1db`` figures of the CI run). Well above it the model holds its output flat while the transistors' output still rises slowly, so 10 dB over P-1dB the model's gain is 1.1 to 2.3 dB low. The model is meant for levels up to a few dB above P-1dB.
+The model's input P-1dB is within 0.2 dB of the transistors' at the slow corners, and 0.2 to 0.8 dB higher at tt and the fast corners (the ``p1db`` figures of the CI run). Well above it the model holds its output flat while the transistors' output still rises slowly, so 10 dB over P-1dB the model's gain is 1.1 to 2.4 dB low. The model is meant for levels up to a few dB above P-1dB.
 
 Model files:
 
@@ -470,14 +472,14 @@ Model files:
 Crossings
 ---------
 
-Each bench ran once at four more corners that the specification's ranges allow (crossings run, extracted, ``doc/crossings.rst``). Every binding row holds at every crossing. The part picks at most code 4 and keeps at most code 6, and S21 is at least 9.01 dB, S11 at most -8.51 dB, the noise figure at most 4.65 dB, P-1dB at least -16.44 dBm and wake-up at most 120.6 ns. At ss_bcs_hot (slow MOS, best-case passives, 1.08 V, 85 C) the trim legs and the buffer mirror leg miss their headroom budgets on code 7, a code which the part does not pick there.
+Each bench ran once at four more corners that the specification's ranges allow (crossings run, extracted, ``doc/crossings.rst``). Every binding row holds at every crossing. The part picks and keeps at most code 4, and S21 is at least 9.09 dB, S11 at most -10.99 dB, the noise figure at most 5.04 dB, P-1dB at least -15.40 dBm and wake-up at most 120.4 ns. At ss_bcs_hot (slow MOS, best-case passives, 1.08 V, 85 C) the trim legs and the buffer mirror leg miss their headroom budgets on code 7, a code which the part does not pick there.
 
 Layout and area
 ---------------
 
 .. image:: lna_core_layout.png
 
-The core is drawn by ``layout/lna_core.tcl`` in Magic from the kit's device generators and is DRC and LVS clean (CI). It measures 340 by 232.2 um, 78,948 um2 (``lna_core.area_um2``, CI). It holds the amplifying transistors, the buffer, the bias mirror, the power-down switches, their bypass and coupling capacitors and 24 pF of supply decoupling. The four coils stay outside it. At 5 nH or less each, about 150 um across, we estimate them at 0.09 mm2 together, so the macro with its coils takes about 0.17 mm2.
+The core is drawn by ``layout/lna_core.tcl`` in Magic from the kit's device generators and is DRC and LVS clean (CI). It measures 340 by 232.2 um, 78,948 um2 (``lna_core.area_um2``, CI). It holds the amplifying transistors (M2 and M3 each in an isolated p-well), the buffer, the bias mirror, the power-down switches, the feedback network, their bypass and coupling capacitors and 24 pF of supply decoupling. The four coils stay outside it. At 5 nH or less each, about 150 um across, we estimate them at 0.09 mm2 together, so the macro with its coils takes about 0.17 mm2.
 
 The RF row runs along the edge that faces the coils, in signal order. The bias cell sits in the far corner and reaches the RF devices only through the bypassed nets VB1, VB4 and GB. The layout plot is made by ``make layout-plot``.
 
@@ -486,9 +488,10 @@ Open items
 
 ``signoff/pending`` lists what is not met, with its best figure:
 
-- the two mismatch rows at the slow corners above,
-- the M1 and M4 headroom budgets at code 7 at the slow corners (schematic, three attempts recorded),
-- the wiring budget, where the layout costs 2.57 dB of S21 at 10.6 GHz at tt against the same extraction without its wiring capacitors (``make wiring``),
-- the mirror-leg budgets at the ss_bcs_hot crossing (three attempts recorded),
+- the M1 and M4 headroom budgets at code 7 at the slow corners (schematic, attempts recorded),
+- the wiring budget, where the layout costs 2.59 dB of S21 at 10.6 GHz at tt against the same extraction without its wiring capacitors (``make wiring``),
+- the mirror-leg budgets at the ss_bcs_hot crossing (attempts recorded),
 - the stretch row ``s21_flat_high``,
+- the junction of the isolated wells, which Magic does not extract and the command benches add,
+- the model's compression at the gain peak, 7 dB optimistic against the extracted core,
 - a second, low-power gain range, which is later work.

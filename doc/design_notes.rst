@@ -129,7 +129,7 @@ Mirror legs at the ss_bcs_hot crossing
 
 None was kept. Attempt 3 meets both budgets at the crossing, but costs gain at ss_hot, where the mismatch rows already miss, and needs a redrawn bias cell and output row. The part at this crossing picks and keeps code 4 (``rf``, extracted), below the code 7 that the budgets are judged at, and every row of ``keawideband`` holds there. The case stays in ``signoff/pending``.
 
-The crossing was run again with the isolated wells and the feedback (``stack`` and ``bias_gen`` of ``crossings/budgets.toml`` and ``rf`` of ``crossings/crossings.toml`` at ``ss_bcs_hot``, without mismatch). The wells do not reach the mirror legs, whose drains sit at the gates of M1r and M4r: on code 7 the trim legs still have 96 mV and the buffer mirror leg 72 mV. M1 and M4 keep only 3 and 4 mV of VDS - VDSAT there on code 7, because the low rsil raises the stack and buffer currents. The part picks and keeps code 4, where S21 is 9.09 dB at 3.1 GHz and every ``rf`` row holds (extracted). The other crossings and the other benches were not run again.
+The crossing was run again with the isolated wells and the feedback (``stack`` and ``bias_gen`` of ``crossings/budgets.toml`` and ``rf`` of ``crossings/crossings.toml`` at ``ss_bcs_hot``, without mismatch). The wells do not reach the mirror legs, whose drains sit at the gates of M1r and M4r: on code 7 the trim legs still have 96 mV and the buffer mirror leg 72 mV. M1 and M4 keep only 3 and 4 mV of VDS - VDSAT there on code 7, because the low rsil raises the stack and buffer currents. The part picks and keeps code 4, where S21 is 9.09 dB at 3.1 GHz and every ``rf`` row holds (extracted). ``make crossings`` then ran every bench at all four crossings on the same circuit, and every binding row holds there (``doc/crossings.rst``).
 
 Analysis count broken by a note on stderr
 -----------------------------------------

@@ -46,33 +46,35 @@ Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `a
 
 ## Results
 
-`doc/datasheet.rst` holds every row with its limit and its figure at every corner, from the extracted core with the schematic beside it at tt, the model's figures and agreement, the records, and the plots. Each of its figures names the run that made it. The summary below is the worst corner of each binding row, extracted, from `signoff run signoff/keawideband.toml` in `.ci/run` on a clean clone of commit 50f3a1e (the model rows from `make records`, which runs the same `model` bench on the extracted core).
+`doc/datasheet.rst` holds every row with its limit and its figure at every corner, from the extracted core with the schematic beside it at tt, the model's figures and agreement, the records, and the plots. Each of its figures names the run that made it. The summary below is the worst corner of each binding row, extracted, from `signoff run signoff/keawideband.toml` in `.ci/run` on a clean clone of commit 6ff4fd8. Every command bench adds the junction of the isolated wells to the extraction (see Blocks).
 
 | Row | Limit | Worst corner, extracted |
 |---|---|---|
-| S21, lowest in band, after trim | at least 9 dB | 9.00 dB at ss_hot (code 6) |
-| S11, highest in band | at most -7 dB | -7.88 dB at ss_hot |
-| Noise figure, highest in band | at most 5.5 dB | 4.73 dB at ss_hot |
-| Input P-1dB at 6 GHz, kept code | at least -20 dBm | -17.74 dBm at ss_cold (code 6) |
-| Supply power, code 7 | at most 20 mW at tt | 14.55 mW |
-| Power-down current | at most 2 uA at ff_hot | 0.229 uA |
-| Wake-up | at most 300 ns | 135.3 ns at ss_cold |
-| K and mu, 0.1 to 20 GHz | above 1 | 6.01 and 1.020 at ff_cold |
-| Model against transistors, S21 at 6 GHz | at most 0.7 dB | 0.140 dB at ff_cold |
-| S21 at the kept code, 10 mismatch samples | at least 9 dB | 8.91 dB at ss_hot, missed |
-| Kept code, 10 mismatch samples | at most 6 | 7 at ss_hot and ss_cold, missed |
+| S21, lowest in band, after trim | at least 9 dB | 9.06 dB at ss_hot (code 4) |
+| S11, highest in band | at most -7 dB | -10.12 dB at ff_cold |
+| Noise figure, highest in band | at most 5.5 dB | 5.20 dB at ss_hot |
+| Input P-1dB at 6 GHz, kept code | at least -20 dBm | -16.23 dBm at ss_cold (code 4) |
+| Supply power, code 7 | at most 20 mW at tt | 14.85 mW |
+| Power-down current | at most 2 uA at ff_hot | 0.233 uA |
+| Wake-up | at most 300 ns | 135.2 ns at ss_cold |
+| K and mu, 0.1 to 20 GHz | above 1 | 21.98 and 1.022 at ff_cold |
+| Model against transistors, S21 at 6 GHz | at most 0.7 dB | 0.098 dB at ff_cold |
+| S21 at the kept code, 10 mismatch samples at tt, ss_hot, ss_cold | at least 9 dB | 9.04 dB at ss_hot |
+| Kept code, 10 mismatch samples at ss_hot and ss_cold | at most 6 | 6 (two samples at each) |
 
-The stack at code 7, from the `stack` bench of `signoff run signoff/budgets.toml` in that `.ci/run` (schematic, because the margins are device quantities):
+The band at tt on code 0 runs from 11.62 dB (3.1 GHz) to 17.10 dB (3.7 GHz), with the noise figure at most 4.19 dB. The first drawn core ran from 11.32 to 23.79 dB with 3.85 dB. The stretch rows print 11.62 dB against at least 11.2 dB (met), 17.10 dB against at most 14.8 dB (missed) and 4.19 dB against at most 4.3 dB (met).
+
+The stack at code 7, from the `stack` bench of `signoff run signoff/budgets.toml` in the same `.ci/run` (schematic, because the margins are device quantities):
 
 | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| MID | | 0.417 V | 0.287 V | 0.315 V | 0.542 V |
-| M1 VDS - VDSAT | 120 mV | 122 mV | 46 mV | 42 mV | 186 mV |
-| M4 VDS - VDSAT | 150 mV | 125 mV | 40 mV | 44 mV | 201 mV |
-| Rs2 drop | 30 mV | 14.7 mV | 9.2 mV | 14.5 mV | 20.9 mV |
-| Trim legs VSD - VDSAT | 100 mV | 290 mV | 173 mV | 163 mV | 405 mV |
+| MID | | 0.460 V | 0.315 V | 0.347 V | 0.599 V |
+| M1 VDS - VDSAT | 120 mV | 164 mV | 74 mV | 73 mV | 242 mV |
+| M4 VDS - VDSAT | 150 mV | 165 mV | 66 mV | 73 mV | 253 mV |
+| Rs2 drop | 30 mV | 15.0 mV | 9.3 mV | 14.8 mV | 21.3 mV |
+| Trim legs VSD - VDSAT | 100 mV | 290 mV | 173 mV | 162 mV | 405 mV |
 
-The Rs2 drop and the trim legs meet their budgets at every corner and gate CI. The M1 and M4 margins miss theirs at the slow corners after three recorded attempts and stand in `signoff/pending`. Wider devices close them on the schematic but cost more gain at 10.6 GHz than the top codes buy back.
+The Rs2 drop and the trim legs meet their budgets at every corner and gate CI. The isolated wells gave M1 and M4 about 30 mV each at the slow corners, but both margins still miss their budgets there and stand in `signoff/pending` with their attempts. A wider M4 costs more gain at 10.6 GHz than the top codes buy back.
 
 ## Layout
 
@@ -144,15 +146,16 @@ The project needs these tools on the path:
 | `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
 | `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 9 min 2 s on a clean clone of commit af149cc, with CI=true and an empty HOME: the layout, 160 Tcl tests, and the three configurations (`budgets` PASS, `keawideband` OPEN with 26 of 28 rows met and every failing row on the pending list, `lna_core` PASS). Every figure of that run that the 50f3a1e run also made came out the same, and the model rows gave the figures of `make records`. In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 4 to 7 s a corner or sample, `model` 80 to 111 s a corner, `p1db` 148 to 154 s a corner and 283 s at ss_cold, where the kept code differs from the picked one, and `wake` 19 to 21 s. The two runs of the planted coil fault took 206 s.
+`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 8 min 21 s on a clean clone of commit 6ff4fd8, with CI=true and an empty HOME: the layout, 205 Tcl tests, and the three configurations (`budgets`, `keawideband` and `lna_core` each SIGNOFF PASS). That clone had no `shared/` beside it, so its lock check was not applicable; `signoff lock` in the working tree found the three locked files unchanged. In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 3 to 8 s a corner or sample, `model` 73 to 86 s a corner, `p1db` 122 to 134 s a corner and 274 s at ss_cold, where the kept code differs from the picked one, and `wake` 17 to 22 s. The two runs of the planted coil fault took 177 s.
 
 ## Status
 
-The whole circuit is built as transistors, the core is drawn and passes DRC and LVS, and every row is judged on its extraction. Every binding row holds at every corner without mismatch, and every corner picks and keeps a trim code of at most 6. The real-number model agrees with the extracted core within 0.14 dB on S21 at 6 GHz at every corner, and its planted circuit fault (the CS load coil typed a decade low) is caught by the model's gain row and by `s21`.
+The whole circuit is built as transistors, the core is drawn with M2 and M3 in isolated p-wells and passes DRC and LVS, and every row is judged on its extraction. Every binding row holds at every corner, and over ten mismatch samples at each slow corner every part keeps a code of at most 6 and meets 9 dB there. The real-number model agrees with the extracted core within 0.10 dB on S21 at 6 GHz at every corner, and its planted circuit fault (the CS load coil typed a decade low) is caught by the model's gain row and by `s21`.
 
 These stand open in `signoff/pending`, each with its best figure:
 
-- Over ten mismatch samples at ss_hot two parts fall short of 9 dB at their kept code, by up to 0.09 dB, and half of the samples at both slow corners keep code 7 (`s21_fixed_code_mismatch`, `trim_code_kept_mismatch`).
-- The M1 and M4 headroom budgets at the slow corners, the wiring budget, and the mirror legs at one crossing (`doc/crossings.rst`), each with three recorded attempts or its figures.
-- The stretch row `s21_flat_high`, from the gain peak at 3.8 GHz. There the extracted core compresses at -33.0 to -30.0 dBm of input over tt and the slow corners, and the model, which takes its compression from 6 GHz, puts it at -24 to -25.5 dBm (`make records`).
+- The M1 and M4 headroom budgets at the slow corners, the wiring budget (the layout costs 2.59 dB at 10.6 GHz against 1.5 dB), and the mirror legs at one crossing, each with its attempts or figures.
+- The stretch row `s21_flat_high`, 17.10 dB at tt. The shunt feedback stops at 2.2 kohm, where two mismatch samples at ss_hot keep code 6.
+- The junction of the isolated wells, which Magic does not extract. The command benches add it, and the plain decks (`power`, `pdown`, `startup`, `core`) run without it (a `tool:` row).
+- The model's compression at the gain peak. The extracted core compresses at -24.6 dBm of input at 3.7 GHz at tt, and the model, which takes its compression from 6 GHz, puts it at -17.6 dBm (`make records`).
 - A second, low-power gain range, which is later work.
