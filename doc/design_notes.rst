@@ -160,13 +160,13 @@ Isolated wells and shunt feedback
 
 Every figure in this section is from the ``rf`` bench on the extraction of the named core, at the named corner, without mismatch unless samples are named. Runs on the first drawn core tied the bulks of M2 and M3 to their sources in a copy of its extraction. Runs on the redrawn core changed only the named device in a copy of its extraction, except where the layout was rebuilt.
 
-On the first drawn core the bulk ties alone raised the lowest in-band S21 at tt from 11.32 to 12.48 dB and let ss_hot meet 9 dB on code 1 (9.25 dB). That figure leaves out the junction of each isolated p-well to its nBuLay and NWell ring, which Magic does not extract. The kit's isolbox puts about 95 fF on S2 and 140 fF on S3 at zero bias, and with it tt fell back to 12.10 dB and ss_hot needed code 3 for 9.16 dB. All of the loss comes from S3, since Cs2 holds S2 to MID. M3's well is still worth having: with M2's well alone tt gave 11.63 dB.
+On the first drawn core the bulk ties alone raised the lowest in-band S21 at tt from 11.32 to 12.48 dB and let ss_hot meet 9 dB on code 1 (9.25 dB). That figure leaves out the junction of each isolated p-well to its nBuLay and NWell ring, which Magic does not extract. The kit's isolbox puts about 115 fF on S2 and 170 fF on S3 at zero bias (area and sidewall), and with it tt fell back to 12.10 dB and ss_hot needed code 3 for 9.16 dB. All of the loss comes from S3, since Cs2 holds S2 to MID. M3's well is still worth having: with M2's well alone tt gave 11.63 dB.
 
 The kit's isolbox could not stay in the runs. In ngspice an unbiased isolbox with 1 kohm to VSS sat at -2.09 V with 2.1 mA flowing at -40 C, and at -5.76 V at 27 C, and the ``wake`` transient at ss_cold ended in NaN on every node. The benches therefore add a plain diode that carries the isolbox's area and sidewall capacitance (967.2 aF/um2 and 436 aF/um on the p-well inside the 1.05 um ring) and no leakage, sized from the well list that the layout script writes. Its zero-bias value is checked against ngspice in ``tests/wells.test``. The leakage left out is small: the kit's isolbox alone gives 38 pA for both wells at ff_hot and 1.32 V (an operating point of the model without the circuit), against 0.233 uA of power-down current.
 
 A wider current source M4 did not come for free. On the schematic with the wells (``stack``, code 7), M4 had 72.7 mV of VDS - VDSAT at ss_hot and 65.7 mV at ss_cold at 128 um, 97.1 and 90.5 mV at 192 um, and 112.2 and 106.3 mV at 256 um, so even twice the width leaves the 150 mV budget open. On the redrawn core at 256 um S3 carried 148 fF of wiring instead of 120 fF, and ss_hot then needed code 7 for 8.85 dB against code 4 for 9.14 dB at 128 um (Rf 2.4 kohm, Lcs 2.7 nH). S3 is not the quiet node that the plan took it for at 10.6 GHz, so M4 stays at 128 um and ``stack_m4_margin`` stays in ``signoff/pending``.
 
-On the redrawn core the feedback first ran at 1.9 kohm with Lcs at 2.95 nH. The low edge then stood 1.4 to 2.3 dB above the top one, so a narrow coil search (Lin 4.5 and 5, Lcg 4.6 and 5, Lpk 2.6 to 3.1, Lcs 2.6 to 2.9 nH) was run at ss_hot on code 4 and at tt on code 0, with 4.8 kohm of feedback. Lcs at 2.7 nH with the other coils unchanged gave 9.45 dB at ss_hot against 9.00 dB at 2.6 nH and 9.07 dB at 2.95 nH, with S11 at -10.3 dB, and it was kept. These search runs and the 256 um run above still carried the kit's isolbox, which gives the same small-signal figures as the diode within 0.01 dB where both were run (9.14 dB at ss_hot on code 4). The feedback was then swept on the redrawn core with the well junctions in and Lcs at 2.7 nH:
+On the redrawn core the feedback first ran at 1.9 kohm with Lcs at 2.95 nH and M4 at 256 um. The low edge then stood 1.4 to 2.3 dB above the top one, so a narrow coil search (Lin 4.5 and 5, Lcg 4.6 and 5, Lpk 2.6 to 3.1, Lcs 2.6 to 2.9 nH) was run at ss_hot on code 4 and at tt on code 0, with 4.8 kohm of feedback. Lcs at 2.7 nH with the other coils unchanged gave 9.45 dB at ss_hot against 9.00 dB at 2.6 nH and 9.07 dB at 2.95 nH, with S11 at -10.3 dB, and it was kept. These search runs and the 256 um run above still carried the kit's isolbox, which gives the same small-signal figures as the diode within 0.01 dB where both were run (9.14 dB at ss_hot on code 4). The feedback was then swept on the redrawn core with the well junctions in and Lcs at 2.7 nH:
 
 .. list-table::
    :header-rows: 1

@@ -246,7 +246,7 @@ Cases found while redrawing the core
      - Fix
      - Covered by
    * - R34
-     - Magic extracts no junction for an isolated p-well, and the kit's isolbox in a block file stops LVS, so the extraction misses about 140 fF on S3, which costs 0.4 dB at 10.6 GHz at tt. The kit's isolbox itself gives volts on an unbiased well in ngspice and stops the ``wake`` transient at ss_cold.
+     - Magic extracts no junction for an isolated p-well, and the kit's isolbox in a block file stops LVS, so the extraction misses about 170 fF on S3, which costs 0.4 dB at 10.6 GHz at tt. The kit's isolbox itself gives volts on an unbiased well in ngspice and stops the ``wake`` transient at ss_cold.
      - serious
      - The layout script lists each well's size, and every command bench adds a diode with the isolbox's capacitance to the core. The plain decks (``power``, ``pdown``, ``startup``, ``core``) run without it.
      - ``tests/wells.test``. ``isolated_well_junction``, a ``tool:`` row of ``signoff/pending``.

@@ -34,7 +34,7 @@ pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 | Bias | `circuits/bias_gen.spice` | beta multiplier, start-up, trim legs, mirror outputs |
 | Power-down | `circuits/pd_ctrl.spice` | PD inverter, GB header, bias clamps |
 
-Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `ad` are left at zero. An operating point at tt shows M1 with AD of 17.5 um2 and 17.7 fF of drain junction capacitance. The block files carry no wire loads, because the drawn core brings its own extracted capacitance. Magic extracts no junction for the isolated p-wells, so `make layout` also writes `build/layout/lna_core.wells` with each well's size, and every command bench adds a diode with the capacitance of the kit's isolbox at that size (about 95 fF on S2 and 140 fF on S3 at zero bias). The plain decks (`power`, `pdown`, `startup`, `core`) run without it.
+Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `ad` are left at zero. An operating point at tt shows M1 with AD of 17.5 um2 and 17.7 fF of drain junction capacitance. The block files carry no wire loads, because the drawn core brings its own extracted capacitance. Magic extracts no junction for the isolated p-wells, so `make layout` also writes `build/layout/lna_core.wells` with each well's size, and every command bench adds a diode with the capacitance of the kit's isolbox at that size (about 115 fF on S2 and 170 fF on S3 at zero bias). The plain decks (`power`, `pdown`, `startup`, `core`) run without it.
 
 | Pin | Direction | Function |
 |---|---|---|
