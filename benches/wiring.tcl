@@ -27,11 +27,8 @@ proc wiring::run {} {
     variable budget_nets
     variable reported_nets
     variable code
-    set corner [bench::corner]
+    set corner [bench::begin wiring]
     set dir [dict get $corner dir]
-    bench::open_log [file join $dir wiring.log]
-    bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]'"
-    bench::note "core netlist [dict get $corner netlist]"
 
     # CAPACITANCE PER NET
     set text [read_netlist [dict get $corner netlist]]
