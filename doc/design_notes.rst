@@ -155,6 +155,8 @@ After the RF row was rerouted, LVS reported VDD and VSS shorted as soon as C1 mo
 
 The first reroute left CSD at 32.0 fF and G2IN at 29.5 fF against the 30 fF budget (``signoff extract``). CSD carried a 13 um Metal2 run from M2's drain bus to Rd beside its Metal5 link, a 2 um drain bus over M2's well, and a VDD pin held 5 um right of Cf's room by the risers to Cs2, while C1's bottom plate ran 0.5 um from M1r's VSS riser. Rd now lands on a via stack from the Metal5 link, the drain bus is 1.2 um, the risers pass under the VDD pin so that Cc stands 4.3 um closer to M2, and C1 keeps 1.7 um from the riser, which gives 29.9 fF on CSD and 28.4 fF on G2IN.
 
+With M4 back at 128 um, DRC found a Metal3 notch of 0.21 um (M3.b) at x = 228.5. M4r moved 33 um to the left with M4, and its IB4 riser came to stand beside Rb4's VB4 riser, which sits at a fixed place. The IB4 riser now keeps at least 1.5 um from it, and DRC and LVS are clean again.
+
 Isolated wells and shunt feedback
 ---------------------------------
 
