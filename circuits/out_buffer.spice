@@ -1,9 +1,9 @@
 * Source-follower output buffer with a current-source load
-.subckt out_buffer CSD RFOUT IB4 VB4 GB VDD VSS
-* gate coupling, 1.35 pF; its bottom plate loads CSD, so it is kept small at the
-* cost of about 0.3 dB across the follower's input capacitance
-* bottom plate on CSD, the driven side
-XCc G3 CSD cap_cmim w=30u l=30u
+.subckt out_buffer BUFIN RFOUT IB4 VB4 GB VDD VSS
+* gate coupling, 1.35 pF; its bottom plate loads BUFIN, so it is kept small at
+* the cost of about 0.3 dB across the follower's input capacitance
+* bottom plate on BUFIN, the driven side
+XCc G3 BUFIN cap_cmim w=30u l=30u
 * gate held near VDD from GB; 3.5 kohm with Cc is 5 ns and sits outside every bias loop
 XRb GB G3 VSS rppd w=0.5u l=6.6u
 * follower, about 8 mA at tt for a 2.5 mA peak load current at -20 dBm in
