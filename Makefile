@@ -79,12 +79,14 @@ records: $(GDS)
 iip3: $(GDS)
 	@status=0; \
 	signoff sim records/records.toml iip3 --corner $(IIP3_CORNERS) --samples 0 -j 3 --out build/records/iip3 || status=1; \
-	tclsh records/iip3_table.tcl build/records/iip3 "make iip3" > doc/records_iip3.rst || status=1; \
+	signoff sim $(CONFIG) p1db --corner $(IIP3_CORNERS) --samples 0 -j 3 --out build/records/iip3_p1db || status=1; \
+	tclsh records/iip3_table.tcl build/records/iip3 build/records/iip3_p1db "make iip3" > doc/records_iip3.rst || status=1; \
 	exit $$status
 
 # WIRING
 # Outside CI. Capacitance of the RF nets and the layout's cost, S21 at 10.6 GHz
-# on code 0 against the extraction without its wiring capacitors.
+# on code 0 against the extraction without its wiring capacitors, in all and
+# for each budget net alone.
 wiring: $(GDS)
 	signoff sim records/records.toml wiring --corner tt --samples 0 -j 1 --out build/records/wiring
 

@@ -23,7 +23,7 @@ Xlna in out vdd 0 pd t2 t1 t0 lna
 
 .control
 option method=gear reltol=1e-4
-save v(xlna.mid) v(xlna.xcore.xcs.s2)
+save v(xlna.mid) v(xlna.xcore.xcs.s2) v(vdd) v(xlna.csd) v(xlna.bufin)
 + @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[vds] @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[vdss]
 + @n.xlna.xcore.xbuf.xm4.nsg13_lv_nmos[vds] @n.xlna.xcore.xbuf.xm4.nsg13_lv_nmos[vdss]
 + @n.xlna.xcore.xbias.xml0.nsg13_lv_pmos[vds] @n.xlna.xcore.xbias.xml0.nsg13_lv_pmos[vdss]
@@ -39,6 +39,12 @@ let leg1_margin = abs(@n.xlna.xcore.xbias.xml1.nsg13_lv_pmos[vds]) - abs(@n.xlna
 let leg2_margin = abs(@n.xlna.xcore.xbias.xml2.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.xbias.xml2.nsg13_lv_pmos[vdss])
 let leg_vsd = abs(@n.xlna.xcore.xbias.xml2.nsg13_lv_pmos[vds])
 
+* COIL DROPS
+* Lcs carries the stack current from VDD to CSD. Lsp carries none while Cc
+* blocks DC at BUFIN, and is measured all the same so that a DC path there shows.
+let lcs_v = v(vdd) - v(xlna.csd)
+let lsp_v = v(xlna.csd) - v(xlna.bufin)
+
 * LEVEL MEASURES
 * Every result is preset to a value that no measure returns, because a failed measure keeps it.
 let missing = -1e30
@@ -50,6 +56,8 @@ let l0m = missing
 let l1m = missing
 let l2m = missing
 let lvsd = missing
+let lcsm = missing
+let lspm = missing
 meas tran vmid avg v(xlna.mid) from=4u to=5u
 meas tran vs2 avg v(xlna.xcore.xcs.s2) from=4u to=5u
 meas tran m1m avg m1_margin from=4u to=5u
@@ -58,8 +66,10 @@ meas tran l0m avg leg0_margin from=4u to=5u
 meas tran l1m avg leg1_margin from=4u to=5u
 meas tran l2m avg leg2_margin from=4u to=5u
 meas tran lvsd avg leg_vsd from=4u to=5u
+meas tran lcsm avg lcs_v from=4u to=5u
+meas tran lspm avg lsp_v from=4u to=5u
 
-let levels = vector(8)
+let levels = vector(10)
 let levels[0] = vmid
 let levels[1] = vs2
 let levels[2] = m1m
@@ -68,6 +78,8 @@ let levels[4] = l0m
 let levels[5] = l1m
 let levels[6] = l2m
 let levels[7] = lvsd
+let levels[8] = lcsm
+let levels[9] = lspm
 let found = 1
 if vecmin(levels) <= missing
   let found = 0
@@ -88,12 +100,14 @@ if found
   let m4_margin_mv = m4m * 1000
   let leg_margin_mv = min(l0m, min(l1m, l2m)) * 1000
   let leg_vsd_mv = lvsd * 1000
+  let coil_drop_mv = (lcsm + lspm) * 1000
   echo "mid_v = $&mid_v"
   echo "rs2_drop_mv = $&rs2_drop_mv"
   echo "m1_margin_mv = $&m1_margin_mv"
   echo "m4_margin_mv = $&m4_margin_mv"
   echo "leg_margin_mv = $&leg_margin_mv"
   echo "leg_vsd_mv = $&leg_vsd_mv"
+  echo "coil_drop_mv = $&coil_drop_mv"
 end
 .endc
 .end

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 source [file join [file dirname [file normalize [info script]]] lib wiring.tcl]
 
 namespace eval wiring {
-    variable budget_nets {CGD G2IN G2 CSD G3}     ;# high-impedance, 30 fF each
+    variable budget_nets {CGD G2IN G2 CSD BUFIN G3}   ;# high-impedance, 30 fF each
     variable reported_nets {S2 S3 RFIN RFOUT}
     variable code 0
     variable frequency 10.6e9
@@ -21,6 +21,13 @@ proc wiring::s21 {corner label} {
         [join $control \n]] [list sp_$label.txt]
     set sparameters [rf::read_sparameters [file join [dict get $corner dir] sp_$label.txt] s_2_1]
     return [rf::db20 [rf::spot [dict get $sparameters s_2_1] [dict get $sparameters frequency] $frequency]]
+}
+
+proc wiring::write_netlist {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
 }
 
 proc wiring::run {} {
@@ -51,10 +58,7 @@ proc wiring::run {} {
 
     # STRIPPED COPY
     set stripped [strip $text]
-    set stripped_path [file join $dir stripped.spice]
-    set handle [open $stripped_path w]
-    puts -nonewline $handle [dict get $stripped text]
-    close $handle
+    set stripped_path [write_netlist [file join $dir stripped.spice] [dict get $stripped text]]
     bench::note "[dict get $stripped removed] capacitors removed into $stripped_path"
 
     # LAYOUT COST
@@ -63,6 +67,21 @@ proc wiring::run {} {
     bench::note [format "code %d, S21 at 10.6 GHz: %.4f dB extracted, %.4f dB without wiring capacitors" \
         $code $extracted_db $stripped_db]
 
+    # COST PER NET
+    # A capacitor between two budget nets goes with either net, so the nets'
+    # figures are not meant to add up to the layout cost.
+    set gains {}
+    foreach name $budget_nets {
+        set label without_[string tolower $name]
+        set without [strip_net $text $name]
+        set path [write_netlist [file join $dir $label.spice] [dict get $without text]]
+        set without_db [s21 [dict replace $corner netlist $path] $label]
+        set gain [expr {$without_db - $extracted_db}]
+        bench::note [format "%s (%s): %d capacitors removed into %s, S21 at 10.6 GHz %.4f dB, %+.4f dB on the extraction" \
+            $name [dict get $without net] [dict get $without removed] $path $without_db $gain]
+        lappend gains gain_${label}_db $gain
+    }
+
     # FIGURES
     foreach {name value} $figures {
         bench::figure $name %.2f $value
@@ -70,6 +89,9 @@ proc wiring::run {} {
     bench::figure s21_10g6_db %.3f $extracted_db
     bench::figure s21_10g6_stripped_db %.3f $stripped_db
     bench::figure layout_cost_db %.3f [expr {$stripped_db - $extracted_db}]
+    foreach {name value} $gains {
+        bench::figure $name %.3f $value
+    }
 }
 
 if {[catch wiring::run message]} {

@@ -3,8 +3,6 @@ set figure_names {code iip3_dbm oip3_dbm im3_slope fundamental_slope floor_margi
 set slope_min 2.7
 set slope_max 3.3
 set floor_margin_db 20.0
-set p1db_dbm -17.74
-set p1db_corner ss_cold
 
 # ROWS OF VALUES.CSV
 array set rows {
@@ -159,6 +157,59 @@ proc read_corner {dir corner values} {
     return $result
 }
 
+# P-1DB RUN
+# The lowest input P-1dB of a p1db run, at the code that each corner picks,
+# as {corner dbm code}. Every corner in the folder must give it from the
+# extracted core, or the record has no P-1dB to set the levels against.
+proc read_p1db {build problems_var} {
+    upvar $problems_var problems
+    set count [llength $problems]
+    set folder [file join $build spec p1db]
+    set dirs [lsort [glob -nocomplain -types d -directory $folder *]]
+    if {![llength $dirs]} {
+        lappend problems "the P-1dB run $build holds no corner under $folder"
+        return {}
+    }
+    set lowest {}
+    foreach dir $dirs {
+        set corner [file tail $dir]
+        set netlist [file join $dir cells.spice]
+        if {![file readable $netlist] || ![regexp {(?n)^\* lna_core, extracted by } [read_text $netlist]]} {
+            lappend problems "the P-1dB run at $corner does not hold the extracted lna_core in $netlist"
+            continue
+        }
+        set command_path [file join $dir command.log]
+        if {![file readable $command_path]} {
+            lappend problems "the P-1dB run at $corner has no command.log in $dir"
+            continue
+        }
+        set printed [dict create]
+        foreach line [split [read_text $command_path] \n] {
+            if {[regexp {^([a-z0-9_]+) = (\S+)$} [string trim $line] -> name value]} {
+                dict set printed $name $value
+            }
+        }
+        set found 1
+        foreach name {code ip1db_dbm} {
+            if {![dict exists $printed $name] || ![number [dict get $printed $name]]} {
+                lappend problems "the P-1dB run at $corner printed no figure $name"
+                set found 0
+            }
+        }
+        if {!$found} {
+            continue
+        }
+        set dbm [dict get $printed ip1db_dbm]
+        if {$lowest eq "" || $dbm < [lindex $lowest 1]} {
+            set lowest [list $corner $dbm [dict get $printed code]]
+        }
+    }
+    if {[llength $problems] > $count} {
+        return {}
+    }
+    return $lowest
+}
+
 # RST
 proc table {header rows} {
     puts ".. list-table::"
@@ -221,11 +272,11 @@ proc status {result} {
 }
 
 # MAIN
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh records/iip3_table.tcl RUN_DIR COMMAND"
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh records/iip3_table.tcl RUN_DIR P1DB_RUN_DIR COMMAND"
     exit 2
 }
-lassign $argv build command
+lassign $argv build p1db_build command
 set spec [file join $build spec]
 set values_path [file join $spec values.csv]
 
@@ -251,6 +302,7 @@ foreach path [lsort [glob -nocomplain -types d -directory [file join $spec iip3]
     }
 }
 set results [lmap corner $run_corners {read_corner [file join $spec iip3 $corner] $corner $values}]
+set p1db [read_p1db $p1db_build general]
 
 # The setup is taken from the first corner that logged it.
 set setup {}
@@ -276,10 +328,15 @@ paragraph "We measure the third-order intercept of the extracted core (lna_core 
 if {$setup ne ""} {
     set levels [lmap level [dict get $setup levels] {format %.0f [lindex $level 0]}]
     set top [tcl::mathfunc::max {*}$levels]
+    set headroom ""
+    if {$p1db ne ""} {
+        lassign $p1db p1db_corner p1db_dbm p1db_code
+        set headroom "The highest level is [format %.1f [expr {$p1db_dbm - $top}]] dB under the lowest
+            extracted P-1dB at 6 GHz of the run in ``$p1db_build`` ($p1db_dbm dBm at $p1db_corner on code
+            $p1db_code)."
+    }
     paragraph "The tones are at [dict get $setup tones] GHz, each at [join $levels {, }] dBm of available
-        power. The highest level is [format %.1f [expr {$p1db_dbm - $top}]] dB under the lowest extracted
-        P-1dB of the datasheet ($p1db_dbm dBm at $p1db_corner). The third-order
-        products are read at [join $products { and }] GHz and the numerical floor at
+        power. $headroom The third-order products are read at [join $products { and }] GHz and the numerical floor at
         [dict get $setup floor_frequencies] GHz, over whole cycles from [dict get $setup window] ns. The
         runs use a maximum step of [dict get $setup step] ps and the options ``[dict get $setup options]``."
     paragraph "IIP3 and OIP3 are taken at the lowest level, and the product that gives the lower IIP3

@@ -15,7 +15,10 @@ proc near {value expected tolerance} {
 # macro with the same pins. ngspice must be on the path, or the bench fails.
 # The bench starts in a copy of the attenuator's folder, which holds the known
 # well list where the layout writes its own.
-proc run_bench {bench header vdd temp {netlist ""}} {
+proc run_bench {bench header vdd temp {netlist ""} {macro ""}} {
+    if {$macro eq ""} {
+        set macro $::attenuator
+    }
     if {$netlist eq ""} {
         set netlist [file join $::attenuator cells.spice]
     }
@@ -23,7 +26,7 @@ proc run_bench {bench header vdd temp {netlist ""}} {
     file delete -force $work
     file mkdir $work
     set folder [file join $work root]
-    file copy $::attenuator $folder
+    file copy $macro $folder
     file mkdir [file join $folder build layout]
     file copy [file join $::root tests cases wells known.wells] [file join $folder build layout lna_core.wells]
     set saved [array get ::env]
@@ -173,14 +176,50 @@ test bench-p1db-peak-attenuator {the peak bench checks its window, then bisects 
 # WIRING ON THE ATTENUATOR
 # The core netlist is the known case, which the attenuator never instantiates,
 # so stripping it leaves S21 as it was.
+set wiring_names {cgd_ff g2in_ff g2_ff csd_ff bufin_ff g3_ff s2_ff s3_ff rfin_ff rfout_ff}
+set wiring_gains {gain_without_cgd_db gain_without_g2in_db gain_without_g2_db gain_without_csd_db
+    gain_without_bufin_db gain_without_g3_db}
+
 test bench-wiring-known {the wiring bench gives the known sums and no layout cost} -body {
     lassign [run_bench wiring header_27.spice 1.2 27 [file join $root tests cases wiring_known.spice]] output work
     set figures [figures $output]
-    list [lmap name {cgd_ff g2in_ff g2_ff csd_ff g3_ff s2_ff s3_ff rfin_ff rfout_ff} {dict get $figures $name}] \
+    set log [read_text [file join $work wiring.log]]
+    list [expr {[lsort [dict keys $figures]] eq [lsort [concat $wiring_names $wiring_gains \
+            {s21_10g6_db s21_10g6_stripped_db layout_cost_db}]]}] \
+        [lmap name $wiring_names {dict get $figures $name}] [lmap name $wiring_gains {dict get $figures $name}] \
         [dict get $figures s21_10g6_db] [dict get $figures layout_cost_db] \
         [regexp -line {^Cw} [read_text [file join $work stripped.spice]]] \
-        [regexp {highest of CGD, G2IN, G2, CSD, G3: CGD with 14\.00 fF} [read_text [file join $work wiring.log]]]
-} -result {{14.00 0.25 13.75 4.00 3.00 0.00 0.00 2.50 0.00} -6.021 0.000 0 1}
+        [regexp {highest of CGD, G2IN, G2, CSD, BUFIN, G3: CGD with 14\.00 fF} $log] \
+        [regexp -line {^Cw7 } [read_text [file join $work without_bufin.spice]]] \
+        [regexp {BUFIN \(BUFIN\): 1 capacitors removed into \S+without_bufin\.spice} $log]
+} -result {1 {14.00 0.25 13.75 4.00 6.00 3.00 0.00 0.00 2.50 0.00} {0.000 0.000 0.000 0.000 0.000 0.000} -6.021 0.000 0 1 0 1}
+
+test bench-wiring-previous-pins {the wiring bench fails on a core without BUFIN} -body {
+    run_bench wiring header_27.spice 1.2 27 [file join $root tests cases wiring_previous_pins.spice]
+} -returnCodes error -match glob -result {wiring failed: no net BUFIN in the netlist*}
+
+# WIRING ON AN RC CORE
+# The stand-in core is 25 ohm into CSD and 25 ohm out, with 300 fF from CSD
+# to ground and 200 fF from CSD to BUFIN, which is held at ground. Between
+# 50 ohm ports |S21| is 2/3 over the square root of 1 + (37.5 ohm w C), so
+# 500 fF gives -7.6033 dB at 10.6 GHz. Without CSD's capacitors S21 rises by
+# 4.0815 dB, and without BUFIN's (Cw1 alone) by 2.1463 dB. The other budget
+# nets are off the signal path.
+test bench-wiring-rc-core {per-net gains of a core with known capacitors on CSD and BUFIN} -body {
+    lassign [run_bench wiring header_27.spice 1.2 27 [file join $root tests cases wiring_rc_core.spice] \
+        [file join $root tests cases rc_core]] output work
+    set figures [figures $output]
+    set wrong {}
+    foreach {name expected tolerance} {s21_10g6_db -7.6033 0.002 layout_cost_db 4.0815 0.002
+            gain_without_csd_db 4.0815 0.002 gain_without_bufin_db 2.1463 0.002 gain_without_cgd_db 0.0 0.001
+            gain_without_g2in_db 0.0 0.001 gain_without_g2_db 0.0 0.001 gain_without_g3_db 0.0 0.001
+            csd_ff 500.0 0.005 bufin_ff 200.0 0.005 cgd_ff 25.0 0.005 g2in_ff 5.0 0.005} {
+        if {![near [dict get $figures $name] $expected $tolerance]} {
+            lappend wrong "$name [dict get $figures $name]"
+        }
+    }
+    return $wrong
+} -result {}
 
 test bench-wiring-no-core {the wiring bench fails on a netlist without the core's nets} -body {
     run_bench wiring header_27.spice 1.2 27

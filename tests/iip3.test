@@ -241,10 +241,12 @@ test iip3-bench-attenuator {tones come out 6.02 dB down, and the floor and slope
 } -result {{code floor_margin_db fundamental_slope iip3_dbm im3_slope oip3_dbm} 0 1.000 1 1 1 1 5 1 1}
 
 # RECORD TABLE
-# Each folder under tests/cases/iip3_records stands for one make iip3 run.
-proc table_run {folder} {
+# Each folder under tests/cases/iip3_records stands for one run of the iip3
+# bench, or of the p1db bench where its name begins with p1db_.
+proc table_run {folder {p1db p1db_lowest_first}} {
+    set records [file join $::root tests cases iip3_records]
     set status [catch {exec [info nameofexecutable] [file join $::root records iip3_table.tcl] \
-        [file join $::root tests cases iip3_records $folder] "make iip3"} output options]
+        [file join $records $folder] [file join $records $p1db] "make iip3"} output options]
     if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
         error $output
     }
@@ -288,8 +290,44 @@ test iip3-table-missing-folder {a run folder that does not exist gives no result
     list $status [regexp -all {There is no result at} $output]
 } -result {1 3}
 
+# P-1DB OF THE TABLE
+# The highest tone level of the complete run is -30 dBm. Sentences are matched
+# with their line breaks as spaces.
+proc flat {text} {
+    return [regsub -all {\s+} $text " "]
+}
+
+test iip3-table-p1db-first {the lowest P-1dB stands when its corner comes first} -body {
+    lassign [table_run complete p1db_lowest_first] status output
+    list $status [regexp {The highest level is 13\.1 dB under the lowest extracted P-1dB at 6 GHz of the run in ``\S+/p1db_lowest_first`` \(-16\.902 dBm at ss_cold on code 0\)\.} [flat $output]]
+} -result {0 1}
+
+test iip3-table-p1db-last {the lowest P-1dB stands when its corner comes last} -body {
+    lassign [table_run complete p1db_lowest_last] status output
+    list $status [regexp {The highest level is 13\.4 dB under the lowest extracted P-1dB at 6 GHz of the run in ``\S+/p1db_lowest_last`` \(-16\.615 dBm at tt on code 0\)\.} [flat $output]]
+} -result {0 1}
+
+test iip3-table-p1db-garbled {a P-1dB that is no number fails the record, and the other corners give no P-1dB} -body {
+    lassign [table_run complete p1db_garbled] status output
+    list $status [regexp {(?n)^- the P-1dB run at ss_cold printed no figure ip1db_dbm$} $output] \
+        [regexp {P-1dB at 6 GHz} $output] [regexp {dBm of available power\. The third-order products} [flat $output]]
+} -result {1 1 0 1}
+
+test iip3-table-p1db-schematic {a P-1dB run on the schematic fails the record and gives no P-1dB} -body {
+    lassign [table_run complete p1db_schematic] status output
+    list $status [regexp {(?n)^- the P-1dB run at tt does not hold the extracted lna_core in \S+$} $output] \
+        [regexp {P-1dB at 6 GHz} $output] [regexp {dBm of available power\. The third-order products} [flat $output]]
+} -result {1 1 0 1}
+
+test iip3-table-p1db-missing {a P-1dB run folder that does not exist fails the record} -body {
+    lassign [table_run complete no_such_run] status output
+    list $status [regexp {(?n)^The run is incomplete:\n\n- the P-1dB run \S+/no_such_run holds no corner under \S+$} $output] \
+        [regexp {P-1dB at 6 GHz} $output]
+} -result {1 1 0}
+
 test iip3-table-usage {without the command the table prints its usage and exits 2} -body {
-    catch {exec [info nameofexecutable] [file join $::root records iip3_table.tcl] build/records/iip3} output options
+    catch {exec [info nameofexecutable] [file join $::root records iip3_table.tcl] build/records/iip3 \
+        build/records/iip3_p1db} output options
     list [lindex [dict get $options -errorcode] 2] [string match "usage: *" $output]
 } -result {2 1}
 

@@ -160,18 +160,30 @@ proc wiring::highest {values} {
 }
 
 # STRIPPING
-# The netlist without its C lines. MIM capacitors are subcircuit instances
+# The netlist without its C lines, or with a net given, without the C lines
+# that have a terminal on that net. MIM capacitors are subcircuit instances
 # (X lines), so they stay.
-proc wiring::strip {text} {
+proc wiring::strip {text {net ""}} {
     capacitors $text
     set kept {}
     set removed 0
     foreach statement [statements $text] {
-        if {[is_capacitor $statement]} {
+        if {[is_capacitor $statement] && ($net eq "" || [touches $statement $net])} {
             incr removed
         } else {
             lappend kept {*}$statement
         }
     }
     return [dict create text [join $kept \n] removed $removed]
+}
+
+proc wiring::touches {statement net} {
+    lassign [fields $statement] name first second
+    return [expr {[string equal -nocase $first $net] || [string equal -nocase $second $net]}]
+}
+
+# The netlist without the C lines of the net that a schematic name finds.
+proc wiring::strip_net {text name} {
+    set net [find_net [nets $text] $name]
+    return [dict merge [strip $text $net] [dict create net $net]]
 }

@@ -1,0 +1,1 @@
+* The stand-in core has no coils.

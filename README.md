@@ -76,6 +76,8 @@ The stack at code 7, from the `stack` bench of `signoff run signoff/budgets.toml
 
 The Rs2 drop and the trim legs meet their budgets at every corner and gate CI. The isolated wells gave M1 and M4 about 30 mV each at the slow corners, but both margins still miss their budgets there and stand in `signoff/pending` with their attempts. A wider M4 costs more gain at 10.6 GHz than the top codes buy back.
 
+The coils in the DC path drop 13.6 mV at ss_hot and 25.1 mV at ff_hot on code 7 against the plan's 20 mV (`coil_drop_mv`, one `signoff sim signoff/budgets.toml stack` run at each of the two corners, schematic; tt and ss_cold were not run). Lcs carries all of it. Lsp carries no DC while Cc blocks BUFIN, and its drop is measured all the same and comes out below 1e-15 V either way. The row `stack_coil_drop` is a stretch row and stands in `signoff/pending`.
+
 ## Layout
 
 `layout/lna_core.tcl` draws the core in batch Magic from the kit's device generators, one procedure a block, and `make layout` writes `build/layout/lna_core.gds`. The core is 340 by 232.2 um, an area of 78,948 um2 (`lna_core.area_um2`). The four coils stay outside it. At 5 nH or less each, with about 150 um of diameter, they are estimated at 0.09 mm2 together.
@@ -106,6 +108,8 @@ Extracted capacitance of the RF nets, the sum of their capacitors in `build/extr
 The wiring budget allows 30 fF on each high-impedance net (CGD, G2IN, G2, CSD and G3), and each holds it. CSD keeps 0.1 fF of margin, so any wire added to it must take something off. Of its 29.9 fF, 14.6 fF goes to VSS, mostly from Cc's bottom plate, and 8.1 fF to S2 inside M2. G3 carries 8.4 fF to S3 inside M3, which the follower bootstraps. S2, S3, RFIN and RFOUT are low-impedance nodes and are reported only. S3 carries the bottom plate of Cout and the drain of M4. None of these figures holds the well junctions, which the benches add.
 
 The layout's cost is S21 at 10.6 GHz at tt on code 0, the extraction against the same extraction with its C lines removed (the MIM capacitors stay). It is 2.59 dB (11.78 against 14.37 dB), over the budget's 1.5 dB, so the wiring budget stands in `signoff/pending`. The table and the cost are printed by `make wiring` (extracted, with the well junctions in both runs).
+
+BUFIN, the node between Lsp and Cc's bottom plate, joins the budget nets with the same 30 fF. The core drawn before BUFIN has no figure for it. For each budget net `make wiring` also prints the S21 at 10.6 GHz that removing that net's C lines alone gives against the full extraction (`gain_without_csd_db` and so on), so that a layout change shows where its cost lands. A capacitor between two budget nets leaves with either net, so these figures do not add up to the layout cost.
 
 Inner nets of the extracted core keep their schematic names, flattened and in lower case: nets of `lna_core` by their own name (`v(xlna.xcore.vbn)`) and nets inside a block as instance and net (`v(xlna.xcore.xcs_s2)`). Devices are renumbered, so the benches take currents from branches outside the core.
 
@@ -141,8 +145,8 @@ The project needs these tools on the path:
 | `make coil-search` | S21 and S11 at tt for 300 coil sets, outside CI, recorded in `doc/design_notes.rst` |
 | `make model` | the model bench at tt: tables and transients on the extracted core, the parameter file, the model's testbench |
 | `make records` | the model bench at the five corners, the model's compression records and the input P-1dB of the extracted core at its gain peak (tt and the slow corners), written into `doc/records_model.rst`, outside CI |
-| `make wiring` | the extracted capacitance of the RF nets and the layout's cost at 10.6 GHz, at tt, outside CI |
-| `make iip3` | the extracted two-tone IIP3 at 6 GHz at tt and the slow corners, written into `doc/records_iip3.rst`, outside CI |
+| `make wiring` | the extracted capacitance of the RF nets, the layout's cost at 10.6 GHz and the part of it on each budget net, at tt, outside CI |
+| `make iip3` | the extracted two-tone IIP3 at 6 GHz at tt and the slow corners, with the `p1db` bench at the same corners for the tone levels' headroom, written into `doc/records_iip3.rst`, outside CI |
 | `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
 | `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
 
