@@ -2,14 +2,14 @@ CONFIG := signoff/keawideband.toml
 BUDGETS := signoff/budgets.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES := rf p1db power pdown wake startup
-BENCHES := $(CROSSING_BENCHES) model
+BENCHES := $(CROSSING_BENCHES) model ringdown
 BUDGET_BENCHES := stack bias_gen
 CORNER ?= tt
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold
 GDS := build/layout/lna_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all benches test unit signoff layout layout-plot crossings coil-search records iip3 wiring plots $(BENCHES) $(BUDGET_BENCHES)
+.PHONY: all benches test unit signoff layout layout-plot crossings coil-search records iip3 admittance wiring plots $(BENCHES) $(BUDGET_BENCHES)
 
 # BENCHES AT ONE CORNER
 all: benches
@@ -80,6 +80,17 @@ iip3: $(GDS)
 	@status=0; \
 	signoff sim records/records.toml iip3 --corner $(IIP3_CORNERS) --samples 0 -j 3 --out build/records/iip3 || status=1; \
 	tclsh records/iip3_table.tcl build/records/iip3 "make iip3" > doc/records_iip3.rst || status=1; \
+	exit $$status
+
+# NODE ADMITTANCE
+# Outside CI. The admittance of G2 and BUFIN from 0.1 to 40 GHz, written into
+# the datasheet like the other records.
+ADMITTANCE_CORNERS := tt,ff_hot,ff_cold
+
+admittance: $(GDS)
+	@status=0; \
+	signoff sim records/records.toml admittance --corner $(ADMITTANCE_CORNERS) --samples 0 -j 2 --out build/records/admittance || status=1; \
+	tclsh records/admittance_table.tcl build/records/admittance "make admittance" > doc/records_admittance.rst || status=1; \
 	exit $$status
 
 # WIRING

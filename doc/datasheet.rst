@@ -333,6 +333,11 @@ Stability
 
 K stays above 21 and mu at or above 1.022 from 0.1 to 20 GHz at every corner (CI, extracted). K is lowest near 9.8 GHz. mu is lowest at 0.1 GHz, the bottom of the sweep, at every corner. There S12 is about -81 to -83 dB, and mu reduces to 1 / abs(S22). abs(S22) is 0.95 to 0.98 there because Cout blocks the follower's output at low frequency, so mu near 1 reflects an almost lossless output port and not a loop near oscillation. We computed the frequency of the minimum and abs(S22) from the rf bench's S-parameter files of the CI run.
 
+K and mu cannot see a negative conductance at a node inside the macro, and the follower that Lsp drives has one at its input. Two further checks therefore look past the ports:
+
+- The ``ringdown`` bench drives a 10 mV step with a 5 ps rise through the 50 ohm source at code 7 and records RFOUT into 50 ohm. It finds the response's first peak and compares the largest deviation from the settled value 8 to 10 ns after that peak with the largest in the 2 ns from it. A decaying ring gives a small ratio, and one that holds or grows gives 1 or more. The row ``ring_down`` judges it at every corner.
+- The ``admittance`` record injects 1 A into G2 and into BUFIN with every port terminated, and gives where each node's real part is negative and what the susceptance is there (below, outside CI).
+
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -362,6 +367,8 @@ These records run outside CI. Each make target writes its section below, with th
 .. include:: records_model.rst
 
 .. include:: records_iip3.rst
+
+.. include:: records_admittance.rst
 
 Real-number model
 -----------------

@@ -143,10 +143,13 @@ The project needs these tools on the path:
 | `make records` | the model bench at the five corners, the model's compression records and the input P-1dB of the extracted core at its gain peak (tt and the slow corners), written into `doc/records_model.rst`, outside CI |
 | `make wiring` | the extracted capacitance of the RF nets and the layout's cost at 10.6 GHz, at tt, outside CI |
 | `make iip3` | the extracted two-tone IIP3 at 6 GHz at tt and the slow corners, written into `doc/records_iip3.rst`, outside CI |
+| `make admittance` | the admittance of G2 and BUFIN from 0.1 to 40 GHz at tt, ff_hot and ff_cold, at code 7 and the picked code, written into `doc/records_admittance.rst`, outside CI |
 | `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
 | `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 8 min 21 s on a clean clone of commit 6ff4fd8, with CI=true and an empty HOME: the layout, 205 Tcl tests, and the three configurations (`budgets`, `keawideband` and `lna_core` each SIGNOFF PASS). That clone had no `shared/` beside it, so its lock check was not applicable. A second `.ci/run` on a clean clone of commit 3fe8db4, placed beside `shared/`, was green in 10 min 55 s with the lock check passed in all three configurations, and every figure in `spec/values.csv` of the three configurations came out the same as in the 6ff4fd8 run. In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 3 to 8 s a corner or sample, `model` 73 to 86 s a corner, `p1db` 122 to 134 s a corner and 274 s at ss_cold, where the kept code differs from the picked one, and `wake` 17 to 22 s. The two runs of the planted coil fault took 177 s.
+
+The `ringdown` bench has not run in CI yet. Its 11 ns transient took 22 s of CPU time at tt on a probe netlist, the extraction of the previous layout with CSD split for BUFIN.
 
 ## Status
 
