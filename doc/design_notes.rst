@@ -233,3 +233,66 @@ Stop time of the window at the gain peak
 ----------------------------------------
 
 The first ``p1db_peak`` run at tt stopped with "waveform does not cover the window 1.3e-08 to 1.8e-08 s". Thirteen nanoseconds plus 19 cycles at 3.8 GHz come to 1.8000000000000002e-8 s in floating point, while wrdata printed the last sample at ten digits as 1.8e-8 s. The window's stop time is now rounded to ten significant digits before the transient is run, so the last sample and the stop time agree.
+
+Series peaking at the CS drain
+------------------------------
+
+With the feedback at 2.17 kohm every slow mismatch sample kept code 4 to 6, and the top codes add about 0.1 dB each at ss_hot. M2's drain, both plates of Cc and the follower's gate shared CSD, which set the gain at 10.6 GHz. A fifth off-core coil, Lsp, now runs from CSD to a core pin BUFIN, where Cc's bottom plate lands. Lcs, Rd and Rf stay on M2's side. Taking Rf after Lsp would feed it back through Lsp's phase, which passes -90 degrees near 11 GHz.
+
+Lsp was sized on a probe before the core was redrawn. The probe is the extraction of commit 9dac1cd with Cc's bottom plate, its 2.5 fF to G3 and 10 of CSD's 14.6 fF to VSS moved onto BUFIN, given to signoff as the core's extraction in a configuration outside ``signoff/``. Every run below is ``rf`` on that probe unless it names the redrawn core, with ten mismatch samples at ss_hot and ss_cold and the nominal part at tt. The kept code, S21 and NF at ss_hot and ss_cold are at the code that each sample keeps from trim insertion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lsp, Lcs, Rf
+     - tt, lowest and highest S21
+     - tt, NF
+     - ss_hot, kept codes, S21, NF
+     - ss_cold, kept codes, S21, NF
+     - P-1dB at the kept code, ss_cold
+   * - none, 2.7 nH, 2.17 kohm (9dac1cd, CI)
+     - 11.62, 17.10 dB
+     - 4.19 dB
+     - 4 to 6, from 9.04 dB, 5.20 dB nominal
+     - 4 to 6
+     - -16.23 dBm
+   * - 1.0 nH, 2.7 nH, 2.17 kohm
+     - 12.32, 18.00 dB
+     - 4.18 dB
+     - 1 to 3, 9.01 to 9.27 dB, 5.32 to 5.40 dB
+     - not run
+     - not run
+   * - 0.7 nH, 2.7 nH, 2.17 kohm
+     - not run
+     - not run
+     - 2 to 4, 9.02 to 9.25 dB, 5.26 to 5.34 dB
+     - not run
+     - not run
+   * - 0.5 nH, 2.7 nH, 2.17 kohm
+     - 11.95, 17.53 dB
+     - 4.19 dB
+     - 2 to 4, 9.03 to 9.27 dB, 5.21 to 5.29 dB
+     - 2 to 4, 10.98 to 11.32 dB, 3.63 to 3.72 dB
+     - -16.65 dBm (code 3), -15.00 dBm at ff_cold
+   * - 0.5 nH, 2.7 nH, 1.87 kohm (3.4 um)
+     - 11.78, 16.87 dB
+     - 4.26 dB
+     - 3 to 5, 9.01 to 9.23 dB, 5.26 to 5.34 dB
+     - not run
+     - not run
+   * - 0.5 nH, 3.0 nH, 2.17 kohm
+     - 12.22, 18.55 dB
+     - 4.14 dB
+     - 2 to 4, 9.04 to 9.18 dB, 5.19 to 5.27 dB
+     - not run
+     - not run
+   * - 0.7 nH, 2.4 nH, 2.17 kohm
+     - 10.52, 16.50 dB
+     - 4.25 dB
+     - 7, 8.38 to 8.81 dB, 5.02 to 5.16 dB
+     - not run
+     - not run
+
+The trim keeps the lowest code that meets 9 dB at 1.08 V and 85 C, so S21 at ss_hot at the kept code always lands just over 9 dB, and any gain that Lsp frees turns into a lower code and less stack current. At 1.0 nH the samples keep codes 1 to 3 and NF at ss_hot reaches 5.40 dB. At 0.5 nH they keep codes 2 to 4, which leaves the trim a code to follow a low-current sample downward and three in reserve, and NF stays at or under 5.29 dB. The lowest in-band S21 at ss_hot then sits at 3.1 GHz, 0.4 dB under the figure at 10.6 GHz. Lsp is 0.5 nH.
+
+The band at tt was the last thing to spend gain on, and three attempts were made at 0.5 nH. Stronger feedback (1.87 kohm) took 0.7 dB off the peak at 3.7 GHz but moved the samples to codes 3 to 5 with NF up to 5.34 dB at ss_hot. A larger Lcs (3.0 nH) raised the low edge at tt and moved the ss_hot minimum to 10.6 GHz, but the peak rose by 1 dB. A larger Lsp with a smaller Lcs (0.7 and 2.4 nH) lowered the peak by 1 dB and left ss_hot under 9 dB on code 7. The peak is the lower mode of the CG tank, which Lsp does not reach, and the noise row at ss_hot stops the feedback. ``s21_flat_high`` stays printed as a missed stretch row.
