@@ -992,8 +992,9 @@ proc core::cs_stage {} {
 
     # FEEDBACK
     # G2IN reaches Cf's top plate on TopMetal1 over C1's corner. Rf stands
-    # on the corner of Cc, whose bottom plate is CSD, and its lower via
-    # stack lands on Cc's upper edge.
+    # just above Cc's corner, and its lower end drops to CSD on a Metal2 riser
+    # between Rd's VDD stack and Cc. CSD stays off Cc's plates, because any
+    # coupling from CSD to BUFIN bypasses Lsp.
     set cf [mim Cf dev_Cf $cf_left 37.5]
     rect m5 [- $gap 1.3] 44.7 [+ $gap 0.5] 48.1
     vias 5 6 [- $gap 1.3] 46.3 [+ $gap 0.5] 48.1
@@ -1005,10 +1006,9 @@ proc core::cs_stage {} {
     rect m2 [- $x 0.9] [- $y 0.2] [+ $x 0.9] [+ $y 1.8]
     vias 2 5 [- $x 0.9] $y [+ $x 0.9] [+ $y 1.8]
     rect m5 [- [lindex $cf 2] 0.5] $y [+ $x 0.9] [+ $y 1.8]
+    set riser [- $at(cc) 1.25]
     set y [dict get $rf bottom]
-    rect m2 [- $x 0.9] [- $y 1.8] [+ $x 0.9] [+ $y 0.2]
-    vias 2 5 [- $x 0.9] [- $y 1.8] [+ $x 0.9] $y
-    rect m5 [- $x 0.9] [- $cc_top 0.5] [+ $x 0.9] [- $y 1.8]
+    rect m2 $riser [- $y 0.4] [+ $x 0.25] [+ $y 0.2]
 
     # CSD
     lassign [dict get $m2 bottom] y1 y2
@@ -1016,11 +1016,11 @@ proc core::cs_stage {} {
     vias 4 5 $x [+ $y1 0.1] [+ $x 4.0] [- $y2 0.1]
     rect m5 $x 0 [+ $x 4.0] [- $y2 0.1]
     set at(csd) $x
-    rect m5 $x [+ $y1 0.1] [+ $at(cc) 0.5] [- $y2 0.1]
     set rd [resistor Rd [+ $vdd 1.5] 11.5]
     set x [dict get $rd x]
     rect m2 [- $x 0.5] [+ $y1 0.1] [+ $x 0.5] [+ [dict get $rd bottom] 0.2]
-    vias 2 5 [- $x 0.5] [+ $y1 0.1] [+ $x 0.5] [- $y2 0.1]
+    rect m2 [dict get $m2 x1] [+ $y1 0.1] [+ $riser 0.3] [- $y2 0.1]
+    rect m2 $riser [+ $y1 0.1] [+ $riser 0.3] [dict get $rf bottom]
 
     # VDD OF RD AND THE M2 WELL
     set y [dict get $rd top]
@@ -1066,7 +1066,7 @@ proc core::cs_stage {} {
 }
 
 # OUTPUT BUFFER
-# Cc stands between the CSD bus and M3's gate. M3 and M4 stand side by side
+# Cc stands between the BUFIN pin and M3's gate. M3 and M4 stand side by side
 # with S3 on both lower buses, and M4r at the end of M4.
 proc core::out_buffer {} {
     variable at
@@ -1085,6 +1085,10 @@ proc core::out_buffer {} {
     ring_to_top $m4
     ring_to_bottom $m4r
     ring_bridge $m4 $m4r
+
+    # BUFIN
+    rect m5 $at(cc) 0 [+ $at(cc) 2.0] [+ [lindex $cc 1] 0.5]
+    set at(bufin) $at(cc)
 
     # M3 WELL
     # The tap ring's upper side lies under M3's drain bus, which is VDD.
@@ -1250,6 +1254,7 @@ proc core::lna_core {} {
     pin G2IN m5 $at(g2in) 0 [+ $at(g2in) 2.0] 1.8
     pin MID m6 $at(mid) 0 [+ $at(mid) 3.0] 1.8
     pin CSD m5 $at(csd) 0 [+ $at(csd) 4.0] 1.8
+    pin BUFIN m5 $at(bufin) 0 [+ $at(bufin) 2.0] 1.8
     pin RFOUT m6 $at(rfout) 0 [+ $at(rfout) 3.5] 1.8
     pin VDD m6 $at(vdd) 0 [+ $at(vdd) 3.0] 1.8
     pin VSS m5 0 [lindex $vss_strap 0] 2 [lindex $vss_strap 1]

@@ -78,18 +78,18 @@ The Rs2 drop and the trim legs meet their budgets at every corner and gate CI. T
 
 ## Layout
 
-`layout/lna_core.tcl` draws the core in batch Magic from the kit's device generators, one procedure a block, and `make layout` writes `build/layout/lna_core.gds`. The core is 340 by 232.2 um, an area of 78,948 um2 (`lna_core.area_um2`). The four coils stay outside it. At 5 nH or less each, with about 150 um of diameter, they are estimated at 0.09 mm2 together.
+`layout/lna_core.tcl` draws the core in batch Magic from the kit's device generators, one procedure a block, and `make layout` writes `build/layout/lna_core.gds`. The core is 340 by 232.2 um, an area of 78,948 um2 (`lna_core.area_um2`). The five coils stay outside it. At 5 nH or less each, with about 150 um of diameter, they are estimated at 0.11 mm2 together.
 
 ![Layout of lna_core](doc/lna_core_layout.png)
 
 The plot is made by `make layout-plot` (Magic under Xvfb, from the built GDS).
 
-- The RF row stands on the lower edge, which faces the coils, in signal order: RFIN, M1 with M1r at the end of its fingers, CGD dropping from the end of M1's drain bus, C1 with G2IN under it, MID, M2, VDD with Rd, Cc, M3 beside M4 with M4r at the end of M4, Cout and RFOUT. Cc stands between the CSD bus and M3's gate, and M3 and M4 share their lower bus (S3).
-- Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands on Cc's corner, whose bottom plate is CSD. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um (it is 128 um), and every device is drawn from the size table at the head of the script's RF part.
+- The RF row stands on the lower edge, which faces the coils, in signal order: RFIN, M1 with M1r at the end of its fingers, CGD dropping from the end of M1's drain bus, C1 with G2IN under it, MID, M2 with CSD at the end of its drain bus, VDD with Rd, Cc with BUFIN under its lower left corner, M3 beside M4 with M4r at the end of M4, Cout and RFOUT. The coil pins and RFOUT are labelled on metal in the top cell, on Metal5 (G2IN, CSD, BUFIN) or TopMetal1 (RFIN, CGD, MID, VDD, RFOUT). Lsp joins CSD and BUFIN outside the core, with the VDD pin between them. Cc stands between BUFIN and M3's gate, and M3 and M4 share their lower bus (S3).
+- Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands just above Cc's upper left corner. CSD runs from M2's drain bus on Metal2 to Rd and then up a 0.3 um Metal2 riser to Rf's lower end, in the gap between Rd's VDD via stack and Cc. No CSD wire runs under or over Cc's plates, because any coupling from CSD to BUFIN bypasses Lsp. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um (it is 128 um), and every device is drawn from the size table at the head of the script's RF part.
 - Each transistor has its own substrate ring. M2 and M3 stand in isolated p-wells, with the ring on their own source (S2, S3) and an NWell ring with its n+ tap on VDD around it. The script draws the nBuLay and the NWell ring itself, because the kit's `deep_nwell_draw` leaves only 0.365 um of NWell inside the nBuLay. Measured from the ring's outer active edge, the NWell starts at 0.4 um, the n+ tap lies at 0.8 to 1.24 um, the nBuLay ends at 1.45 um and the NWell at 1.85 um, which meets nmosi.b, .c and .d. The well's tap is a plain ptap, not butted to n+, so nmosi.f and .g do not apply.
 - Above the RF row, the bias tracks (IB1, VB1, IB4, VB4, GB) run on Metal2 under a Metal5 VSS strap, next to a TopMetal1 VDD strap. The bypass row (Cb1, Cs2, Cmid, Cb4 and one decoupling plate) stands on the straps. The other three decoupling plates and the bias cell form the top row, with the bias cell in the right corner. S2 and MID rise to Cs2 right of Cf, under the VDD pin's TopMetal1.
 - In the bias cell the PMOS reference, mirror and trim legs are 3 um units in one interleaved row with their source switches in a second row of the same order, XMN1 and XMN2 form one mirrored row of 5 um units, and every row has a dummy at each end.
-- A MIM's top plate is its first terminal in the schematic. C1, Cc and Cout have their bottom plates on the driven side (G2IN, CSD, S3). Cf has its top plate on G2IN and its bottom plate on FB, behind Rf.
+- A MIM's top plate is its first terminal in the schematic. C1, Cc and Cout have their bottom plates on the driven side (G2IN, BUFIN, S3). Cf has its top plate on G2IN and its bottom plate on FB, behind Rf.
 - Magic writes rppd without EXTBlock (111/0), so the script adds one rectangle per rppd to the written GDS.
 - The whole script draws with one set of primitives: `core::rect`, `core::vias` and `core::put` on the 5 nm grid of `core::grid`.
 
@@ -99,11 +99,11 @@ Magic extracts each finger of M2 and M3 with its isolated p-well as the bulk net
 
 Extracted capacitance of the RF nets, the sum of their capacitors in `build/extracted/lna_core.spice`:
 
-| Net | RFIN | CGD | G2IN | G2 | CSD | G3 | S2 | S3 | FB | RFOUT |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Capacitance (fF) | 17.5 | 18.1 | 28.4 | 19.3 | 29.9 | 20.2 | 51.3 | 119.8 | 14.7 | 17.4 |
+| Net | RFIN | CGD | G2IN | G2 | CSD | BUFIN | G3 | S2 | S3 | FB | RFOUT |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Capacitance (fF) | 17.5 | 18.1 | 28.4 | 19.3 | 17.8 | 14.7 | 20.2 | 51.4 | 119.9 | 14.7 | 17.4 |
 
-The wiring budget allows 30 fF on each high-impedance net (CGD, G2IN, G2, CSD and G3), and each holds it. CSD keeps 0.1 fF of margin, so any wire added to it must take something off. Of its 29.9 fF, 14.6 fF goes to VSS, mostly from Cc's bottom plate, and 8.1 fF to S2 inside M2. G3 carries 8.4 fF to S3 inside M3, which the follower bootstraps. S2, S3, RFIN and RFOUT are low-impedance nodes and are reported only. S3 carries the bottom plate of Cout and the drain of M4. None of these figures holds the well junctions, which the benches add.
+The wiring budget allows 30 fF on each high-impedance net (CGD, G2IN, G2, CSD and G3), and each holds it. We hold BUFIN to the same 30 fF. Of the 17.8 fF on CSD, 8.1 fF goes to S2 inside M2 and 5.8 fF to VSS. BUFIN carries Cc's bottom plate, which puts 10.2 fF of its 14.7 fF on VSS. CSD couples to BUFIN by 0.4 fF. G3 carries 8.4 fF to S3 inside M3, which the follower bootstraps, and 2.5 fF to BUFIN at the edges of Cc. S2, S3, RFIN and RFOUT are low-impedance nodes and are reported only. S3 carries the bottom plate of Cout and the drain of M4. None of these figures holds the well junctions, which the benches add.
 
 The layout's cost is S21 at 10.6 GHz at tt on code 0, the extraction against the same extraction with its C lines removed (the MIM capacitors stay). It is 2.59 dB (11.78 against 14.37 dB), over the budget's 1.5 dB, so the wiring budget stands in `signoff/pending`. The table and the cost are printed by `make wiring` (extracted, with the well junctions in both runs).
 
