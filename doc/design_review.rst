@@ -245,8 +245,64 @@ Cases found while redrawing the core
      - Severity
      - Fix
      - Covered by
-   * - R34
+   * - D1
      - Magic extracts no junction for an isolated p-well, and the kit's isolbox in a block file stops LVS, so the extraction misses about 170 fF on S3, which costs 0.4 dB at 10.6 GHz at tt. The kit's isolbox itself gives volts on an unbiased well in ngspice and stops the ``wake`` transient at ss_cold.
      - serious
      - The layout script lists each well's size, and every command bench adds a diode with the isolbox's capacitance to the core. The plain decks (``power``, ``pdown``, ``startup``, ``core``) run without it.
      - ``tests/wells.test``. ``isolated_well_junction``, a ``tool:`` row of ``signoff/pending``.
+
+Findings on the series peaking coil
+-----------------------------------
+
+These were worked on the extraction of commit 9dac1cd and on probes of it, and the change that followed (Lsp, BUFIN) was reviewed from the specification and the change alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - CSD and G3 are one node at 10.6 GHz through Cc. Their C lines alone cost 1.74 dB there at tt, and ss_hot kept only 9.06 dB on code 4, so any wire added to that node fails the gain row.
+     - serious
+     - The node is split by Lsp (R35). ``make wiring`` prints for each budget net the gain that removing its C lines alone gives.
+     - ``make wiring``, recorded in the README. Rows ``s21`` and ``s21_fixed_code_mismatch``.
+   * - R35
+     - With the node split, 2 nH of Lsp takes ss_hot to code 0 with NF 5.52 dB, because the trim keeps the lowest code that meets 9 dB and less stack current raises NF at 3.1 GHz.
+     - serious
+     - Lsp is 0.45 nH, sized by the kept codes and NF of the slow mismatch samples. Every run is in the design notes, "Series peaking at the CS drain".
+     - Rows ``nf``, ``nf_fixed_code``, ``nf_fixed_code_mismatch``, ``s21_fixed_code_mismatch`` and ``trim_code_kept_mismatch``.
+   * - R36
+     - The IIP3 record typed the first drawn core's P-1dB (-17.74 dBm) into its text, which the redrawn core made false.
+     - minor
+     - ``records/iip3_table.tcl`` takes the lowest P-1dB from a ``p1db`` run of the same ``make iip3``, and fails on a missing or broken run.
+     - ``tests/iip3.test``. The text of ``doc/records_iip3.rst`` after each ``make iip3``.
+   * - R37
+     - A sample one sigma low on the M1r to M1 mirror keeps code 0 at ss_hot and reads NF over 5.5 dB, which no mismatch row judged.
+     - serious
+     - Project row ``nf_fixed_code_mismatch``. At 0.45 nH every slow sample keeps code 2 to 4, so the trim can still follow a low-current sample downward.
+     - Row ``nf_fixed_code_mismatch`` at ss_hot and ss_cold, ten samples each.
+   * - R38
+     - Lsp on M2's side raises S21 at 6 GHz and lowers the input P-1dB by as much, because compression at 6 GHz is at the follower's output.
+     - serious
+     - Lsp small enough that S21 at 6 GHz at ss_cold stays at 13.3 dB (picked code 0, extracted), under the 15.8 dB that -20 dBm allows. The buffer current was not changed.
+     - Rows ``p1db`` and ``p1db_fixed_code`` at every corner.
+   * - R39
+     - Rf taken after Lsp feeds back through Lsp's phase and turns regenerative at G2IN above about 12 GHz, which K and mu at the ports cannot see.
+     - minor
+     - Rf stays on M2's drain. A step at RFIN through 50 ohm must ring down at RFOUT, and the admittance of G2 and BUFIN is recorded from 0.1 to 40 GHz.
+     - Project row ``ring_down`` at every corner (``ringdown`` bench). ``make admittance`` into ``doc/records_admittance.rst``, outside CI.
+   * - R40
+     - With Lcs and Rd on BUFIN the stack current also flows through Lsp, and the coils drop 34 to 37 mV against 20 mV at ss_hot.
+     - minor
+     - Lcs and Rd stay on CSD, so Lsp carries no DC. The ``stack`` bench measures the drop of every coil in the DC path.
+     - Project row ``stack_coil_drop`` at ss_hot and ss_cold in ``signoff/budgets.toml``.
+   * - R41
+     - A layout drawn to the old port list has no BUFIN and fails LVS against the schematic with BUFIN.
+     - minor
+     - BUFIN is a port of ``lna_core`` and ``out_buffer`` and a Metal5 pin on the lower edge, under Cc's corner.
+     - LVS of ``signoff/lna_core.toml``.
+

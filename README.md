@@ -2,16 +2,16 @@
 
 keawideband is a low-noise amplifier macro for a UWB receiver, covering 3.1 to 10.6 GHz with at least 9 dB of trimmed gain into the on-chip mixer. It is built on IHP SG13G2 with sg13_lv MOS, rppd, rsil and cap_cmim, at 1.2 V (1.08 to 1.32 V, -40 to 85 C), and has a power-down pin with a defined wake-up.
 
-A common-gate stage sets the wideband input match, and a common-source stage stacked on the same current supplies the gain, so the gain stage costs no current of its own. The CS load is a coil damped by a parallel rppd resistor, so no resistor carries the stacked current, and its source resistor (rsil, bypassed) drops 15 mV at tt. Shunt feedback from the CS drain through 2.2 kohm and 1 pF to the peaking node damps the CG tank's peak below the band. M2 and the follower M3 stand in isolated p-wells with their bulks on their sources, so neither loses headroom or gain to body effect. A source follower drives the mixer, which a 50 ohm port stands in for. The macro makes its own bias from a beta-multiplier reference with start-up, a 3-bit pin trim of the stack current and power-down clamps. The four coils are lumped Q = 10 models outside the core.
+A common-gate stage sets the wideband input match, and a common-source stage stacked on the same current supplies the gain, so the gain stage costs no current of its own. The CS load is a coil damped by a parallel rppd resistor, so no resistor carries the stacked current, and its source resistor (rsil, bypassed) drops 15 mV at tt. Shunt feedback from the CS drain through 2.2 kohm and 1 pF to the peaking node damps the CG tank's peak below the band. A series coil Lsp parts the CS drain (CSD) from the follower's input (BUFIN), so that M2's drain capacitance and the follower's are no longer one node at the top of the band. M2 and the follower M3 stand in isolated p-wells with their bulks on their sources, so neither loses headroom or gain to body effect. A source follower drives the mixer, which a 50 ohm port stands in for. The macro makes its own bias from a beta-multiplier reference with start-up, a 3-bit pin trim of the stack current and power-down clamps. The five coils are lumped Q = 10 models outside the core.
 
 ```
                                        +----- Cf -- Rf -----+
                                        |                    |
-RFIN --+-- M1 (CG) --CGD-- Lpk --G2IN--+--C1-- M2 (CS) --CSD-+-- Cc -- M3 (follower) -- Cout -- RFOUT
-       |    gate VB1   |                 gate GB/R1  |       |     gate GB/Rb   |
-      Lin             Lcg                Rs2 || Cs2  |   Lcs || Rd              M4 (mirror of IB4)
-       |               |                     |       |       |                  |
-      VSS             MID -------------------+       |      VDD                VSS
+RFIN --+-- M1 (CG) --CGD-- Lpk --G2IN--+--C1-- M2 (CS) --CSD-+-- Lsp --BUFIN-- Cc -- M3 (follower) -- Cout -- RFOUT
+       |    gate VB1   |                 gate GB/R1  |       |                     gate GB/Rb   |
+      Lin             Lcg                Rs2 || Cs2  |   Lcs || Rd                              M4 (mirror of IB4)
+       |               |                     |       |       |                                  |
+      VSS             MID -------------------+       |      VDD                                VSS
                        |                   M2 bulk S2, M3 bulk S3 (isolated p-wells)
                       Cmid
 
@@ -25,7 +25,7 @@ pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 
 | Block | File | Contents |
 |---|---|---|
-| Macro | `circuits/lna.spice` | core and the coils Lin, Lcg, Lpk, Lcs |
+| Macro | `circuits/lna.spice` | core and the coils Lin, Lcg, Lpk, Lcs, Lsp |
 | Coil | `circuits/coil.spice` | lumped Q = 10 model (not drawn) |
 | Core | `circuits/lna_core.spice` | the five blocks and 24 pF of supply decoupling |
 | Common-gate stage | `circuits/cg_stage.spice` | M1, mirror diode M1r, VB1 filter |
@@ -43,6 +43,16 @@ Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `a
 | VDD, VSS | supply | 1.2 V nominal |
 | PD | in | power-down, asserted high |
 | TRIM2..TRIM0 | in | stack current trim, (16 + code)/16 of nominal |
+
+The core has five more pins on its lower edge, for the coils of the macro:
+
+| Core pin | Coils | Net |
+|---|---|---|
+| CGD | Lcg, Lpk | M1's drain |
+| G2IN | Lpk | C1's bottom plate and Cf, M2's gate side |
+| MID | Lcg | the stack's middle node, bypassed by Cmid |
+| CSD | Lcs, Lsp | M2's drain with Rd and Rf |
+| BUFIN | Lsp | Cc's bottom plate, the follower's input |
 
 ## Results
 
