@@ -296,3 +296,28 @@ Lsp was sized on a probe before the core was redrawn. The probe is the extractio
 The trim keeps the lowest code that meets 9 dB at 1.08 V and 85 C, so S21 at ss_hot at the kept code always lands just over 9 dB, and any gain that Lsp frees turns into a lower code and less stack current. At 1.0 nH the samples keep codes 1 to 3 and NF at ss_hot reaches 5.40 dB. At 0.5 nH they keep codes 2 to 4, which leaves the trim a code to follow a low-current sample downward and three in reserve, and NF stays at or under 5.29 dB. The lowest in-band S21 at ss_hot then sits at 3.1 GHz, 0.4 dB under the figure at 10.6 GHz. Lsp is 0.5 nH.
 
 The band at tt was the last thing to spend gain on, and three attempts were made at 0.5 nH. Stronger feedback (1.87 kohm) took 0.7 dB off the peak at 3.7 GHz but moved the samples to codes 3 to 5 with NF up to 5.34 dB at ss_hot. A larger Lcs (3.0 nH) raised the low edge at tt and moved the ss_hot minimum to 10.6 GHz, but the peak rose by 1 dB. A larger Lsp with a smaller Lcs (0.7 and 2.4 nH) lowered the peak by 1 dB and left ss_hot under 9 dB on code 7. The peak is the lower mode of the CG tank, which Lsp does not reach, and the noise row at ss_hot stops the feedback. ``s21_flat_high`` stays printed as a missed stretch row.
+
+Drawing BUFIN
+-------------
+
+BUFIN is a 2 um Metal5 pin on the lower edge that rises into Cc's bottom plate under its lower left corner. The VDD pin, the other end of Lcs, stands between CSD's pin and BUFIN, 10.5 um apart, because BUFIN placed beside CSD would have run under the VDD pin and along CSD's link to Rd. The Metal5 bus that ran from M2's drain into Cc's plate is gone, Rd now takes CSD from a Metal2 extension of M2's drain bus, and Rf's lower end drops to CSD on a 0.3 um Metal2 riser about 30 um long, in the gap between Rd's VDD stack and Cc. DRC and LVS passed on the first run. Three routes of the Rf riser were extracted (``signoff extract``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - CSD
+     - CSD to BUFIN
+   * - Metal5 link to Rd
+     - 18.02 fF
+     - 0.42 fF
+   * - Metal2 link to Rd, straight riser (kept)
+     - 17.81 fF
+     - 0.38 fF
+   * - riser bent 1.5 um further from Cc
+     - 18.33 fF
+     - 0.28 fF
+
+The straight riser was kept, because it gives CSD its lowest figure and the coupling across Lsp is under 0.4 fF in each. CSD fell from 29.9 to 17.8 fF, of which 8.1 fF is to S2 inside M2, and BUFIN carries 14.7 fF, mostly Cc's bottom plate to VSS.
+
+The layout's cost at 10.6 GHz (``make wiring``, tt, code 0, extracted with Lsp at 0.45 nH) fell from 2.59 to 2.08 dB, still over the 1.5 dB budget. Removing the C lines of one net at a time gives back 0.67 dB for CSD, 0.42 dB for G3, 0.37 dB for BUFIN, 0.17 dB for CGD and 0.07 dB for G2, and removing G2IN's lowers the gain by 0.10 dB. This is the third attempt at the wiring budget after the reroute of the RF row and the split by Lsp. What remains sits mostly inside the devices (CSD to S2 in M2, G3 to S3 in M3) and under Cc's plate, which no route can take away, so ``wiring_budget`` stays in ``signoff/pending``.
