@@ -320,4 +320,4 @@ BUFIN is a 2 um Metal5 pin on the lower edge that rises into Cc's bottom plate u
 
 The straight riser was kept, because it gives CSD its lowest figure and the coupling across Lsp is under 0.4 fF in each. CSD fell from 29.9 to 17.8 fF, of which 8.1 fF is to S2 inside M2, and BUFIN carries 14.7 fF, mostly Cc's bottom plate to VSS.
 
-The layout's cost at 10.6 GHz (``make wiring``, tt, code 0, extracted with Lsp at 0.45 nH) fell from 2.59 to 2.08 dB, still over the 1.5 dB budget. Removing the C lines of one net at a time gives back 0.67 dB for CSD, 0.42 dB for G3, 0.37 dB for BUFIN, 0.17 dB for CGD and 0.07 dB for G2, and removing G2IN's lowers the gain by 0.10 dB. This is the third attempt at the wiring budget after the reroute of the RF row and the split by Lsp. What remains sits mostly inside the devices (CSD to S2 in M2, G3 to S3 in M3) and under Cc's plate, which no route can take away, so ``wiring_budget`` stays in ``signoff/pending``.
+The layout's cost at 10.6 GHz (``make wiring``, tt, code 0, extracted with Lsp at 0.45 nH) fell from 2.59 to 2.08 dB, still over the 1.5 dB budget. Removing the C lines of one net at a time gives back 0.67 dB for CSD, 0.42 dB for G3, 0.37 dB for BUFIN, 0.17 dB for CGD and 0.07 dB for G2, and removing G2IN's lowers the gain by 0.10 dB. Three attempts at the wiring budget are recorded: the reroute of the RF row (2.59 dB, "Drawing the isolated wells"), the split by Lsp (2.08 dB) and the three routes of the Rf riser above, within 0.6 fF of each other on CSD. What remains sits mostly inside the devices (CSD to S2 in M2, G3 to S3 in M3) and under Cc's plate, which no route can take away, so ``wiring_budget`` stays in ``signoff/pending``.
