@@ -115,11 +115,15 @@ Extracted capacitance of the RF nets, the sum of their capacitors in `build/extr
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Capacitance (fF) | 17.5 | 18.1 | 28.4 | 19.3 | 17.8 | 14.7 | 20.2 | 51.4 | 119.9 | 14.7 | 17.4 |
 
-The wiring budget allows 30 fF on each high-impedance net (CGD, G2IN, G2, CSD and G3), and each holds it. We hold BUFIN to the same 30 fF. Of the 17.8 fF on CSD, 8.1 fF goes to S2 inside M2 and 5.8 fF to VSS. BUFIN carries Cc's bottom plate, which puts 10.2 fF of its 14.7 fF on VSS. CSD couples to BUFIN by 0.4 fF. G3 carries 8.4 fF to S3 inside M3, which the follower bootstraps, and 2.5 fF to BUFIN at the edges of Cc. S2, S3, RFIN and RFOUT are low-impedance nodes and are reported only. S3 carries the bottom plate of Cout and the drain of M4. None of these figures holds the well junctions, which the benches add.
+The wiring budget allows 30 fF on each high-impedance net (CGD, G2IN, G2, CSD, BUFIN and G3), and each holds it. Of the 17.8 fF on CSD, 8.1 fF goes to S2 inside M2 and 5.8 fF to VSS. BUFIN carries Cc's bottom plate, which puts 10.2 fF of its 14.7 fF on VSS. CSD couples to BUFIN by 0.4 fF. G3 carries 8.4 fF to S3 inside M3, which the follower bootstraps, and 2.5 fF to BUFIN at the edges of Cc. S2, S3, RFIN and RFOUT are low-impedance nodes and are reported only. S3 carries the bottom plate of Cout and the drain of M4. None of these figures holds the well junctions, which the benches add.
 
-The layout's cost is S21 at 10.6 GHz at tt on code 0, the extraction against the same extraction with its C lines removed (the MIM capacitors stay). It is 2.59 dB (11.78 against 14.37 dB), over the budget's 1.5 dB, so the wiring budget stands in `signoff/pending`. The table and the cost are printed by `make wiring` (extracted, with the well junctions in both runs).
+The layout's cost is S21 at 10.6 GHz at tt on code 0, the extraction against the same extraction with its C lines removed (the MIM capacitors stay). It is 2.08 dB (12.43 against 14.52 dB), over the budget's 1.5 dB, so the wiring budget stands in `signoff/pending`. Before BUFIN was drawn it was 2.59 dB. For each budget net `make wiring` also prints the gain at 10.6 GHz that removing that net's C lines alone gives back:
 
-BUFIN, the node between Lsp and Cc's bottom plate, joins the budget nets with the same 30 fF. The core drawn before BUFIN has no figure for it. For each budget net `make wiring` also prints the S21 at 10.6 GHz that removing that net's C lines alone gives against the full extraction (`gain_without_csd_db` and so on), so that a layout change shows where its cost lands. A capacitor between two budget nets leaves with either net, so these figures do not add up to the layout cost.
+| Net | CGD | G2IN | G2 | CSD | BUFIN | G3 |
+|---|---|---|---|---|---|---|
+| Gain without its C lines (dB) | +0.17 | -0.10 | +0.07 | +0.67 | +0.37 | +0.42 |
+
+A capacitor between two budget nets leaves with either net, so these figures do not add up to the layout cost. Both tables are from `make wiring` (extracted, with the well junctions in every run, Lsp at 0.45 nH).
 
 Inner nets of the extracted core keep their schematic names, flattened and in lower case: nets of `lna_core` by their own name (`v(xlna.xcore.vbn)`) and nets inside a block as instance and net (`v(xlna.xcore.xcs_s2)`). Devices are renumbered, so the benches take currents from branches outside the core.
 
