@@ -1,0 +1,73 @@
+# FILES
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc number {text} {
+    return [expr {[string is double -strict $text] && ![catch {expr {abs($text) < 1e300}} finite] && $finite}]
+}
+
+proc read_values {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not begin with the line row,where,value,unit,netlist"
+    }
+    set values [dict create]
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![number [lindex $fields 2]]} {
+            error "$path line $line_number is garbled: $line"
+        }
+        dict set values [lindex $fields 0] [lindex $fields 1] [lindex $fields 2]
+    }
+    return $values
+}
+
+# RST
+proc table {header rows} {
+    puts ".. list-table::"
+    puts "   :header-rows: 1"
+    puts ""
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            puts [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    puts ""
+}
+
+proc heading {text mark} {
+    puts $text
+    puts [string repeat $mark [string length $text]]
+    puts ""
+}
+
+proc paragraph {text} {
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 100} {
+            puts $line
+            set line $word
+        } else {
+            set line [expr {$line eq "" ? $word : "$line $word"}]
+        }
+    }
+    puts $line
+    puts ""
+}
+
+proc bullets {title items} {
+    puts $title
+    puts ""
+    foreach item $items {
+        puts "- $item"
+    }
+    puts ""
+}
