@@ -138,28 +138,11 @@ if {[llength $argv] != 2} {
 }
 lassign $argv build command
 set spec [file join $build spec]
-set values_path [file join $spec values.csv]
-
-set values [dict create]
-set general {}
-if {![file readable $values_path]} {
-    lappend general "signoff left no $values_path"
-    set date "an unknown date"
-} else {
-    set date [clock format [file mtime $values_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    if {[catch {read_values $values_path} message]} {
-        lappend general $message
-    } else {
-        set values $message
-    }
-}
-
-set run_corners $corners
-foreach path [lsort [glob -nocomplain -types d -directory [file join $spec admittance] *]] {
-    if {[file tail $path] ni $run_corners} {
-        lappend run_corners [file tail $path]
-    }
-}
+set run [run_values $spec]
+set values [dict get $run values]
+set general [dict get $run problems]
+set date [dict get $run date]
+set run_corners [run_corners [file join $spec admittance] $corners]
 set results [lmap corner $run_corners {read_corner [file join $spec admittance $corner] $corner $values}]
 
 set sources [lsort -unique [lmap result $results {

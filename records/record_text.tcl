@@ -28,6 +28,36 @@ proc read_values {path} {
     return $values
 }
 
+# RUN FOLDER
+# values.csv of a signoff run, with the date it was written. A missing or
+# garbled file gives a problem and no values.
+proc run_values {spec} {
+    set path [file join $spec values.csv]
+    set result [dict create values {} problems {} date "an unknown date"]
+    if {![file readable $path]} {
+        dict lappend result problems "signoff left no $path"
+        return $result
+    }
+    dict set result date [clock format [file mtime $path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    if {[catch {read_values $path} message]} {
+        dict lappend result problems $message
+    } else {
+        dict set result values $message
+    }
+    return $result
+}
+
+# The listed corners come first, then any other that the folder holds.
+proc run_corners {folder listed} {
+    set found $listed
+    foreach path [lsort [glob -nocomplain -types d -directory $folder *]] {
+        if {[file tail $path] ni $found} {
+            lappend found [file tail $path]
+        }
+    }
+    return $found
+}
+
 # RST
 proc table {header rows} {
     puts ".. list-table::"

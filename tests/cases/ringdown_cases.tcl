@@ -1,5 +1,7 @@
 # Writes the step responses that ringdown.test reads.
 
+source [file join [file dirname [info script]] rf_cases.tcl]
+
 namespace eval ringdown_cases {
     variable pi 3.14159265358979
     # 8 ns is exactly 60 half cycles at 3.75 GHz, so the late window opens on
@@ -29,18 +31,7 @@ proc ringdown_cases::times {stop} {
     variable step_seed
     variable step_min
     variable step_max
-    expr {srand($step_seed)}
-    set times {0.0}
-    set time 0.0
-    while {1} {
-        set time [expr {$time + $step_min + ($step_max - $step_min) * rand()}]
-        if {$time > $stop - 0.5 * $step_min} {
-            break
-        }
-        lappend times $time
-    }
-    lappend times $stop
-    return $times
+    return [rf_cases::uneven_times 0.0 $stop $step_seed $step_min $step_max]
 }
 
 # A ring that starts at the edge plus delay as a sine from zero.
