@@ -1,7 +1,7 @@
 CONFIG := signoff/keawideband.toml
 BUDGETS := signoff/budgets.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CROSSING_BENCHES := rf p1db power pdown wake startup
+CROSSING_BENCHES := rf p1db power pdown wake startup ringdown
 BENCHES := $(CROSSING_BENCHES) model ringdown
 BUDGET_BENCHES := stack bias_gen
 CORNER ?= tt

@@ -18,7 +18,8 @@ set figures {
     keawideband pdown {ipd_ua}
     keawideband wake {wake_ns wake_vbn_ns wake_end_error_pct}
     keawideband startup {istack_ma}
-    budgets stack {m1_margin_mv m4_margin_mv rs2_drop_mv leg_margin_mv}
+    keawideband ringdown {ring_ratio}
+    budgets stack {m1_margin_mv m4_margin_mv rs2_drop_mv leg_margin_mv coil_drop_mv}
     budgets bias_gen {leg_margin_mv diode_branch_v startup_ua}
 }
 
