@@ -293,9 +293,11 @@ Lsp was sized on a probe before the core was redrawn. The probe is the extractio
      - not run
      - not run
 
-The trim keeps the lowest code that meets 9 dB at 1.08 V and 85 C, so S21 at ss_hot at the kept code always lands just over 9 dB, and any gain that Lsp frees turns into a lower code and less stack current. At 1.0 nH the samples keep codes 1 to 3 and NF at ss_hot reaches 5.40 dB. At 0.5 nH they keep codes 2 to 4, which leaves the trim a code to follow a low-current sample downward and three in reserve, and NF stays at or under 5.29 dB. The lowest in-band S21 at ss_hot then sits at 3.1 GHz, 0.4 dB under the figure at 10.6 GHz. Lsp is 0.5 nH.
+The trim keeps the lowest code that meets 9 dB at 1.08 V and 85 C, so S21 at ss_hot at the kept code always lands just over 9 dB, and any gain that Lsp frees turns into a lower code and less stack current. At 1.0 nH the samples keep codes 1 to 3 and NF at ss_hot reaches 5.40 dB. At 0.5 nH they keep codes 2 to 4, which leaves the trim a code to follow a low-current sample downward and three in reserve, and NF stays at or under 5.29 dB. The lowest in-band S21 at ss_hot then sits at 3.1 GHz, 0.4 dB under the figure at 10.6 GHz. Lsp was first set at 0.5 nH.
 
-The band at tt was the last thing to spend gain on, and three attempts were made at 0.5 nH. Stronger feedback (1.87 kohm) took 0.7 dB off the peak at 3.7 GHz but moved the samples to codes 3 to 5 with NF up to 5.34 dB at ss_hot. A larger Lcs (3.0 nH) raised the low edge at tt and moved the ss_hot minimum to 10.6 GHz, but the peak rose by 1 dB. A larger Lsp with a smaller Lcs (0.7 and 2.4 nH) lowered the peak by 1 dB and left ss_hot under 9 dB on code 7. The peak is the lower mode of the CG tank, which Lsp does not reach, and the noise row at ss_hot stops the feedback. ``s21_flat_high`` stays printed as a missed stretch row.
+On the redrawn core (``rf`` at ss_hot, extracted, ten samples) 0.5 nH kept codes 2 to 4 but one sample read 5.31 dB of NF, 0.4 nH let one sample keep code 5 (NF 5.21 to 5.28 dB), and 0.45 nH keeps every sample on codes 2 to 4 with S21 of 9.02 to 9.25 dB and NF of 5.21 to 5.29 dB. Lsp is 0.45 nH. At ss_cold the samples keep the same codes with S21 of 10.97 to 11.28 dB and NF of 3.63 to 3.72 dB, and at tt the band runs from 11.94 to 17.50 dB with NF 4.19 dB (``rf``, extracted).
+
+The band at tt was the last thing to spend gain on, and three attempts were made on the probe at 0.5 nH. Stronger feedback (1.87 kohm) took 0.7 dB off the peak at 3.7 GHz but moved the samples to codes 3 to 5 with NF up to 5.34 dB at ss_hot. A larger Lcs (3.0 nH) raised the low edge at tt and moved the ss_hot minimum to 10.6 GHz, but the peak rose by 1 dB. A larger Lsp with a smaller Lcs (0.7 and 2.4 nH) lowered the peak by 1 dB and left ss_hot under 9 dB on code 7. The peak is the lower mode of the CG tank, which Lsp does not reach, and the noise row at ss_hot stops the feedback. ``s21_flat_high`` stays printed as a missed stretch row.
 
 Drawing BUFIN
 -------------
