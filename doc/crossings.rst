@@ -47,23 +47,24 @@ Running
 
 ``make crossings`` runs::
 
-   signoff sim crossings/crossings.toml rf p1db power pdown wake startup --corner ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/keawideband
+   signoff sim crossings/crossings.toml rf p1db power pdown wake startup ringdown --corner ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/keawideband
    signoff sim crossings/budgets.toml stack bias_gen --corner ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/budgets
 
-``--corner`` replaces the corners of every row, so only the four crossings are simulated. Note that rows limited to ``tt`` or ``ff_hot`` (``gain_typical``, ``power``, ``pd_current`` and the stretch rows) are then also judged at the crossings, which the specification does not ask for. ``--samples 0`` leaves out the mismatch rows. Both commands together took about 6 min on six cores. ``make crossings`` then prints the table below into ``build/crossings/table.rst`` with ``tclsh crossings/table.tcl build/crossings``, which reads each figure from its bench's log and fails on a missing one.
+``--corner`` replaces the corners of every row, so only the four crossings are simulated. Note that rows limited to ``tt`` or ``ff_hot`` (``gain_typical``, ``power``, ``pd_current`` and the stretch rows) are then also judged at the crossings, which the specification does not ask for. ``--samples 0`` leaves out the mismatch rows. Both commands together took about 8 min on six cores, with other runs beside them. ``make crossings`` then prints the table below into ``build/crossings/table.rst`` with ``tclsh crossings/table.tcl build/crossings``, which reads each figure from its bench's log and fails on a missing one.
 
 Results
 -------
 
-The figures of the ``rf``, ``p1db``, ``power``, ``pdown``, ``wake`` and ``startup`` benches are from the extracted core (``signoff/keawideband.toml`` gives ``lna_core`` its layout), with the coils as lumped Q = 10 models. The ``stack`` and ``bias_gen`` figures are from the schematic, because ``signoff/budgets.toml`` keeps the blocks as schematics. All come from the ``make crossings`` run above, on the circuit of this release.
+The figures of the ``rf``, ``p1db``, ``power``, ``pdown``, ``wake``, ``startup`` and ``ringdown`` benches are from the extracted core (``signoff/keawideband.toml`` gives ``lna_core`` its layout), with the five coils as lumped Q = 10 models and Lsp at 0.45 nH. The ``stack`` and ``bias_gen`` figures are from the schematic, because ``signoff/budgets.toml`` keeps the blocks as schematics. All come from the ``make crossings`` run above, on the circuit with the series peaking coil.
 
 Rows that miss at a crossing:
 
-- At ``ss_bcs_hot``, on code 7, the trim legs have 96 mV and the buffer mirror leg 72 mV of VSD - VDSAT against 100 mV (``stack_leg_margin`` and ``bias_leg_margin``, which gate CI at the sign-off corners), and M1 and M4 keep only 3 and 4 mV. The low rsil of best-case passives raises the stack current against the 1.08 V supply. The part itself picks and keeps code 4 there, where S21 is 9.09 dB and every row of ``keawideband`` holds. The attempts to close the leg margins are in ``doc/design_notes.rst`` ("Mirror legs at the ss_bcs_hot crossing"), and the case stands in ``signoff/pending``.
+- At ``ss_bcs_hot``, on code 7, the trim legs have 96 mV and the buffer mirror leg 72 mV of VSD - VDSAT against 100 mV (``stack_leg_margin`` and ``bias_leg_margin``, which gate CI at the sign-off corners), and M1 and M4 keep only 3 and 4 mV. The low rsil of best-case passives raises the stack current against the 1.08 V supply. The part itself picks and keeps code 2 there, where S21 is 9.05 dB and every row of ``keawideband`` holds. The attempts to close the leg margins are in ``doc/design_notes.rst`` ("Mirror legs at the ss_bcs_hot crossing"), and the case stands in ``signoff/pending``.
+- At ``ff_hot_lv``, on code 7, the coils in the DC path drop 20.8 mV against the plan's 20 mV (``stack_coil_drop``, judged at ss_hot and ss_cold in CI). Lcs carries all of it, 4.9 ohm of series loss at 4.3 mA, and Lsp none. The part picks and keeps code 0 there. The case stands in ``signoff/pending``.
 - At ``ff_hot_lv`` M1 has 58 mV and M4 65 mV on code 7, and at ``ff_wcs_cold`` 126 and 124 mV. These are stretch rows of the plan's budgets.
 - The stretch rows ``s21_flat_low``, ``s21_flat_high`` and ``nf_typical`` miss at some crossings. They are judged at tt alone in sign-off.
 
-Every binding row of ``keawideband`` holds at every crossing, the trim-reach rows included: the picked and the kept code are at most 4 (``ss_cold_hv`` keeps code 4, where S21 is 13.20 dB). S21 is at least 9.09 dB, S11 at most -10.99 dB, the noise figure at most 5.04 dB, P-1dB at least -15.40 dBm, wake-up at most 120.4 ns and the power-down current at most 0.21 uA. The well junctions are in the ``rf``, ``p1db`` and ``wake`` runs and not in the plain decks.
+Every binding row of ``keawideband`` holds at every crossing, the trim-reach rows and ``ring_down`` included: the picked and the kept code are at most 3 (``ss_cold_hv`` keeps code 3, where S21 is 13.70 dB). S21 is at least 9.05 dB, S11 at most -11.19 dB, the noise figure at most 5.15 dB, P-1dB at least -15.86 dBm, wake-up at most 120.4 ns, the power-down current at most 0.21 uA and the ring ratio at most 2.7e-4. The well junctions are in the ``rf``, ``p1db``, ``wake`` and ``ringdown`` runs and not in the plain decks.
 
 .. list-table::
    :header-rows: 1
@@ -76,113 +77,113 @@ Every binding row of ``keawideband`` holds at every crossing, the trim-reach row
    * - ``rf.code``
      - 0
      - 0
-     - 4
+     - 2
      - 0
    * - ``rf.s21_min_db``
-     - 12.4067
-     - 10.6421
-     - 9.0897
-     - 11.5949
+     - 12.8346
+     - 10.9636
+     - 9.0541
+     - 12.2709
    * - ``rf.s21_max_db``
-     - 18.2931
-     - 15.7918
-     - 14.4220
-     - 17.7171
+     - 18.7027
+     - 16.1985
+     - 14.5354
+     - 18.1328
    * - ``rf.s21_3g1_db``
-     - 12.5055
-     - 10.6421
-     - 9.0897
-     - 12.1725
+     - 12.8346
+     - 10.9636
+     - 9.0541
+     - 12.5092
    * - ``rf.s21_6g_db``
-     - 14.2886
-     - 12.8006
-     - 12.2761
-     - 13.7067
+     - 15.1153
+     - 13.5490
+     - 12.6965
+     - 14.5258
    * - ``rf.s21_10g6_db``
-     - 12.4067
-     - 10.9034
-     - 9.4168
-     - 11.5949
+     - 13.0203
+     - 11.6406
+     - 9.9918
+     - 12.2709
    * - ``rf.s11_max_db``
-     - -11.5335
-     - -11.4266
-     - -10.9914
-     - -11.3839
+     - -11.5408
+     - -11.4422
+     - -11.1931
+     - -11.3915
    * - ``rf.nf_max_db``
-     - 3.4773
-     - 4.7582
-     - 5.0418
-     - 3.4902
+     - 3.4719
+     - 4.7482
+     - 5.1455
+     - 3.4846
    * - ``rf.k_min``
-     - 26.5539
-     - 24.7673
-     - 22.1934
-     - 25.0501
+     - 25.6045
+     - 22.8553
+     - 23.3634
+     - 23.841
    * - ``rf.mu_min``
      - 1.04353
      - 1.0269
      - 1.03081
-     - 1.04248
+     - 1.04247
    * - ``rf.trim_met``
      - 1
      - 1
      - 1
      - 1
    * - ``rf.code_fixed``
-     - 4
+     - 3
      - 0
-     - 4
+     - 2
      - 0
    * - ``rf.s21_min_fixed_db``
-     - 13.2005
-     - 10.6421
-     - 9.0897
-     - 11.5949
+     - 13.6999
+     - 10.9636
+     - 9.0541
+     - 12.2709
    * - ``rf.s11_max_fixed_db``
-     - -11.1195
-     - -11.4266
-     - -10.9914
-     - -11.3839
+     - -11.2259
+     - -11.4422
+     - -11.1931
+     - -11.3915
    * - ``rf.nf_max_fixed_db``
-     - 3.1988
-     - 4.7582
-     - 5.0418
-     - 3.4902
+     - 3.2541
+     - 4.7482
+     - 5.1455
+     - 3.4846
    * - ``rf.k_min_fixed``
-     - 23.1134
-     - 24.7673
-     - 22.1934
-     - 25.0501
+     - 23.0463
+     - 22.8553
+     - 23.3634
+     - 23.841
    * - ``p1db.ip1db_dbm``
-     - -14.547
-     - -15.076
-     - -14.781
-     - -15.402
+     - -14.923
+     - -15.483
+     - -15.026
+     - -15.858
    * - ``p1db.ip1db_fixed_dbm``
-     - -14.997
-     - -15.076
-     - -14.781
-     - -15.402
+     - -15.336
+     - -15.483
+     - -15.026
+     - -15.858
    * - ``power.supply_mw``
      - 14.7283
      - 15.1345
      - 12.6051
      - 11.3411
    * - ``pdown.ipd_ua``
-     - 0.00125758
+     - 0.00126081
      - 0.208946
-     - 0.00863345
+     - 0.00863344
      - 0.00548568
    * - ``wake.wake_ns``
-     - 120.444
+     - 120.447
      - 76.338
-     - 88.881
-     - 115.032
+     - 88.879
+     - 115.031
    * - ``wake.wake_vbn_ns``
      - 3.412
-     - 9.280
-     - 14.966
-     - 8.001
+     - 9.281
+     - 14.968
+     - 8.000
    * - ``wake.wake_end_error_pct``
      - 0.0006
      - 0.0000
@@ -193,6 +194,11 @@ Every binding row of ``keawideband`` holds at every crossing, the trim-reach row
      - 3.30057
      - 2.74554
      - 2.43419
+   * - ``ringdown.ring_ratio``
+     - 0.0002662
+     - 3.74e-05
+     - 0.0001137
+     - 0.000235
    * - ``stack.m1_margin_mv``
      - 258.779
      - 58.1992
@@ -213,6 +219,11 @@ Every binding row of ``keawideband`` holds at every crossing, the trim-reach row
      - 190.075
      - 95.9515
      - 254.413
+   * - ``stack.coil_drop_mv``
+     - 16.3424
+     - 20.7822
+     - 17.4357
+     - 15.5885
    * - ``bias_gen.leg_margin_mv``
      - 364.366
      - 169.788
