@@ -56,37 +56,37 @@ The core has five more pins on its lower edge, for the coils of the macro:
 
 ## Results
 
-`doc/datasheet.rst` holds every row with its limit and its figure at every corner, from the extracted core with the schematic beside it at tt, the model's figures and agreement, the records, and the plots. Each of its figures names the run that made it. The summary below is the worst corner of each binding row, extracted, from `signoff run signoff/keawideband.toml` in `.ci/run` on a clean clone of commit 6ff4fd8. Every command bench adds the junction of the isolated wells to the extraction (see Blocks).
+`doc/datasheet.rst` holds every row with its limit and its figure at every corner, from the extracted core with the schematic beside it at tt, the model's figures and agreement, the records, and the plots. Each of its figures names the run that made it. The summary below is the worst corner of each binding row, extracted, from `signoff run signoff/keawideband.toml` in `.ci/run` on a clean clone of commit f98eee2. Every command bench adds the junction of the isolated wells to the extraction (see Blocks).
 
 | Row | Limit | Worst corner, extracted |
 |---|---|---|
-| S21, lowest in band, after trim | at least 9 dB | 9.06 dB at ss_hot (code 4) |
-| S11, highest in band | at most -7 dB | -10.12 dB at ff_cold |
-| Noise figure, highest in band | at most 5.5 dB | 5.20 dB at ss_hot |
-| Input P-1dB at 6 GHz, kept code | at least -20 dBm | -16.23 dBm at ss_cold (code 4) |
+| S21, lowest in band, after trim | at least 9 dB | 9.12 dB at ss_hot (code 3) |
+| S11, highest in band | at most -7 dB | -10.16 dB at ff_cold |
+| Noise figure, highest in band | at most 5.5 dB | 5.26 dB at ss_hot |
+| Input P-1dB at 6 GHz, kept code | at least -20 dBm | -16.61 dBm at ss_cold (code 3) |
 | Supply power, code 7 | at most 20 mW at tt | 14.85 mW |
 | Power-down current | at most 2 uA at ff_hot | 0.233 uA |
 | Wake-up | at most 300 ns | 135.2 ns at ss_cold |
-| K and mu, 0.1 to 20 GHz | above 1 | 21.98 and 1.022 at ff_cold |
-| Model against transistors, S21 at 6 GHz | at most 0.7 dB | 0.098 dB at ff_cold |
-| S21 at the kept code, 10 mismatch samples at tt, ss_hot, ss_cold | at least 9 dB | 9.04 dB at ss_hot |
-| Kept code, 10 mismatch samples at ss_hot and ss_cold | at most 6 | 6 (two samples at each) |
+| K and mu, 0.1 to 20 GHz | above 1 | 20.25 and 1.022 at ff_cold |
+| Model against transistors, S21 at 6 GHz | at most 0.7 dB | 0.075 dB at ff_cold |
+| S21 at the kept code, 10 mismatch samples at tt, ss_hot, ss_cold | at least 9 dB | 9.02 dB at ss_hot |
+| Kept code, 10 mismatch samples at ss_hot and ss_cold | at most 6 | 2 to 4 at both corners |
+| NF at the kept code, 10 mismatch samples at ss_hot and ss_cold | at most 5.5 dB | 5.29 dB at ss_hot |
+| Ring-down after a step at RFIN, code 7 | ratio at most 0.1 | 3.2e-4 at ss_cold |
 
-The band at tt on code 0 runs from 11.62 dB (3.1 GHz) to 17.10 dB (3.7 GHz), with the noise figure at most 4.19 dB. The first drawn core ran from 11.32 to 23.79 dB with 3.85 dB. The stretch rows print 11.62 dB against at least 11.2 dB (met), 17.10 dB against at most 14.8 dB (missed) and 4.19 dB against at most 4.3 dB (met).
+The band at tt on code 0 runs from 11.94 dB (3.1 GHz) to 17.50 dB (3.7 GHz), with the noise figure at most 4.19 dB. Before Lsp it ran from 11.62 to 17.10 dB with 4.19 dB. The stretch rows print 11.94 dB against at least 11.2 dB (met), 17.50 dB against at most 14.8 dB (missed) and 4.19 dB against at most 4.3 dB (met). Lsp freed gain at 10.6 GHz, and the trim turned it into lower codes: the slow mismatch samples keep codes 2 to 4, against 4 to 6 before, with NF at ss_hot of 5.21 to 5.29 dB.
 
 The stack at code 7, from the `stack` bench of `signoff run signoff/budgets.toml` in the same `.ci/run` (schematic, because the margins are device quantities):
 
 | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| MID | | 0.460 V | 0.315 V | 0.347 V | 0.599 V |
 | M1 VDS - VDSAT | 120 mV | 164 mV | 74 mV | 73 mV | 242 mV |
 | M4 VDS - VDSAT | 150 mV | 165 mV | 66 mV | 73 mV | 253 mV |
 | Rs2 drop | 30 mV | 15.0 mV | 9.3 mV | 14.8 mV | 21.3 mV |
+| Coil drop (Lcs, Lsp) | 20 mV at 1.08 V | | 12.7 mV | 13.6 mV | |
 | Trim legs VSD - VDSAT | 100 mV | 290 mV | 173 mV | 162 mV | 405 mV |
 
-The Rs2 drop and the trim legs meet their budgets at every corner and gate CI. The isolated wells gave M1 and M4 about 30 mV each at the slow corners, but both margins still miss their budgets there and stand in `signoff/pending` with their attempts. A wider M4 costs more gain at 10.6 GHz than the top codes buy back.
-
-The coils in the DC path drop 13.6 mV at ss_hot and 12.7 mV at ss_cold on code 7 against the plan's 20 mV for the stack at 1.08 V (`coil_drop_mv`, `signoff sim signoff/budgets.toml stack`, schematic), and the row `stack_coil_drop` gates CI at those two corners. Lcs carries all of it, because Cc blocks BUFIN and Lsp carries no DC. At ff_hot, on 1.32 V, Lcs drops 25.1 mV.
+The Rs2 drop, the coil drop and the trim legs meet their budgets at every corner where they are judged and gate CI. Lsp carries no DC, because Cc blocks BUFIN, so Lcs carries the whole coil drop. The isolated wells gave M1 and M4 about 30 mV each at the slow corners, but both margins still miss their budgets there and stand in `signoff/pending` with their attempts. A wider M4 costs more gain at 10.6 GHz than the top codes buy back.
 
 ## Layout
 
@@ -165,18 +165,16 @@ The project needs these tools on the path:
 | `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
 | `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 8 min 21 s on a clean clone of commit 6ff4fd8, with CI=true and an empty HOME: the layout, 205 Tcl tests, and the three configurations (`budgets`, `keawideband` and `lna_core` each SIGNOFF PASS). That clone had no `shared/` beside it, so its lock check was not applicable. A second `.ci/run` on a clean clone of commit 3fe8db4, placed beside `shared/`, was green in 10 min 55 s with the lock check passed in all three configurations, and every figure in `spec/values.csv` of the three configurations came out the same as in the 6ff4fd8 run. In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 3 to 8 s a corner or sample, `model` 73 to 86 s a corner, `p1db` 122 to 134 s a corner and 274 s at ss_cold, where the kept code differs from the picked one, and `wake` 17 to 22 s. The two runs of the planted coil fault took 177 s.
-
-The `ringdown` bench has not run in CI yet. Its 11 ns transient took 22 s of CPU time at tt on a probe netlist, the extraction of the previous layout with CSD split for BUFIN.
+`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 9 min 17 s on a clean clone of commit f98eee2 placed beside `shared/`, with CI=true and an empty HOME: the layout, 250 Tcl tests, and the three configurations (`budgets`, `keawideband` and `lna_core` each SIGNOFF PASS, with the lock check passed). In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 4 to 14 s a corner or sample, `ringdown` 24 to 25 s, `wake` 18 to 21 s, `model` 97 to 105 s a corner, and `p1db` 142 to 150 s a corner and 308 s at ss_cold, where the kept code differs from the picked one. The two runs of the planted coil fault took 189 s.
 
 ## Status
 
-The whole circuit is built as transistors, the core is drawn with M2 and M3 in isolated p-wells and passes DRC and LVS, and every row is judged on its extraction. Every binding row holds at every corner, and over ten mismatch samples at each slow corner every part keeps a code of at most 6 and meets 9 dB there. The real-number model agrees with the extracted core within 0.10 dB on S21 at 6 GHz at every corner, and its planted circuit fault (the CS load coil typed a decade low) is caught by the model's gain row and by `s21`.
+The whole circuit is built as transistors, the core is drawn with M2 and M3 in isolated p-wells and the BUFIN pin, and passes DRC and LVS, and every row is judged on its extraction. Every binding row holds at every corner, and over ten mismatch samples at each slow corner every part keeps a code from 2 to 4, meets 9 dB there and keeps its noise figure at or under 5.29 dB. A step at RFIN rings down at RFOUT at every corner. The real-number model agrees with the extracted core within 0.08 dB on S21 at 6 GHz at every corner, and its planted circuit fault (the CS load coil typed a decade low) is caught by the model's gain row and by `s21`.
 
 These stand open in `signoff/pending`, each with its best figure:
 
-- The M1 and M4 headroom budgets at the slow corners, the wiring budget (the layout costs 2.59 dB at 10.6 GHz against 1.5 dB), and the mirror legs at one crossing, each with its attempts or figures.
-- The stretch row `s21_flat_high`, 17.10 dB at tt. The shunt feedback stops at 2.2 kohm, where two mismatch samples at ss_hot keep code 6.
+- The M1 and M4 headroom budgets at the slow corners and the wiring budget (the layout costs 2.08 dB at 10.6 GHz against 1.5 dB), each with three attempts, and the mirror legs at the ss_bcs_hot crossing and the coil drop at the ff_hot_lv crossing, on code 7, which the part does not keep there.
+- The stretch row `s21_flat_high`, 17.50 dB at tt. The peak is the CG tank's lower mode, which Lsp does not reach, and the noise figure of the slow samples stops more feedback.
 - The junction of the isolated wells, which Magic does not extract. The command benches add it, and the plain decks (`power`, `pdown`, `startup`, `core`) run without it (a `tool:` row).
-- The model's compression at the gain peak. The extracted core compresses at -24.6 dBm of input at 3.7 GHz at tt, and the model, which takes its compression from 6 GHz, puts it at -17.6 dBm (`make records`).
+- The model's compression at the gain peak. The extracted core compresses at -24.3 dBm of input at 3.7 GHz at tt, and the model, which takes its compression from 6 GHz, puts it at -17.5 dBm (`make records`).
 - A second, low-power gain range, which is later work.
