@@ -292,6 +292,24 @@ Lsp was sized on a probe before the core was redrawn. The probe is the extractio
      - 7, 8.38 to 8.81 dB, 5.02 to 5.16 dB
      - not run
      - not run
+   * - 0.5 nH, 2.7 nH, 2.17 kohm, redrawn core
+     - not run
+     - not run
+     - 2 to 4, 9.00 to 9.29 dB, 5.21 to 5.31 dB
+     - not run
+     - not run
+   * - 0.4 nH, 2.7 nH, 2.17 kohm, redrawn core
+     - not run
+     - not run
+     - 2 to 5, 9.02 to 9.27 dB, 5.21 to 5.28 dB
+     - not run
+     - not run
+   * - 0.45 nH, 2.7 nH, 2.17 kohm, redrawn core (f98eee2, CI)
+     - 11.94, 17.50 dB
+     - 4.19 dB
+     - 2 to 4, 9.02 to 9.25 dB, 5.21 to 5.29 dB
+     - 2 to 4, 10.97 to 11.28 dB, 3.63 to 3.72 dB
+     - -16.61 dBm (code 3), -14.98 dBm at ff_cold
 
 The trim keeps the lowest code that meets 9 dB at 1.08 V and 85 C, so S21 at ss_hot at the kept code always lands just over 9 dB, and any gain that Lsp frees turns into a lower code and less stack current. At 1.0 nH the samples keep codes 1 to 3 and NF at ss_hot reaches 5.40 dB. At 0.5 nH they keep codes 2 to 4, which leaves the trim a code to follow a low-current sample downward and three in reserve, and NF stays at or under 5.29 dB. The lowest in-band S21 at ss_hot then sits at 3.1 GHz, 0.4 dB under the figure at 10.6 GHz. Lsp was first set at 0.5 nH.
 
