@@ -60,7 +60,7 @@ The figures of the ``rf``, ``p1db``, ``power``, ``pdown``, ``wake``, ``startup``
 Rows that miss at a crossing:
 
 - At ``ss_bcs_hot``, on code 7, the trim legs have 96 mV and the buffer mirror leg 72 mV of VSD - VDSAT against 100 mV (``stack_leg_margin`` and ``bias_leg_margin``, which gate CI at the sign-off corners), and M1 and M4 keep only 3 and 4 mV. The low rsil of best-case passives raises the stack current against the 1.08 V supply. The part itself picks and keeps code 2 there, where S21 is 9.05 dB and every row of ``keawideband`` holds. The attempts to close the leg margins are in ``doc/design_notes.rst`` ("Mirror legs at the ss_bcs_hot crossing"), and the case stands in ``signoff/pending``.
-- At ``ff_hot_lv``, on code 7, the coils in the DC path drop 20.8 mV against the plan's 20 mV (``stack_coil_drop``, judged at ss_hot and ss_cold in CI). Lcs carries all of it, 4.9 ohm of series loss at 4.3 mA, and Lsp none. The part picks and keeps code 0 there. The case stands in ``signoff/pending``.
+- At ``ff_hot_lv``, on code 7, the coils in the DC path drop 20.8 mV against the plan's 20 mV (``stack_coil_drop``, judged at ss_hot and ss_cold in CI). Lcs carries all of it, 4.9 ohm of series loss at 4.3 mA, and Lsp none. The part picks and keeps code 0 there. The three attempts to close it are in ``doc/design_notes.rst`` ("Coil drop at the ff_hot_lv crossing"), and the case stands in ``signoff/pending``.
 - At ``ff_hot_lv`` M1 has 58 mV and M4 65 mV on code 7, and at ``ff_wcs_cold`` 126 and 124 mV. These are stretch rows of the plan's budgets.
 - The stretch rows ``s21_flat_low``, ``s21_flat_high`` and ``nf_typical`` miss at some crossings. They are judged at tt alone in sign-off.
 

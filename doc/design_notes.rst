@@ -341,3 +341,14 @@ BUFIN is a 2 um Metal5 pin on the lower edge that rises into Cc's bottom plate u
 The straight riser was kept, because it gives CSD its lowest figure and the coupling across Lsp is under 0.4 fF in each. CSD fell from 29.9 to 17.8 fF, of which 8.1 fF is to S2 inside M2, and BUFIN carries 14.7 fF, mostly Cc's bottom plate to VSS.
 
 The layout's cost at 10.6 GHz (``make wiring``, tt, code 0, extracted with Lsp at 0.45 nH) fell from 2.59 to 2.08 dB, still over the 1.5 dB budget. Removing the C lines of one net at a time gives back 0.67 dB for CSD, 0.42 dB for G3, 0.37 dB for BUFIN, 0.17 dB for CGD and 0.07 dB for G2, and removing G2IN's lowers the gain by 0.10 dB. Three attempts at the wiring budget are recorded: the reroute of the RF row (2.59 dB, "Drawing the isolated wells"), the split by Lsp (2.08 dB) and the three routes of the Rf riser above, within 0.6 fF of each other on CSD. What remains sits mostly inside the devices (CSD to S2 in M2, G3 to S3 in M3) and under Cc's plate, which no route can take away, so ``wiring_budget`` stays in ``signoff/pending``.
+
+Coil drop at the ff_hot_lv crossing
+-----------------------------------
+
+``make crossings`` found the coils in the DC path dropping 20.78 mV on code 7 at ``ff_hot_lv`` (ff transistors, best-case passives, 1.08 V, 85 C), against the plan's 20 mV (``stack``, schematic). Lcs carries all of it, because Cc blocks BUFIN, and the drop is the series loss of the Q = 10 coil model (L w0 / 20, 4.9 ohm at 2.7 nH) times the 4.3 mA that the fast devices draw there on code 7. The part picks and keeps code 0 at this crossing. Three attempts were made, each run with ``stack`` of ``crossings/budgets.toml`` at ``ff_hot_lv`` and ``rf`` at ss_hot on the extraction with ten samples:
+
+* Lcs at 2.6 nH: 20.02 mV, still over, and the ss_hot samples keep codes 4 to 6 (S21 9.00 to 9.19 dB, NF 5.12 to 5.18 dB), against 2 to 4 at 2.7 nH.
+* Lcs at 2.5 nH: 19.26 mV, but the ss_hot samples keep codes 6 and 7 and one stays under 9 dB at 8.76 dB, so ``s21_fixed_code_mismatch`` fails.
+* Lcs at 2.4 nH with Lsp at 0.7 nH (the probe of "Series peaking at the CS drain"): every ss_hot sample stays under 9 dB on code 7.
+
+The coil's loss is set by the model's Q, so the drop falls only with Lcs, and Lcs sets the gain at 3.1 GHz at the slow corners. Lcs stays at 2.7 nH, and the case stands in ``signoff/pending``.
