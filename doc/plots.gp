@@ -111,13 +111,13 @@ set output "doc/plots/ip1db.png"
 set title "Input P-1dB at the picked code\n".model
 set xlabel "frequency (GHz)"
 set ylabel "input P-1dB (dBm)"
-set key bottom right
+set key top center horizontal
 unset y2label
 unset y2tics
 set ytics mirror
 unset label
 set xrange [3.1:10.6]
-set autoscale y
+set yrange [* < -21 : *]   # keep the -20 dBm limit inside the frame
 set arrow 1 from graph 0, first -20 to graph 1, first -20 nohead dashtype 2 linecolor "black"
 plot for [i=1:words(corners)] sweep(word(corners, i)) using 1:2 \
     with lines linetype i lw 1.5 title word(corners, i)
@@ -128,7 +128,7 @@ set output "doc/plots/wake.png"
 set title "Bias currents after PD falls, normalised to their end values\n".signoff
 set xlabel "time after PD falls (ns)"
 set ylabel "current / end value"
-set key bottom right
+set key bottom right vertical
 unset y2label
 unset y2tics
 set ytics mirror
