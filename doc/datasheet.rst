@@ -813,8 +813,8 @@ Open items
 - ``stack_m1_margin``, 73 mV at ss_hot and 74 mV at ss_cold on code 7 against 120 mV (CI, schematic), with its attempts recorded.
 - ``stack_m4_margin``, 73 mV at ss_hot and 66 mV at ss_cold on code 7 against 150 mV (CI, schematic), with its attempts recorded.
 - ``wiring_budget``, where the layout costs 2.08 dB of S21 at 10.6 GHz at tt against 1.5 dB (wiring run, extracted), with its attempts recorded.
-- ``crossing_ss_bcs_hot``, the trim legs at 96 mV and the buffer mirror leg at 72 mV on code 7 against 100 mV (crossings run, schematic). The part keeps code 2 there.
-- ``crossing_ff_hot_lv``, the coils in the DC path at 20.78 mV on code 7 against 20 mV (crossings run, schematic). The part keeps code 0 there.
+- ``crossing_ss_bcs_hot``, the trim legs at 96 mV and the buffer mirror leg at 72 mV on code 7 against 100 mV (crossings run, schematic), with its attempts recorded. The part keeps code 2 there.
+- ``crossing_ff_hot_lv``, the coils in the DC path at 20.78 mV on code 7 against 20 mV (crossings run, schematic), with its attempts recorded. The part keeps code 0 there.
 - ``isolated_well_junction``, the junction of the isolated wells, which Magic does not extract. The command testbenches add it, and the plain decks (``power``, ``pdown``, ``startup``, ``core``) run without it. None of the runs above gives a figure for it.
 - ``model_peak_compression``, the model's input P-1dB at the gain peak, -17.54 dBm against -24.29 dBm on the extracted core at tt and -18.89 against -25.89 dBm at ss_cold (records run).
 - ``low_power_range``, a second, low-power gain range, which is later work and was not run.
