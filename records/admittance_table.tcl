@@ -87,30 +87,14 @@ proc read_corner {dir corner values} {
     }
 
     # Figures, as the bench printed them and as signoff recorded them
-    set command_path [file join $dir command.log]
-    set printed [dict create]
-    if {![file readable $command_path]} {
-        dict lappend result problems "there is no command.log in $dir"
-    } else {
-        foreach line [split [read_text $command_path] \n] {
-            if {[regexp {^([a-z0-9_]+) = (\S+)$} [string trim $line] -> name value]} {
-                dict set printed $name $value
-            }
-        }
-    }
+    set names_rows {}
     foreach name [figure_names] {
-        if {![dict exists $printed $name] || ![number [dict get $printed $name]]} {
-            dict lappend result problems "the bench printed no figure $name"
-            continue
-        }
-        set value [dict get $printed $name]
-        set row admittance_$name
-        if {![dict exists $values $row $corner]} {
-            dict lappend result problems "values.csv has no row $row at $corner"
-        } elseif {[dict get $values $row $corner] != $value} {
-            dict lappend result problems "values.csv gives $row = [dict get $values $row $corner], the bench printed $value"
-        }
-        dict set result figures $name $value
+        lappend names_rows $name admittance_$name
+    }
+    set figures [printed_figures $dir $corner $values $names_rows]
+    dict set result figures [dict get $figures figures]
+    foreach problem [dict get $figures problems] {
+        dict lappend result problems $problem
     }
     return $result
 }

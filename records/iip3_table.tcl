@@ -86,29 +86,14 @@ proc read_corner {dir corner values} {
     }
 
     # Figures, as the bench printed them and as signoff recorded them
-    set command_path [file join $dir command.log]
-    set printed [dict create]
-    if {![file readable $command_path]} {
-        dict lappend result problems "there is no command.log in $dir"
-    } else {
-        foreach line [split [read_text $command_path] \n] {
-            if {[regexp {^([a-z0-9_]+) = (\S+)$} [string trim $line] -> name value]} {
-                dict set printed $name $value
-            }
-        }
-    }
+    set names_rows {}
     foreach name $figure_names {
-        if {![dict exists $printed $name] || ![number [dict get $printed $name]]} {
-            dict lappend result problems "the bench printed no figure $name"
-            continue
-        }
-        set value [dict get $printed $name]
-        if {![dict exists $values $rows($name) $corner]} {
-            dict lappend result problems "values.csv has no row $rows($name) at $corner"
-        } elseif {[dict get $values $rows($name) $corner] != $value} {
-            dict lappend result problems "values.csv gives $rows($name) = [dict get $values $rows($name) $corner], the bench printed $value"
-        }
-        dict set result figures $name $value
+        lappend names_rows $name $rows($name)
+    }
+    set figures [printed_figures $dir $corner $values $names_rows]
+    dict set result figures [dict get $figures figures]
+    foreach problem [dict get $figures problems] {
+        dict lappend result problems $problem
     }
 
     # Limits of the record

@@ -58,6 +58,38 @@ proc run_corners {folder listed} {
     return $found
 }
 
+# Each figure as the bench printed it in command.log and as signoff recorded
+# it in values.csv. names_rows pairs a figure with its row. Returns the
+# figures and the problems found.
+proc printed_figures {dir corner values names_rows} {
+    set result [dict create figures {} problems {}]
+    set command_path [file join $dir command.log]
+    set printed [dict create]
+    if {![file readable $command_path]} {
+        dict lappend result problems "there is no command.log in $dir"
+    } else {
+        foreach line [split [read_text $command_path] \n] {
+            if {[regexp {^([a-z0-9_]+) = (\S+)$} [string trim $line] -> name value]} {
+                dict set printed $name $value
+            }
+        }
+    }
+    foreach {name row} $names_rows {
+        if {![dict exists $printed $name] || ![number [dict get $printed $name]]} {
+            dict lappend result problems "the bench printed no figure $name"
+            continue
+        }
+        set value [dict get $printed $name]
+        if {![dict exists $values $row $corner]} {
+            dict lappend result problems "values.csv has no row $row at $corner"
+        } elseif {[dict get $values $row $corner] != $value} {
+            dict lappend result problems "values.csv gives $row = [dict get $values $row $corner], the bench printed $value"
+        }
+        dict set result figures $name $value
+    }
+    return $result
+}
+
 # RST
 proc table {header rows} {
     puts ".. list-table::"
