@@ -13,9 +13,7 @@ namespace eval admittance_bench {
 # G2 is a net inside the core, named xcs_g2 once extracted flat and xcs.g2 in
 # the schematic. BUFIN is a pin of the core.
 proc admittance_bench::nodes {corner} {
-    set handle [open [dict get $corner netlist] r]
-    set netlist [read $handle]
-    close $handle
+    set netlist [bench::read_text [dict get $corner netlist]]
     if {[regexp {(?i)\sxcs_g2(\s|$)} $netlist]} {
         set g2 xlna.xcore.xcs_g2
     } elseif {[regexp -line {(?i)^\.subckt\s+cs_stage\s} $netlist]} {

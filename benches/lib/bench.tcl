@@ -66,6 +66,13 @@ proc bench::fail {message} {
     exit 1
 }
 
+proc bench::read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # BENCH START
 # Opens the bench's log in its run folder and notes the corner.
 proc bench::begin {name} {
@@ -107,13 +114,8 @@ proc bench::simulate {corner name text outputs} {
     set status [catch {exec ngspice -b $deck >$log_path 2>$err_path} message]
     cd $here
 
-    set log_text ""
-    set err_text ""
-    foreach path [list $log_path $err_path] var {log_text err_text} {
-        set handle [open $path r]
-        set $var [read $handle]
-        close $handle
-    }
+    set log_text [read_text $log_path]
+    set err_text [read_text $err_path]
     if {$status} {
         error "ngspice failed on $deck ($message), see $log_path and $err_path"
     }
@@ -165,9 +167,7 @@ proc bench::read_wells {path} {
     if {![file readable $path]} {
         error "$path is missing, so the isolated wells of the core have no junction"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set wells {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -236,9 +236,7 @@ proc bench::with_wells {netlist wells} {
 proc bench::macro_lines {corner} {
     variable root
     set circuits [file join $root circuits]
-    set handle [open [dict get $corner netlist] r]
-    set netlist [read $handle]
-    close $handle
+    set netlist [read_text [dict get $corner netlist]]
     if {[regexp -line {(?i)^\.subckt\s+lna_core\s} $netlist]} {
         set netlist [with_wells $netlist [read_wells [file join $root build layout lna_core.wells]]]
     }
