@@ -165,7 +165,7 @@ The project needs these tools on the path:
 | `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
 | `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 9 min 17 s on a clean clone of commit f98eee2 placed beside `shared/`, with CI=true and an empty HOME: the layout, 250 Tcl tests, and the three configurations (`budgets`, `keawideband` and `lna_core` each SIGNOFF PASS, with the lock check passed). In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 4 to 14 s a corner or sample, `ringdown` 24 to 25 s, `wake` 18 to 21 s, `model` 97 to 105 s a corner, and `p1db` 142 to 150 s a corner and 308 s at ss_cold, where the kept code differs from the picked one. The two runs of the planted coil fault took 189 s.
+`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 9 min 17 s on a clean clone of commit f98eee2 placed beside `shared/`, with CI=true and an empty HOME: the layout, 250 Tcl tests, and the three configurations (`budgets`, `keawideband` and `lna_core` each SIGNOFF PASS, with the lock check passed). In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 4 to 14 s a corner or sample, `ringdown` 24 to 25 s, `wake` 18 to 21 s, `model` 97 to 105 s a corner, and `p1db` 142 to 150 s a corner and 308 s at ss_cold, where the kept code differs from the picked one. The two runs of the planted coil fault took 189 s. A second `.ci/run` on a clean clone of commit d623ea7, whose benches read their files through one procedure, was green in 9 min 30 s in the same way, and every figure in `spec/values.csv` of `keawideband` and `budgets` came out the same as in the f98eee2 run.
 
 ## Status
 
