@@ -38,8 +38,9 @@ Vtrim tsrc 0 pwl(0 0 15u 0 15.001u {vdd} 17u {vdd} 17.001u 0)
 Rt2 tsrc t2 1k
 Rt1 tsrc t1 1k
 Rt0 tsrc t0 1k
+Vlp lp 0 0
 
-Xbias ib1 ib4 vbp vbn vdd 0 pdb t2 t1 t0 bias_gen
+Xbias ib1 ib4 vbp vbn vdd 0 pdb t2 t1 t0 lp bias_gen
 Xpd pd pdb vbp vbn vb1 vb4 gb vdd 0 pd_ctrl
 Vprobe1 ib1 ib1load 0
 Vprobe4 ib4 ib4load 0
@@ -57,8 +58,9 @@ Vtrimoff toffsrc 0 {vdd}
 Rtoff2 toffsrc toff2 1k
 Rtoff1 toffsrc toff1 1k
 Rtoff0 toffsrc toff0 1k
+Vlpoff lpoff 0 0
 
-Xbiasoff ib1off ib4off vbpoff vbnoff vddoff 0 pdboff toff2 toff1 toff0 bias_gen
+Xbiasoff ib1off ib4off vbpoff vbnoff vddoff 0 pdboff toff2 toff1 toff0 lpoff bias_gen
 Xpdoff pdoff pdboff vbpoff vbnoff vb1off vb4off gboff vddoff 0 pd_ctrl
 Xloadoff ib1off ib4off vb1off vb4off gboff vddoff 0 bias_loads
 

@@ -12,12 +12,13 @@ Vtrim tsrc 0 {vdd}
 Rt2 tsrc t2 1k
 Rt1 tsrc t1 1k
 Rt0 tsrc t0 1k
+Vlp lp 0 0
 
 * PORTS
 Vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 out 0 dc 0 ac 0 portnum 2 z0 50
 
-Xlna in out vdd 0 pd t2 t1 t0 lna
+Xlna in out vdd 0 pd t2 t1 t0 lp lna
 
 .control
 sp lin 1 6e9 6e9 0

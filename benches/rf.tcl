@@ -3,10 +3,11 @@
 source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 
 proc run_rf {} {
+    set range [bench::take_range $::argv]
     set corner [bench::corner]
     set dir [dict get $corner dir]
     bench::open_log [file join $dir rf.log]
-    bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]'"
+    bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]', range $range"
 
     # TRIM SEARCH
     set search [bench::search $corner 1]
@@ -53,7 +54,7 @@ proc run_rf {} {
     }
     bench::figure trim_met %d [dict get $pick met]
     if {![dict get $pick met]} {
-        bench::note "no code meets 9 dB at this corner, so code $code (the highest gain) is reported"
+        bench::note "no code meets [format %g [bench::gain_row]] dB at this corner, so code $code (the highest gain) is reported"
     }
 
     set other [dict get $figures fixed]

@@ -14,12 +14,13 @@ Vtrim tsrc 0 pwl(0 0 1u {vdd})
 Rt2 tsrc t2 1k
 Rt1 tsrc t1 1k
 Rt0 tsrc t0 1k
+Vlp lp 0 0
 
 * PORTS
 Rsrc in 0 50
 Rload out 0 50
 
-Xlna in out vdd 0 pd t2 t1 t0 lna
+Xlna in out vdd 0 pd t2 t1 t0 lp lna
 
 .control
 option method=gear reltol=1e-4

@@ -1,5 +1,5 @@
 * Beta-multiplier bias with start-up and 3-bit trim of the stack mirror
-.subckt bias_gen IB1 IB4 VBP VBN VDD VSS PDB TRIM2 TRIM1 TRIM0
+.subckt bias_gen IB1 IB4 VBP VBN VDD VSS PDB TRIM2 TRIM1 TRIM0 LP
 
 * REFERENCE CORE
 * Every PMOS of the reference and the mirror sits on its own source switch, 3u wide per unit leg,
@@ -33,10 +33,17 @@ XMS4 KICK VBN VDD VDD sg13_lv_pmos w=0.15u l=20u            ; weak pull-up, at m
 XMS5 KICK PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; preset, meets no path to VSS in power-down
 
 * STACK AND BUFFER MIRRORS
-XSB BASE VSS VDD VDD sg13_lv_pmos w=48u l=0.13u ng=16       ; always on, matches the trim switches
-XMB IB1 VBP BASE VDD sg13_lv_pmos w=48u l=0.5u ng=16        ; 16 units, 110 uA
-XS4 OUT4 VSS VDD VDD sg13_lv_pmos w=78u l=0.13u ng=26       ; always on, same drop per unit
-XM4 IB4 VBP OUT4 VDD sg13_lv_pmos w=78u l=0.5u ng=26        ; 26 whole units, 179 uA
+* LP turns off 10 of the 16 fixed stack units and half of the buffer mirror.
+* LP code 7 then carries 13/16 of the full range's code 0 stack current, and a
+* trim step is the same current in both ranges.
+XSB BASE VSS VDD VDD sg13_lv_pmos w=18u l=0.13u ng=6        ; always on, matches the trim switches
+XMB IB1 VBP BASE VDD sg13_lv_pmos w=18u l=0.5u ng=6         ; 6 units kept in LP, 41 uA
+XSBF BASEF LPS VDD VDD sg13_lv_pmos w=30u l=0.13u ng=10     ; off in LP
+XMBF IB1 VBP BASEF VDD sg13_lv_pmos w=30u l=0.5u ng=10      ; 10 units, full range only, 69 uA
+XS4 OUT4 VSS VDD VDD sg13_lv_pmos w=39u l=0.13u ng=13       ; always on, same drop per unit
+XM4 IB4 VBP OUT4 VDD sg13_lv_pmos w=39u l=0.5u ng=13        ; 13 units kept in LP, 90 uA
+XS4F OUT4F LPS VDD VDD sg13_lv_pmos w=39u l=0.13u ng=13     ; off in LP
+XM4F IB4 VBP OUT4F VDD sg13_lv_pmos w=39u l=0.5u ng=13      ; 13 units, full range only, 90 uA
 
 * TRIM LEGS
 XSL2 LEG2 ON2B VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4      ; switch, 3u per unit
@@ -53,4 +60,12 @@ XIP1 ON1B TRIM1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u         ; drives one switch 
 XIN1 ON1B TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; drives one switch gate
 XIP0 ON0B TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u         ; drives one switch gate
 XIN0 ON0B TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; drives one switch gate
+
+* RANGE BUFFER
+* Two stages, so the full-range switches are on with LP low and LP itself
+* sees one small gate like the trim pins.
+XIPL LPB LP VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; drives the second stage
+XINL LPB LP VSS VSS sg13_lv_nmos w=0.3u l=0.13u             ; drives the second stage
+XIPS LPS LPB VDD VDD sg13_lv_pmos w=1u l=0.13u              ; drives 23 switch units, about 70 fF
+XINS LPS LPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u            ; half the PMOS width for a mid-supply threshold
 .ends bias_gen

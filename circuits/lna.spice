@@ -1,6 +1,6 @@
 * LNA macro: drawn core plus the five off-core coils
-.subckt lna RFIN RFOUT VDD VSS PD TRIM2 TRIM1 TRIM0
-Xcore RFIN CGD G2IN MID CSD BUFIN RFOUT VDD VSS PD TRIM2 TRIM1 TRIM0 lna_core
+.subckt lna RFIN RFOUT VDD VSS PD TRIM2 TRIM1 TRIM0 LP
+Xcore RFIN CGD G2IN MID CSD BUFIN RFOUT VDD VSS PD TRIM2 TRIM1 TRIM0 LP lna_core
 
 * COILS
 XLin RFIN VSS VSS coil l=5n          ; DC return of the input, 5 nH keeps its shunt loss off the match

@@ -1,9 +1,9 @@
 * Drawn core of the LNA: the five blocks and the supply decoupling
-.subckt lna_core RFIN CGD G2IN MID CSD BUFIN RFOUT VDD VSS PD TRIM2 TRIM1 TRIM0
+.subckt lna_core RFIN CGD G2IN MID CSD BUFIN RFOUT VDD VSS PD TRIM2 TRIM1 TRIM0 LP
 Xcg RFIN CGD IB1 VB1 VSS cg_stage
 Xcs G2IN CSD MID GB VDD VSS cs_stage
 Xbuf BUFIN RFOUT IB4 VB4 GB VDD VSS out_buffer
-Xbias IB1 IB4 VBP VBN VDD VSS PDB TRIM2 TRIM1 TRIM0 bias_gen
+Xbias IB1 IB4 VBP VBN VDD VSS PDB TRIM2 TRIM1 TRIM0 LP bias_gen
 Xpd PD PDB VBP VBN VB1 VB4 GB VDD VSS pd_ctrl
 
 * SUPPLY DECOUPLING

@@ -47,12 +47,20 @@ proc trim::read_table {path} {
 }
 
 # PICK
-proc trim::pick {path} {
+# The gain row is the full range's 9 dB unless another is given (the
+# low-power range's 6 dB).
+proc trim::pick {path {row_db ""}} {
     variable s21_min_db
+    if {$row_db eq ""} {
+        set row_db $s21_min_db
+    }
+    if {![string is double -strict $row_db]} {
+        error "gain row '$row_db' is not a number of dB"
+    }
     set table [read_table $path]
 
     for {set code 0} {$code < 8} {incr code} {
-        if {[dict get $table $code] >= $s21_min_db} {
+        if {[dict get $table $code] >= $row_db} {
             return [dict create code $code gain_db [dict get $table $code] met 1]
         }
     }
@@ -69,11 +77,17 @@ proc trim::pick {path} {
 
 # COMMAND LINE
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 1} {
-        puts stderr "usage: tclsh trim/trim.tcl TABLE"
+    set arguments $::argv
+    set row ""
+    if {[llength $arguments] == 3 && [lindex $arguments 0] eq "--row"} {
+        set row [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh trim/trim.tcl ?--row DB? TABLE"
         exit 2
     }
-    if {[catch {trim::pick [lindex $::argv 0]} result]} {
+    if {[catch {trim::pick [lindex $arguments 0] $row} result]} {
         puts stderr $result
         exit 1
     }

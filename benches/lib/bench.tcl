@@ -9,6 +9,40 @@ namespace eval bench {
     # fixed code is lowest, so the code that a part keeps holds at every corner.
     variable trim_vdd 1.08
     variable trim_temp 85.0
+    # Gain range: full, or lp with the LP pin high. Each range has its own gain
+    # row, which the trim search meets at the lowest code.
+    variable range full
+    variable gain_rows {full 9.0 lp 6.0}
+}
+
+# GAIN RANGE
+# A bench runs the full range unless its command line says --range lp.
+proc bench::take_range {arguments} {
+    variable range
+    variable gain_rows
+    switch -- [llength $arguments] {
+        0 {set range full}
+        2 {
+            lassign $arguments option value
+            if {$option ne "--range" || ![dict exists $gain_rows $value]} {
+                error "usage: BENCH ?--range full|lp?"
+            }
+            set range $value
+        }
+        default {error "usage: BENCH ?--range full|lp?"}
+    }
+    return $range
+}
+
+proc bench::gain_row {} {
+    variable range
+    variable gain_rows
+    return [dict get $gain_rows $range]
+}
+
+proc bench::lp_level {corner} {
+    variable range
+    return [expr {$range eq "lp" ? [dict get $corner vdd] : 0}]
 }
 
 # ENVIRONMENT
@@ -80,6 +114,7 @@ proc bench::begin {name} {
     open_log [file join [dict get $corner dir] $name.log]
     note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]'"
     note "core netlist [dict get $corner netlist]"
+    note "range [set [namespace current]::range]"
     return $corner
 }
 
@@ -87,7 +122,7 @@ proc bench::begin {name} {
 proc bench::corner_pick {corner} {
     set pick [dict get [search $corner 0] corner]
     if {![dict get $pick met]} {
-        note "no code meets 9 dB at this corner, so code [dict get $pick code] (the highest gain) is used"
+        note "no code meets [format %g [gain_row]] dB at this corner, so code [dict get $pick code] (the highest gain) is used"
     }
     return $pick
 }
@@ -259,7 +294,8 @@ proc bench::circuit {corner title} {
     # The source resistor sits at 290 K through dtemp, because ngspice-45
     # gives a resistor's own temp= the wrong noise temperature.
     set dtemp [expr {16.85 - [dict get $corner temp]}]
-    return [string map [list @TITLE@ $title @MACRO@ [macro_lines $corner] @DTEMP@ $dtemp] {@TITLE@
+    return [string map [list @TITLE@ $title @MACRO@ [macro_lines $corner] @DTEMP@ $dtemp \
+        @LP@ [lp_level $corner]] {@TITLE@
 @MACRO@
 * CONTROL PINS
 Vpd pd_drive 0 dc 0
@@ -270,8 +306,10 @@ Vtrim1 trim1_drive 0 dc 0
 Rtrim1 trim1_drive TRIM1 1k
 Vtrim0 trim0_drive 0 dc 0
 Rtrim0 trim0_drive TRIM0 1k
+Vlp lp_drive 0 dc @LP@
+Rlp lp_drive LP 1k
 
-Xlna RFIN RFOUT VDD 0 PD TRIM2 TRIM1 TRIM0 lna
+Xlna RFIN RFOUT VDD 0 PD TRIM2 TRIM1 TRIM0 LP lna
 
 * PORTS
 * The links close for .sp and open for .noise and transients, where the
@@ -360,9 +398,10 @@ proc bench::search {corner insertion} {
         }
         close $handle
 
-        set pick [trim::pick $table_path]
+        set row [gain_row]
+        set pick [trim::pick $table_path $row]
         note [format "%s pick: code %d, %.3f dB, %s" $label [dict get $pick code] [dict get $pick gain_db] \
-            [expr {[dict get $pick met] ? "meets 9 dB" : "no code meets 9 dB"}]]
+            [expr {[dict get $pick met] ? "meets [format %g $row] dB" : "no code meets [format %g $row] dB"}]]
         dict set result $label [dict merge $pick [dict create gains $gains]]
     }
     return $result

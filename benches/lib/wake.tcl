@@ -41,6 +41,7 @@ proc wake::deck {corner} {
         set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
         append trim "Vtrim$bit trim${bit}_drive 0 dc $level\nRtrim$bit trim${bit}_drive TRIM$bit 1k\n"
     }
+    append trim "Vlp lp_drive 0 dc [bench::lp_level $corner]\nRlp lp_drive LP 1k\n"
     return [string map [list @MACRO@ [bench::macro_lines $corner] @PD@ $pd @STOP@ $stop \
         @TRIM@ $trim @SAVE@ [join $saved " "]] {* keawideband wake-up testbench
 @MACRO@
@@ -50,7 +51,7 @@ proc wake::deck {corner} {
 Vpd pd_drive 0 dc 0 @PD@
 Rpd pd_drive PD 1k
 @TRIM@
-Xlna RFIN RFOUT VDD 0 PD TRIM2 TRIM1 TRIM0 lna
+Xlna RFIN RFOUT VDD 0 PD TRIM2 TRIM1 TRIM0 LP lna
 
 * SOURCE AND LOAD
 Rsource RFIN 0 50

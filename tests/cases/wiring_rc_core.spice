@@ -1,5 +1,5 @@
 * lna_core stand-in: 25 ohm into CSD and 25 ohm out, known capacitors
-.subckt lna_core RFIN CGD G2IN MID CSD BUFIN RFOUT VDD VSS PD TRIM2 TRIM1 TRIM0
+.subckt lna_core RFIN CGD G2IN MID CSD BUFIN RFOUT VDD VSS PD TRIM2 TRIM1 TRIM0 LP
 Rin RFIN CSD 25
 Rout CSD RFOUT 25
 Cw0 CSD VSS 300f
