@@ -49,10 +49,11 @@ proc p1db::bisect {corner code gains small_gain} {
 }
 
 proc run_p1db {} {
+    set range [bench::take_range $::argv]
     set corner [bench::corner]
     set dir [dict get $corner dir]
     bench::open_log [file join $dir p1db.log]
-    bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]'"
+    bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]', range $range"
 
     # TRIM SEARCH
     # Both codes run at the corner's own supply and temperature.
@@ -62,7 +63,7 @@ proc run_p1db {} {
     set code_fixed [dict get $search insertion code]
     set gains [dict get $pick gains]
     if {![dict get $pick met]} {
-        bench::note "no code meets 9 dB at this corner, so code $code (the highest gain) is used"
+        bench::note "no code meets [format %g [bench::gain_row]] dB at this corner, so code $code (the highest gain) is used"
     }
 
     # SMALL SIGNAL AND BISECTION

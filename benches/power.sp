@@ -13,7 +13,10 @@ Vtrim tsrc 0 pwl(0 0 1u {vdd})
 Rt2 tsrc t2 1k
 Rt1 tsrc t1 1k
 Rt0 tsrc t0 1k
-Vlp lp 0 0
+* LP is 0 for the full range, 1 for the low-power range
+.param lp=0
+Vlp lpsrc 0 pwl(0 0 1u {lp*vdd})
+Rlp lpsrc lp 1k
 
 * PORTS
 Rsrc in 0 50

@@ -36,6 +36,7 @@ proc ringdown_bench::run {} {
     variable stop
     variable max_step
 
+    bench::take_range $::argv
     set corner [bench::begin ringdown]
     set dir [dict get $corner dir]
 

@@ -33,17 +33,18 @@ XMS4 KICK VBN VDD VDD sg13_lv_pmos w=0.15u l=20u            ; weak pull-up, at m
 XMS5 KICK PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; preset, meets no path to VSS in power-down
 
 * STACK AND BUFFER MIRRORS
-* LP turns off 10 of the 16 fixed stack units and half of the buffer mirror.
-* LP code 7 then carries 13/16 of the full range's code 0 stack current, and a
-* trim step is the same current in both ranges.
-XSB BASE VSS VDD VDD sg13_lv_pmos w=18u l=0.13u ng=6        ; always on, matches the trim switches
-XMB IB1 VBP BASE VDD sg13_lv_pmos w=18u l=0.5u ng=6         ; 6 units kept in LP, 41 uA
-XSBF BASEF LPS VDD VDD sg13_lv_pmos w=30u l=0.13u ng=10     ; off in LP
-XMBF IB1 VBP BASEF VDD sg13_lv_pmos w=30u l=0.5u ng=10      ; 10 units, full range only, 69 uA
-XS4 OUT4 VSS VDD VDD sg13_lv_pmos w=39u l=0.13u ng=13       ; always on, same drop per unit
-XM4 IB4 VBP OUT4 VDD sg13_lv_pmos w=39u l=0.5u ng=13        ; 13 units kept in LP, 90 uA
-XS4F OUT4F LPS VDD VDD sg13_lv_pmos w=39u l=0.13u ng=13     ; off in LP
-XM4F IB4 VBP OUT4F VDD sg13_lv_pmos w=39u l=0.5u ng=13      ; 13 units, full range only, 90 uA
+* LP turns off 6 of the 16 fixed stack units and 17 of the 26 buffer units.
+* The buffer takes 0.34 mA a unit against 0.15 mA for a stack unit and buys
+* half the gain, so LP keeps stack current and gives up buffer current, down
+* to what P-1dB at 6 GHz needs. A trim step is the same current in both ranges.
+XSB BASE VSS VDD VDD sg13_lv_pmos w=30u l=0.13u ng=10       ; always on, matches the trim switches
+XMB IB1 VBP BASE VDD sg13_lv_pmos w=30u l=0.5u ng=10        ; 10 units kept in LP, 69 uA
+XSBF BASEF LPS VDD VDD sg13_lv_pmos w=18u l=0.13u ng=6      ; off in LP
+XMBF IB1 VBP BASEF VDD sg13_lv_pmos w=18u l=0.5u ng=6       ; 6 units, full range only, 41 uA
+XS4 OUT4 VSS VDD VDD sg13_lv_pmos w=27u l=0.13u ng=9        ; always on, same drop per unit
+XM4 IB4 VBP OUT4 VDD sg13_lv_pmos w=27u l=0.5u ng=9         ; 9 units kept in LP, 62 uA
+XS4F OUT4F LPS VDD VDD sg13_lv_pmos w=51u l=0.13u ng=17     ; off in LP
+XM4F IB4 VBP OUT4F VDD sg13_lv_pmos w=51u l=0.5u ng=17      ; 17 units, full range only, 117 uA
 
 * TRIM LEGS
 XSL2 LEG2 ON2B VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4      ; switch, 3u per unit
