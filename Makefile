@@ -7,6 +7,7 @@ BUDGET_BENCHES := stack bias_gen
 CORNER ?= tt
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold
 GDS := build/layout/lna_core.gds
+LAYOUT := layout/primitives.tcl layout/bias_pd.tcl layout/rf_row.tcl layout/lna_core.tcl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all benches test unit signoff layout layout-plot crossings coil-search records iip3 admittance wiring plots $(BENCHES) $(BUDGET_BENCHES)
@@ -34,9 +35,9 @@ signoff: $(GDS)
 	done; exit $$status
 
 # DRAWN CORE
-# The GDS is rebuilt when the script or a block file is newer, and make layout
-# always rebuilds it.
-$(GDS): layout/lna_core.tcl $(wildcard circuits/*.spice)
+# The GDS is rebuilt when a layout script or a block file is newer, and make
+# layout always rebuilds it.
+$(GDS): $(LAYOUT) $(wildcard circuits/*.spice)
 	$(MAGIC) layout/lna_core.tcl </dev/null
 
 layout:

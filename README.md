@@ -90,20 +90,29 @@ The Rs2 drop, the coil drop and the trim legs meet their budgets at every corner
 
 ## Layout
 
-`layout/lna_core.tcl` draws the core in batch Magic from the kit's device generators, one procedure a block, and `make layout` writes `build/layout/lna_core.gds`. The core is 340 by 232.2 um, an area of 78,948 um2 (`lna_core.area_um2`). The five coils stay outside it. At 5 nH or less each, with about 150 um of diameter, they are estimated at 0.11 mm2 together.
+The core is drawn in batch Magic from the kit's device generators by four scripts in `layout/`, one procedure a block, and `make layout` writes `build/layout/lna_core.gds`.
+
+| Script | Draws |
+|---|---|
+| `layout/primitives.tcl` | rectangles, vias and cell placement on the 5 nm grid, used by the other three |
+| `layout/bias_pd.tcl` | the bias and power-down cell `bias_pd` (`bias_gen` and `pd_ctrl`) |
+| `layout/rf_row.tcl` | the RF blocks (`cg_stage`, `cs_stage`, `out_buffer`) and their size table |
+| `layout/lna_core.tcl` | the top cell with its floorplan, decoupling, straps, bias tracks and pins, which sources the other three and writes the GDS and the well list |
+
+The core is 340 by 232.2 um, an area of 78,948 um2 (`lna_core.area_um2`). The five coils stay outside it. At 5 nH or less each, with about 150 um of diameter, they are estimated at 0.11 mm2 together.
 
 ![Layout of lna_core](doc/lna_core_layout.png)
 
 The plot is made by `make layout-plot` (Magic under Xvfb, from the built GDS).
 
 - The RF row stands on the lower edge, which faces the coils, in signal order: RFIN, M1 with M1r at the end of its fingers, CGD dropping from the end of M1's drain bus, C1 with G2IN under it, MID, M2 with CSD at the end of its drain bus, VDD with Rd, Cc with BUFIN under its lower left corner, M3 beside M4 with M4r at the end of M4, Cout and RFOUT. The coil pins and RFOUT are labelled on metal in the top cell, on Metal5 (G2IN, CSD, BUFIN) or TopMetal1 (RFIN, CGD, MID, VDD, RFOUT). Lsp joins CSD and BUFIN outside the core, with the VDD pin between them. Cc stands between BUFIN and M3's gate, and M3 and M4 share their lower bus (S3).
-- Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands just above Cc's upper left corner. CSD runs from M2's drain bus on Metal2 to Rd and then up a 0.3 um Metal2 riser to Rf's lower end, in the gap between Rd's VDD via stack and Cc. No CSD wire runs under or over Cc's plates, because any coupling from CSD to BUFIN bypasses Lsp. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um (it is 128 um), and every device is drawn from the size table at the head of the script's RF part.
-- Each transistor has its own substrate ring. M2 and M3 stand in isolated p-wells, with the ring on their own source (S2, S3) and an NWell ring with its n+ tap on VDD around it. The script draws the nBuLay and the NWell ring itself, because the kit's `deep_nwell_draw` leaves only 0.365 um of NWell inside the nBuLay. Measured from the ring's outer active edge, the NWell starts at 0.4 um, the n+ tap lies at 0.8 to 1.24 um, the nBuLay ends at 1.45 um and the NWell at 1.85 um, which meets nmosi.b, .c and .d. The well's tap is a plain ptap, not butted to n+, so nmosi.f and .g do not apply.
+- Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands just above Cc's upper left corner. CSD runs from M2's drain bus on Metal2 to Rd and then up a 0.3 um Metal2 riser to Rf's lower end, in the gap between Rd's VDD via stack and Cc. No CSD wire runs under or over Cc's plates, because any coupling from CSD to BUFIN bypasses Lsp. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um (it is 128 um), and every device is drawn from the size table at the head of `layout/rf_row.tcl`.
+- Each transistor has its own substrate ring. M2 and M3 stand in isolated p-wells, with the ring on their own source (S2, S3) and an NWell ring with its n+ tap on VDD around it. The RF row's script draws the nBuLay and the NWell ring itself, because the kit's `deep_nwell_draw` leaves only 0.365 um of NWell inside the nBuLay. Measured from the ring's outer active edge, the NWell starts at 0.4 um, the n+ tap lies at 0.8 to 1.24 um, the nBuLay ends at 1.45 um and the NWell at 1.85 um, which meets nmosi.b, .c and .d. The well's tap is a plain ptap, not butted to n+, so nmosi.f and .g do not apply.
 - Above the RF row, the bias tracks (IB1, VB1, IB4, VB4, GB) run on Metal2 under a Metal5 VSS strap, next to a TopMetal1 VDD strap. The bypass row (Cb1, Cs2, Cmid, Cb4 and one decoupling plate) stands on the straps. The other three decoupling plates and the bias cell form the top row, with the bias cell in the right corner. S2 and MID rise to Cs2 right of Cf, under the VDD pin's TopMetal1.
 - In the bias cell the PMOS reference, mirror and trim legs are 3 um units in one interleaved row with their source switches in a second row of the same order, XMN1 and XMN2 form one mirrored row of 5 um units, and every row has a dummy at each end.
 - A MIM's top plate is its first terminal in the schematic. C1, Cc and Cout have their bottom plates on the driven side (G2IN, BUFIN, S3). Cf has its top plate on G2IN and its bottom plate on FB, behind Rf.
-- Magic writes rppd without EXTBlock (111/0), so the script adds one rectangle per rppd to the written GDS.
-- The whole script draws with one set of primitives: `core::rect`, `core::vias` and `core::put` on the 5 nm grid of `core::grid`.
+- Magic writes rppd without EXTBlock (111/0), so the top script adds one rectangle per rppd to the written GDS.
+- Every script draws with the primitives of `layout/primitives.tcl`: `core::rect`, `core::vias` and `core::put` on the 5 nm grid of `core::grid`.
 
 `signoff/lna_core.toml` (kind analog) checks DRC with the kit's KLayout deck and LVS with netgen, both clean, and runs the `core` bench on the extracted core at every corner. Its planted fault leaves out the via from M1's gate to VB1 and is caught by LVS.
 
