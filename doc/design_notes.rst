@@ -352,3 +352,89 @@ Coil drop at the ff_hot_lv crossing
 * Lcs at 2.4 nH with Lsp at 0.7 nH (the probe of "Series peaking at the CS drain"): every ss_hot sample stays under 9 dB on code 7.
 
 The coil's loss is set by the model's Q, so the drop falls only with Lcs, and Lcs sets the gain at 3.1 GHz at the slow corners. Lcs stays at 2.7 nH, and the case stands in ``signoff/pending``.
+
+Layout scripts and the low-power range
+--------------------------------------
+
+We split the single layout script into one script a block before drawing the low-power range. ``layout/primitives.tcl`` holds ``core::grid``, ``core::rect``, ``core::vias`` and ``core::put``. ``layout/bias_pd.tcl`` holds the bias cell, ``layout/rf_row.tcl`` the size table and the RF blocks, and ``layout/lna_core.tcl`` the floorplan, the decoupling, the top cell and the GDS, well list and LEF writers. The split moved lines only. Built against the schematic of 871555c, the extraction of the split (``signoff extract signoff/lna_core.toml lna_core``) was identical line for line to that of the single script, with 425 devices and 436 capacitors. The planted fault of ``signoff/lna_core.toml`` now patches ``layout/rf_row.tcl``, and LVS still catches it.
+
+The bias cell was then redrawn for the low-power range:
+
+* The PMOS row still holds 65 units of 3 by 0.5 um, with their 3 by 0.13 um switches below them. XMB's 16 units became XMB (6) and XMBF (10), and XM4's 26 became XM4 (13) and XM4F (13). The switches of XMBF and XM4F take LPS, and BASE, BASEF, OUT4 and OUT4F each have a bus of their own between the rows.
+* The channel between the rows gained two buses and the switch channel one, so both PMOS rows and the upper tap moved up by 1.8 um. The cell grew from 110.8 by 74.3 um to 110.8 by 76.1 um, and its origin in the top cell moved down by 0.9 um to y = 156.1 um, so the core keeps its 340 by 232.2 um.
+* The range buffer (XINL, XINS, XIPL, XIPS) stands at the right end of the two small rows, after ``pd_ctrl``. LP, LPB and LPS share channel levels with INJECT, SENSE and KICK in the NMOS row and with KICK, VBN and PDB in the PMOS row, which all end further left, so neither small row grew. The script stops with an error when two buses on one level come within 0.5 um.
+* LP is the last pin of ``bias_pd``, at x = 57 um. Its Metal4 spine would have crossed the Metal4 strap from the VSS spine to the GB capacitor's bottom plate, so that link now runs on Metal5.
+* The core's LP pin is on Metal2 at the right edge, above PD, TRIM2, TRIM1 and TRIM0 at y = 150.4 um. Its wire leaves ``bias_pd`` right of the bias supply risers and crosses none of them.
+
+DRC, LVS (75 devices and 14 ports) and the LEF check passed on the first build of the redrawn cell, and ``signoff run signoff/lna_core.toml`` ends SIGNOFF PASS with the planted fault caught.
+
+One failure was met in the build rather than in the layout. A Tcl error in a layout script (two buses overlapping on a shared level, provoked on a scratch copy) left ``make layout`` green, because Magic goes on to its prompt after a failed script and leaves with status 0 at the end of its input, and the GDS of the last good build stayed in place. The top script now catches every step, prints the trace and leaves with status 1, and it deletes the old GDS, well list and LEF before it builds. The RF row was not touched. Its extracted capacitance, the sum of each net's C lines in ``build/extracted/lna_core.spice``, is the same to 0.1 aF before and after the range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (fF)
+     - RFIN
+     - CGD
+     - G2IN
+     - G2
+     - CSD
+     - BUFIN
+     - G3
+     - S2
+     - S3
+     - FB
+     - RFOUT
+   * - Before the range (871555c)
+     - 17.46
+     - 18.05
+     - 28.42
+     - 19.28
+     - 17.81
+     - 14.73
+     - 20.22
+     - 51.35
+     - 119.85
+     - 14.70
+     - 17.44
+   * - With the range drawn
+     - 17.46
+     - 18.05
+     - 28.42
+     - 19.28
+     - 17.81
+     - 14.73
+     - 20.22
+     - 51.35
+     - 119.85
+     - 14.70
+     - 17.44
+
+The LEF view is Magic's ``lef write`` of the top cell without options. Each port becomes a pin with every shape of its net on it, and the rest becomes obstructions. The check reads 14 pins, a size of 340 by 232.2 um and no metal outside a PIN or OBS.
+
+Low-power gain at ss_hot
+------------------------
+
+The first runs of the low-power range on the extraction miss its 6 dB row at ss_hot. ``rf --range lp`` (``signoff sim`` with ``--samples 0``, through a configuration outside ``signoff/`` that adds the bench) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - Lowest S21
+     - Highest NF
+   * - extracted, tt
+     - 2
+     - 6.56 dB
+     - 5.63 dB
+   * - extracted, ss_hot
+     - 7, no code meets 6 dB
+     - 5.83 dB
+     - 6.16 dB
+   * - schematic, ss_hot
+     - 7, no code meets 6 dB
+     - 3.13 dB
+     - 6.87 dB
+
+In each run the lowest gain is at 3.1 GHz. The schematic misses by more than the extraction, and the full range on the same extraction at tt gives the README's figures (11.94 dB at code 0), so the shortfall comes from the range's bias currents rather than from the drawing. The layout does not set them and they were not changed, so the case stays open.

@@ -74,13 +74,17 @@ proc biaslayout::next_mos {row type w l nf y {polycov 100}} {
 # buses above and below it, and a net that spans several channels runs on a
 # Metal4 spine. Coordinates are in um from the lower-left corner of bias_pd.
 
-# Buses of a channel at a 0.6 um pitch, starting next to y. Returns the far edge.
+# Buses of a channel at a 0.6 um pitch, starting next to y. Nets grouped in
+# braces share one level, which finish_buses refuses if their buses overlap.
+# Returns the far edge.
 proc biaslayout::channel {name y direction nets} {
     variable bus_y
     set step [expr {$direction eq "up" ? 0.6 : -0.6}]
     set level [expr {$y + $step / 2.0}]
-    foreach net $nets {
-        set bus_y($name,$net) $level
+    foreach group $nets {
+        foreach net $group {
+            set bus_y($name,$net) $level
+        }
         set level [expr {$level + $step}]
     }
     return [expr {$level - $step / 2.0}]
@@ -121,6 +125,7 @@ proc biaslayout::finish_buses {} {
     variable bus_y
     variable bus_x
     variable spine_x
+    variable spine_width
     foreach key [lsort [array names bus_y]] {
         lassign [split $key ,] channel net
         if {![info exists bus_x($key)]} {
@@ -128,14 +133,30 @@ proc biaslayout::finish_buses {} {
         }
         set xs [lsort -real $bus_x($key)]
         set level $bus_y($key)
+        set left [lindex $xs 0]
+        set right [lindex $xs end]
         if {[info exists spine_x($net)]} {
-            to_spine $net [lindex $xs 0] $level
-            to_spine $net [lindex $xs end] $level
+            to_spine $net $left $level
+            to_spine $net $right $level
+            set half [expr {$spine_width($net) / 2.0}]
+            set left [expr {min($left, $spine_x($net) - $half)}]
+            set right [expr {max($right, $spine_x($net) + $half)}]
         } elseif {[llength $xs] < 2} {
             error "net $net of channel $channel has one connection and no spine"
         }
         rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$level - 0.15}] \
             [expr {[lindex $xs end] + 0.25}] [expr {$level + 0.15}]
+
+        # Shared levels keep 0.5 um between their buses
+        set from [expr {$left - 0.25}]
+        set to [expr {$right + 0.25}]
+        lappend span($channel,$level)
+        foreach {other start end} $span($channel,$level) {
+            if {$from < $end + 0.5 && $to > $start - 0.5} {
+                error "buses $other and $net overlap on channel $channel"
+            }
+        }
+        lappend span($channel,$level) $net $from $to
     }
 }
 
@@ -320,6 +341,7 @@ proc biaslayout::interleave {counts} {
 namespace eval biaslayout {
     variable pitch 1.6              ;# unit pitch of the matched rows
     variable first_unit 3.0         ;# centre of the left dummy of each matched row
+    variable pins {PD TRIM2 TRIM1 TRIM0 IB1 VB1 IB4 VB4 GB VDD VSS LP}
 
     # small NMOS row
     variable small_n_tap 3.9
@@ -334,15 +356,16 @@ namespace eval biaslayout {
     variable resistor_y 47.3
     # PMOS mirror and switch rows
     variable pmos_bottom_tap 54.5
-    variable switch_y 60.5
-    variable mirror_p_y 68.5
-    variable pmos_top_tap 73.8
+    variable switch_y 61.1
+    variable mirror_p_y 70.3
+    variable pmos_top_tap 75.6
     # MIM capacitor centre
     variable cap_x 88.2
     variable cap_y 26.0
 }
 
 proc biaslayout::floorplan {} {
+    variable pins
     variable small_n_y
     variable small_p_y
     variable mirror_n_y
@@ -350,20 +373,22 @@ proc biaslayout::floorplan {} {
     variable mirror_p_y
 
     channel small_n_low [expr {$small_n_y - 2.5}] down {DRAIN2 VBP VBN KICK VSS}
+    # The range buffer stands at the right end of the small rows, so its
+    # nets share the levels of nets that end on the left.
     channel small_n_high [expr {$small_n_y + 3.0}] up \
-        {INJECT SENSE KICK VBP VBN PDB ON2B ON1B ON0B TRIM2 TRIM1 TRIM0 PD VB1 VB4 GB}
+        {{INJECT LP} {SENSE LPB} {KICK LPS} VBP VBN PDB ON2B ON1B ON0B TRIM2 TRIM1 TRIM0 PD VB1 VB4 GB}
     channel small_p_low [expr {$small_p_y - 1.8}] down {VDD}
     channel small_p_high [expr {$small_p_y + 2.0}] up \
-        {KICK VBN PDB ON2B ON1B ON0B TRIM2 TRIM1 TRIM0 PD VBP GB}
+        {{KICK LP} {VBN LPB} {PDB LPS} ON2B ON1B ON0B TRIM2 TRIM1 TRIM0 PD VBP GB}
     channel mirror_n_low [expr {$mirror_n_y - 3.2}] down {SOURCE2 VSS}
     channel mirror_n_high [expr {$mirror_n_y + 3.4}] up {VBN DRAIN2}
-    channel switch_low [expr {$switch_y - 2.5}] down {VDD VSS ON2B ON1B ON0B}
-    channel between [expr {$switch_y + 1.9}] up {REF1 REF2 BASE OUT4 LEG2 LEG1 LEG0}
+    channel switch_low [expr {$switch_y - 2.5}] down {VDD VSS ON2B ON1B ON0B LPS}
+    channel between [expr {$switch_y + 1.9}] up {REF1 REF2 BASE BASEF OUT4 OUT4F LEG2 LEG1 LEG0}
     channel mirror_p_high [expr {$mirror_p_y + 2.4}] up {VBP VBN IB1 IB4}
 
     # Pin nets rise above their pins, and inner nets use the gaps between them
     set index 0
-    foreach net {PD TRIM2 TRIM1 TRIM0 IB1 VB1 IB4 VB4 GB VDD VSS} {
+    foreach net $pins {
         if {$net in {VDD VSS}} {
             spine $net [expr {3.0 + 5.0 * $index}] 2.0
         } else {
@@ -372,7 +397,7 @@ proc biaslayout::floorplan {} {
         incr index
     }
     set index 0
-    foreach net {VBP VBN PDB KICK ON2B ON1B ON0B DRAIN2} {
+    foreach net {VBP VBN PDB KICK ON2B ON1B ON0B DRAIN2 LPB LPS} {
         spine $net [expr {5.5 + 5.0 * $index}]
         incr index
     }
@@ -394,8 +419,10 @@ proc bias_gen {} {
     set legs {
         XMP1 8  VBN XSR1 VSS  REF1
         XMP2 8  VBP XSR2 VSS  REF2
-        XMB  16 IB1 XSB  VSS  BASE
-        XM4  26 IB4 XS4  VSS  OUT4
+        XMB  6  IB1 XSB  VSS  BASE
+        XMBF 10 IB1 XSBF LPS  BASEF
+        XM4  13 IB4 XS4  VSS  OUT4
+        XM4F 13 IB4 XS4F LPS  OUT4F
         XML2 4  IB1 XSL2 ON2B LEG2
         XML1 2  IB1 XSL1 ON1B LEG1
         XML0 1  IB1 XSL0 ON0B LEG0
@@ -495,7 +522,7 @@ proc bias_gen {} {
 # POWER-DOWN CONTROL
 
 proc pd_ctrl {} {
-    namespace upvar biaslayout bus_y bus_y bus_x bus_x cap_x cap_x cap_y cap_y
+    namespace upvar biaslayout bus_y bus_y bus_x bus_x cap_x cap_x cap_y cap_y spine_x spine_x
 
     # SMALL NMOS: PD INVERTER AND CLAMPS
     biaslayout::small small_n nmos 0.5 0.13 1 PDB VSS PD                     ;# XIN
@@ -511,7 +538,8 @@ proc pd_ctrl {} {
 
     # GATE RETURN CAPACITOR
     # The top plate (GB) is reached on TopMetal1 from a via stack on the GB bus
-    # left of the plate. The bottom plate (VSS) lands on the Metal4 VSS strap.
+    # left of the plate. The bottom plate (VSS) runs on Metal5 to the VSS
+    # spine, over the LP spine.
     set cap [biaslayout::generated bias_pd_cap_cmim_40 cap_cmim {w 40 l 40 doports 0}]
     core::put $cap $cap_x $cap_y
     set plate [expr {$cap_x - 20.6}]
@@ -525,9 +553,19 @@ proc pd_ctrl {} {
     core::rect via5 [expr {$x - 0.31}] [expr {$level - 0.31}] [expr {$x + 0.31}] [expr {$level + 0.31}]
     core::rect m6 [expr {$x - 1.0}] [expr {$level - 1.0}] [expr {$plate + 3.0}] [expr {$level + 1.0}]
 
-    core::rect m5 [expr {$plate + 0.4}] 3.2 [expr {$plate + 40.8}] [expr {$cap_y - 19.0}]
-    core::vias 4 5 [expr {$cap_x - 19.0}] 3.6 [expr {$cap_x + 19.0}] 4.6
-    core::rect m4 52.0 3.0 [expr {$plate + 41.2}] 5.2
+    set x $spine_x(VSS)
+    core::rect m5 [expr {$x - 1.0}] 3.2 [expr {$plate + 40.8}] [expr {$cap_y - 19.0}]
+    core::vias 4 5 [expr {$x - 0.9}] 3.6 [expr {$x + 0.9}] 4.6
+}
+
+# RANGE BUFFER
+# Part of bias_gen, drawn after pd_ctrl at the right end of the small rows
+
+proc range_buffer {} {
+    biaslayout::small small_n nmos 0.3 0.13 1 LPB VSS LP                     ;# XINL
+    biaslayout::small small_n nmos 0.5 0.13 1 LPS VSS LPB                    ;# XINS
+    biaslayout::small small_p pmos 0.5 0.13 1 LPB VDD LP                     ;# XIPL
+    biaslayout::small small_p pmos 1 0.13 1 LPS VDD LPB                      ;# XIPS
 }
 
 # MACRO CELL
@@ -537,7 +575,7 @@ proc pd_ctrl {} {
 proc bias_pd {} {
     namespace upvar biaslayout top top cursor cursor bus_y bus_y bus_x bus_x \
         spine_x spine_x spine_width spine_width spine_y spine_y \
-        small_n_tap small_n_tap small_p_tap small_p_tap small_p_y small_p_y
+        small_n_tap small_n_tap small_p_tap small_p_tap small_p_y small_p_y pins pins
     set caller [cellname list self]
     array unset bus_y
     array unset bus_x
@@ -551,6 +589,7 @@ proc bias_pd {} {
     biaslayout::floorplan
     bias_gen
     pd_ctrl
+    range_buffer
 
     # SMALL ROW TAPS AND WELL
     biaslayout::tap p 1.0 [expr {$cursor(small_n) - 0.5}] $small_n_tap VSS
@@ -559,7 +598,7 @@ proc bias_pd {} {
 
     # PINS
     set index 0
-    foreach net {PD TRIM2 TRIM1 TRIM0 IB1 VB1 IB4 VB4 GB VDD VSS} {
+    foreach net $pins {
         biaslayout::pin $net $index
         incr index
     }

@@ -1,9 +1,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-source layout/primitives.tcl
-source layout/bias_pd.tcl
-source layout/rf_row.tcl
+# Magic goes on to its prompt after an error in a script and then leaves with
+# status 0, so a failed step prints its trace and leaves with status 1 here.
+foreach script {primitives bias_pd rf_row} {
+    if {[catch {source layout/$script.tcl}]} {
+        puts stderr $::errorInfo
+        exit 1
+    }
+}
 
 namespace eval core {
     # FLOORPLAN
@@ -16,7 +21,30 @@ namespace eval core {
     variable exit {86.7 88.5}      ;# landing pads of the bypass row's top plates
     variable row2 89.0
     variable row3 168.0
-    variable bias_origin {220.1 157}
+    variable bias_origin {220.1 156.1}
+}
+
+# PINS
+# Direction and use of each port in the LEF view. The coil pins are inout.
+namespace eval core {
+    variable pin_kind [dict create RFIN {input analog} RFOUT {output analog} \
+        VDD {inout power} VSS {inout ground} PD {input signal} TRIM2 {input signal} \
+        TRIM1 {input signal} TRIM0 {input signal} LP {input signal}]
+}
+
+proc core::pin {name layer x1 y1 x2 y2} {
+    variable pin_kind
+    lassign {inout analog} class use
+    if {[dict exists $pin_kind $name]} {
+        lassign [dict get $pin_kind $name] class use
+    }
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    port class $class
+    port use $use
+    select clear
 }
 
 # SUPPLY DECOUPLING
@@ -76,7 +104,7 @@ proc core::lna_core {} {
     rect m6 $at(vdd) 0 [+ $at(vdd) 3.0] [lindex $vdd_strap 1]
 
     # BIAS TRACKS
-    # bias_pd pins: PD TRIM2 TRIM1 TRIM0 IB1 VB1 IB4 VB4 GB VDD VSS, 5 um apart.
+    # bias_pd pins: PD TRIM2 TRIM1 TRIM0 IB1 VB1 IB4 VB4 GB VDD VSS LP, 5 um apart.
     # Each output drops on Metal3 to its track, which runs on Metal2 to the
     # Metal3 risers of the RF blocks.
     foreach net {IB1 VB1 IB4 VB4 GB} index {4 5 6 7 8} start [list 24.5 2.0 $at(ib4) $at(vb4) $at(gb)] {
@@ -114,9 +142,11 @@ proc core::lna_core {} {
     pin RFOUT m6 $at(rfout) 0 [+ $at(rfout) 3.5] 1.8
     pin VDD m6 $at(vdd) 0 [+ $at(vdd) 3.0] 1.8
     pin VSS m5 0 [lindex $vss_strap 0] 2 [lindex $vss_strap 1]
-    foreach name {PD TRIM2 TRIM1 TRIM0} index {0 1 2 3} {
-        set x [+ $bx 2 [* 5 $index]]
-        set y [+ 144.0 [* 1.6 $index]]
+    # The control pins leave bias_pd on Metal2 and step up the right edge in
+    # the order of its pins, so that no two of them cross.
+    foreach name {PD TRIM2 TRIM1 TRIM0 LP} row {0 1 2 3 4} {
+        set x [+ $bx 2 [* 5 [lsearch $biaslayout::pins $name]]]
+        set y [+ 144.0 [* 1.6 $row]]
         rect m2 $x $y [+ $x 2] [+ $by 0.5]
         rect m2 $x $y 340 [+ $y 0.8]
         pin $name m2 339 $y 340 [+ $y 0.8]
@@ -176,7 +206,28 @@ proc core::write_wells {path} {
     close $file
 }
 
-core::lna_core
-core::write_gds build/layout/lna_core.gds
-core::write_wells build/layout/lna_core.wells
+# LEF
+# Every port is written as a pin with the whole of its net, and the other
+# shapes as obstructions.
+proc core::write_lef {path} {
+    load lna_core
+    select top cell
+    lef write $path
+    select clear
+}
+
+# BUILD
+# The old views are removed first, so that a failed build leaves none behind.
+proc core::build {} {
+    file delete build/layout/lna_core.gds build/layout/lna_core.wells build/layout/lna_core.lef
+    lna_core
+    write_gds build/layout/lna_core.gds
+    write_wells build/layout/lna_core.wells
+    write_lef build/layout/lna_core.lef
+}
+
+if {[catch {core::build}]} {
+    puts stderr $::errorInfo
+    exit 1
+}
 quit -noprompt

@@ -250,14 +250,6 @@ proc core::gb_riser {x half y top {end ""}} {
     rect m3 $x1 [+ $y $top -1.0] $x2 $end
 }
 
-proc core::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
 # COMMON-GATE STAGE
 proc core::cg_stage {} {
     variable at

@@ -90,14 +90,14 @@ The Rs2 drop, the coil drop and the trim legs meet their budgets at every corner
 
 ## Layout
 
-The core is drawn in batch Magic from the kit's device generators by four scripts in `layout/`, one procedure a block, and `make layout` writes `build/layout/lna_core.gds`.
+The core is drawn in batch Magic from the kit's device generators by four scripts in `layout/`, one procedure a block. `make layout` writes `build/layout/lna_core.gds`, the well list `build/layout/lna_core.wells` and the LEF view `build/layout/lna_core.lef`.
 
 | Script | Draws |
 |---|---|
 | `layout/primitives.tcl` | rectangles, vias and cell placement on the 5 nm grid, used by the other three |
-| `layout/bias_pd.tcl` | the bias and power-down cell `bias_pd` (`bias_gen` and `pd_ctrl`) |
+| `layout/bias_pd.tcl` | the bias and power-down cell `bias_pd` (`bias_gen` with its range buffer, and `pd_ctrl`) |
 | `layout/rf_row.tcl` | the RF blocks (`cg_stage`, `cs_stage`, `out_buffer`) and their size table |
-| `layout/lna_core.tcl` | the top cell with its floorplan, decoupling, straps, bias tracks and pins, which sources the other three and writes the GDS and the well list |
+| `layout/lna_core.tcl` | the top cell with its floorplan, decoupling, straps, bias tracks and pins, which sources the other three and writes the GDS, the well list and the LEF |
 
 The core is 340 by 232.2 um, an area of 78,948 um2 (`lna_core.area_um2`). The five coils stay outside it. At 5 nH or less each, with about 150 um of diameter, they are estimated at 0.11 mm2 together.
 
@@ -109,12 +109,15 @@ The plot is made by `make layout-plot` (Magic under Xvfb, from the built GDS).
 - Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands just above Cc's upper left corner. CSD runs from M2's drain bus on Metal2 to Rd and then up a 0.3 um Metal2 riser to Rf's lower end, in the gap between Rd's VDD via stack and Cc. No CSD wire runs under or over Cc's plates, because any coupling from CSD to BUFIN bypasses Lsp. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um (it is 128 um), and every device is drawn from the size table at the head of `layout/rf_row.tcl`.
 - Each transistor has its own substrate ring. M2 and M3 stand in isolated p-wells, with the ring on their own source (S2, S3) and an NWell ring with its n+ tap on VDD around it. The RF row's script draws the nBuLay and the NWell ring itself, because the kit's `deep_nwell_draw` leaves only 0.365 um of NWell inside the nBuLay. Measured from the ring's outer active edge, the NWell starts at 0.4 um, the n+ tap lies at 0.8 to 1.24 um, the nBuLay ends at 1.45 um and the NWell at 1.85 um, which meets nmosi.b, .c and .d. The well's tap is a plain ptap, not butted to n+, so nmosi.f and .g do not apply.
 - Above the RF row, the bias tracks (IB1, VB1, IB4, VB4, GB) run on Metal2 under a Metal5 VSS strap, next to a TopMetal1 VDD strap. The bypass row (Cb1, Cs2, Cmid, Cb4 and one decoupling plate) stands on the straps. The other three decoupling plates and the bias cell form the top row, with the bias cell in the right corner. S2 and MID rise to Cs2 right of Cf, under the VDD pin's TopMetal1.
-- In the bias cell the PMOS reference, mirror and trim legs are 3 um units in one interleaved row with their source switches in a second row of the same order, XMN1 and XMN2 form one mirrored row of 5 um units, and every row has a dummy at each end.
+- In the bias cell the PMOS reference, mirror, trim legs and low-power legs are 3 um units in one interleaved row of 65 (XMP1 8, XMP2 8, XMB 6, XMBF 10, XM4 13, XM4F 13, XML2 4, XML1 2, XML0 1) with their source switches in a second row of the same order, XMN1 and XMN2 form one mirrored row of 5 um units, and every row has a dummy at each end. The switches of XMBF and XM4F take LPS from the range buffer, which stands at the right end of the small device rows. The bias cell is 110.8 by 76.1 um.
+- The control pins PD, TRIM2, TRIM1, TRIM0 and LP are labelled on Metal2 at the right edge, 1.6 um apart from y = 144 um upward, in that order.
 - A MIM's top plate is its first terminal in the schematic. C1, Cc and Cout have their bottom plates on the driven side (G2IN, BUFIN, S3). Cf has its top plate on G2IN and its bottom plate on FB, behind Rf.
 - Magic writes rppd without EXTBlock (111/0), so the top script adds one rectangle per rppd to the written GDS.
 - Every script draws with the primitives of `layout/primitives.tcl`: `core::rect`, `core::vias` and `core::put` on the 5 nm grid of `core::grid`.
 
-`signoff/lna_core.toml` (kind analog) checks DRC with the kit's KLayout deck and LVS with netgen, both clean, and runs the `core` bench on the extracted core at every corner. Its planted fault leaves out the via from M1's gate to VB1 and is caught by LVS.
+`signoff/lna_core.toml` (kind analog) checks DRC with the kit's KLayout deck, LVS with netgen and the LEF view against the layout, all clean, and runs the `core` bench on the extracted core at every corner. Its planted fault leaves out the via from M1's gate to VB1 and is caught by LVS.
+
+The LEF view is written by Magic's `lef write` from the drawn core. Each of the 14 ports is a pin that carries the whole of its net, in the order of the schematic's port list and with its direction and use (VDD power, VSS ground, the RF and coil pins analog, the control pins signal), and every other shape is an obstruction.
 
 Magic extracts each finger of M2 and M3 with its isolated p-well as the bulk net (`xcs_s2`, `xbuf_s3`) and adds no diode or other device for the wells. The junction capacitance of the p-well to the nBuLay and the NWell ring is therefore not in the extracted netlist. It lands on S2 and S3, and the command benches add it from the well list.
 
@@ -162,7 +165,7 @@ The project needs these tools on the path:
 | `make` | every bench of `keawideband` and `budgets` at tt, printing the figures and the rows they meet or miss |
 | `make CORNER=ss_hot` | the same at another corner |
 | `make rf`, `make stack` | one bench |
-| `make layout` | the drawn core, `build/layout/lna_core.gds` |
+| `make layout` | the drawn core, `build/layout/lna_core.gds`, with its well list and LEF view |
 | `make layout-plot` | `doc/lna_core_layout.png` from the built GDS (needs Debian's xvfb and netpbm) |
 | `make crossings` | every bench once at the crossings of `crossings/corners.toml`, outside CI, recorded in `doc/crossings.rst` |
 | `make coil-search` | S21 and S11 at tt for 300 coil sets, outside CI, recorded in `doc/design_notes.rst` |
