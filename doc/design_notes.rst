@@ -360,7 +360,7 @@ We split the single layout script into one script a block before drawing the low
 
 The bias cell was then redrawn for the low-power range:
 
-* The PMOS row still holds 65 units of 3 by 0.5 um, with their 3 by 0.13 um switches below them. XMB's 16 units became XMB (6) and XMBF (10), and XM4's 26 became XM4 (13) and XM4F (13). The switches of XMBF and XM4F take LPS, and BASE, BASEF, OUT4 and OUT4F each have a bus of their own between the rows.
+* The PMOS row still holds 65 units of 3 by 0.5 um, with their 3 by 0.13 um switches below them. XMB's 16 units became XMB (10) and XMBF (6), and XM4's 26 became XM4 (9) and XM4F (17), the split that the low-power sizing below settled on (the cell was first drawn with 6 and 10, 13 and 13, and only the unit counts in the leg table changed). The switches of XMBF and XM4F take LPS, and BASE, BASEF, OUT4 and OUT4F each have a bus of their own between the rows.
 * The channel between the rows gained two buses and the switch channel one, so both PMOS rows and the upper tap moved up by 1.8 um. The cell grew from 110.8 by 74.3 um to 110.8 by 76.1 um, and its origin in the top cell moved down by 0.9 um to y = 156.1 um, so the core keeps its 340 by 232.2 um.
 * The range buffer (XINL, XINS, XIPL, XIPS) stands at the right end of the two small rows, after ``pd_ctrl``. LP, LPB and LPS share channel levels with INJECT, SENSE and KICK in the NMOS row and with KICK, VBN and PDB in the PMOS row, which all end further left, so neither small row grew. The script stops with an error when two buses on one level come within 0.5 um.
 * LP is the last pin of ``bias_pd``, at x = 57 um. Its Metal4 spine would have crossed the Metal4 strap from the VSS spine to the GB capacitor's bottom plate, so that link now runs on Metal5.
@@ -438,3 +438,120 @@ The first runs of the low-power range on the extraction miss its 6 dB row at ss_
      - 6.87 dB
 
 In each run the lowest gain is at 3.1 GHz. The schematic misses by more than the extraction, and the full range on the same extraction at tt gives the README's figures (11.94 dB at code 0), so the shortfall comes from the range's bias currents rather than from the drawing. The layout does not set them and they were not changed, so the case stays open.
+
+Sizing the low-power range
+--------------------------
+
+LP switches off some of XMB's 16 fixed stack units and some of the 26 buffer mirror units, and the trim legs keep their unit in both ranges. The first sizing kept 6 stack units and 13 buffer units, so that LP code 7 carried 13/16 of the full range's code 0 stack current. On the extraction of the Lsp core with the mirror units rewired in its netlist for LP (a probe, before the bias cell was redrawn), it missed two rows at once:
+
+* ``lp_power`` at tt on code 7 was 8.56 mW (``power`` with lp = 1) against 8 mW.
+* At ss_hot no code met 6 dB. Code 7 gave 5.83 dB at 3.1 GHz (``rf_lp``), with NF 6.16 dB.
+* Input P-1dB at 6 GHz at ss_cold was -17.44 dBm on code 5 (``p1db_lp``), 5.6 dB inside the -23 dBm row.
+
+An operating point of the same probe split the supply. At tt on code 7 in LP the stack took 2.42 mA and the buffer and bias 4.74 mA, so one buffer unit is about 0.34 mA and one stack unit about 0.15 mA. A sweep of the kept units on the probe (ngspice op and ac with 50 ohm at both ends, the well junctions added, outside the benches) then gave the gain that each costs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kept stack units
+     - Kept buffer units
+     - Power at tt, code 7 (mW)
+     - Lowest S21 at ss_hot, code 6 (dB)
+     - Lowest S21 at ss_hot, code 7 (dB)
+   * - 6
+     - 13
+     - 8.59
+     - 5.28
+     - 5.83
+   * - 8
+     - 13
+     - 8.96
+     -
+     - 6.77
+   * - 6
+     - 8
+     - 6.69
+     -
+     - 4.79
+   * - 10
+     - 8
+     - 7.42
+     -
+     - 6.10
+   * - 11
+     - 8
+     - 7.59
+     - 6.10
+     - 6.34
+   * - 12
+     - 8
+     - 7.77
+     - 6.34
+     - 6.54
+   * - 10
+     - 9
+     - 7.80
+     - 6.22
+     - 6.48
+   * - 9
+     - 10
+     - 8.01
+     - 6.24
+     - 6.55
+   * - 10
+     - 10
+     - 8.19
+     - 6.55
+     - 6.81
+
+A stack unit buys about twice the gain of a buffer unit for half the current, so LP keeps stack current and gives up buffer current down to what P-1dB at 6 GHz needs. Compression at 6 GHz is at the follower's output, so the input P-1dB falls with the buffer current, about 20 log of the current ratio. From -17.44 dBm with 13 units, 9 units leave about 3 dB and 8 units about 1 dB above -23 dBm at ss_cold. We keep 10 stack units and 9 buffer units. LP code 7 then carries 17/16 of the full range's code 0 stack current and about 35 % of the buffer current.
+
+With that sizing the same probe gave, with the benches (``signoff sim`` with ``extracted`` set to the rewired netlist, no mismatch samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LP code
+     - Lowest S21 (dB)
+     - Highest S11 (dB)
+     - Highest NF (dB)
+     - K, mu
+     - P-1dB at 6 GHz (dBm)
+   * - tt
+     - 0
+     - 7.49
+     - -11.87
+     - 5.15
+     - 32.2, 1.061
+     -
+   * - ss_hot
+     - 6
+     - 6.22
+     - -11.09
+     - 5.75
+     - 29.1, 1.095
+     -
+   * - ss_cold
+     - 2
+     - 6.49
+     - -11.66
+     - 4.60
+     - 33.5, 1.089
+     - -19.58
+   * - ff_hot
+     - 0
+     - 9.27
+     - -11.96
+     - 5.23
+     - 28.7, 1.042
+     -
+   * - ff_cold
+     - 0
+     - 11.49
+     - -11.92
+     - 3.58
+     - 26.3, 1.038
+     - -16.94
+
+The supply at tt on code 7 in LP was 7.78 mW. ss_hot keeps code 7 in reserve. The figures of the drawn bias cell are in the datasheet.
