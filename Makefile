@@ -1,7 +1,7 @@
 CONFIG := signoff/keawideband.toml
 BUDGETS := signoff/budgets.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CROSSING_BENCHES := rf p1db power pdown wake startup ringdown
+CROSSING_BENCHES := rf p1db power pdown wake startup ringdown rf_lp p1db_lp wake_lp lpswitch ringdown_lp
 BENCHES := $(CROSSING_BENCHES) model
 BUDGET_BENCHES := stack bias_gen
 CORNER ?= tt
@@ -54,6 +54,7 @@ layout-plot: $(GDS)
 crossings: $(GDS)
 	@status=0; \
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/keawideband || status=1; \
+	signoff sim crossings/crossings.toml power --at lp=1 --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/keawideband_lp || status=1; \
 	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/budgets || status=1; \
 	tclsh crossings/table.tcl build/crossings > build/crossings/table.rst || status=1; \
 	exit $$status

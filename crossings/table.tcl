@@ -9,18 +9,25 @@
 
 set corners {ss_cold_hv ff_hot_lv ss_bcs_hot ff_wcs_cold}
 
-# configuration folder, bench, figures
+# configuration folder, bench, run folder suffix after the corner, figures
 set figures {
-    keawideband rf {code s21_min_db s21_max_db s21_3g1_db s21_6g_db s21_10g6_db s11_max_db nf_max_db k_min
+    keawideband rf {} {code s21_min_db s21_max_db s21_3g1_db s21_6g_db s21_10g6_db s11_max_db nf_max_db k_min
         mu_min trim_met code_fixed s21_min_fixed_db s11_max_fixed_db nf_max_fixed_db k_min_fixed}
-    keawideband p1db {ip1db_dbm ip1db_fixed_dbm}
-    keawideband power {supply_mw}
-    keawideband pdown {ipd_ua}
-    keawideband wake {wake_ns wake_vbn_ns wake_end_error_pct}
-    keawideband startup {istack_ma}
-    keawideband ringdown {ring_ratio}
-    budgets stack {m1_margin_mv m4_margin_mv rs2_drop_mv leg_margin_mv coil_drop_mv}
-    budgets bias_gen {leg_margin_mv diode_branch_v startup_ua}
+    keawideband p1db {} {ip1db_dbm ip1db_fixed_dbm}
+    keawideband power {} {supply_mw}
+    keawideband pdown {} {ipd_ua}
+    keawideband wake {} {wake_ns wake_vbn_ns wake_end_error_pct}
+    keawideband startup {} {istack_ma}
+    keawideband ringdown {} {ring_ratio}
+    keawideband rf_lp {} {code s21_min_db s21_max_db s21_6g_db s11_max_db nf_max_db k_min mu_min trim_met
+        code_fixed s21_min_fixed_db}
+    keawideband p1db_lp {} {ip1db_dbm ip1db_fixed_dbm}
+    keawideband_lp power _lp_1.0 {supply_mw}
+    keawideband wake_lp {} {wake_ns wake_end_error_pct}
+    keawideband lpswitch {} {lp_switch_ns}
+    keawideband ringdown_lp {} {ring_ratio}
+    budgets stack {} {m1_margin_mv m4_margin_mv rs2_drop_mv leg_margin_mv coil_drop_mv}
+    budgets bias_gen {} {leg_margin_mv diode_branch_v startup_ua}
 }
 
 proc read_figures {dir} {
@@ -59,15 +66,15 @@ puts "   * - Figure"
 foreach corner $corners {
     puts "     - $corner"
 }
-foreach {config bench names} $figures {
+foreach {config bench suffix names} $figures {
     foreach corner $corners {
-        set values($corner) [read_figures [file join $build $config spec $bench $corner]]
+        set values($corner) [read_figures [file join $build $config spec $bench $corner$suffix]]
     }
     foreach name $names {
-        puts "   * - ``$bench.$name``"
+        puts "   * - ``$bench.$name``[expr {$suffix eq "" ? "" : " with [string map {_ " = "} [string trimleft $suffix _]]"}]"
         foreach corner $corners {
             if {![dict exists $values($corner) $name]} {
-                puts stderr "no figure $name from $bench at $corner in $build"
+                puts stderr "no figure $name from $bench at $corner$suffix in $build"
                 exit 1
             }
             puts "     - [dict get $values($corner) $name]"
