@@ -17,7 +17,8 @@ RFIN --+-- M1 (CG) --CGD-- Lpk --G2IN--+--C1-- M2 (CS) --CSD-+-- Lsp --BUFIN-- C
 
 DC stack: VDD - Lcs - M2 - Rs2 - MID - Lcg - M1 - Lin - VSS
 
-bias_gen: beta multiplier, start-up, trim legs -> IB1 (stack mirror), IB4 (buffer mirror)
+bias_gen: beta multiplier, start-up, trim legs -> IB1 (stack mirror), IB4 (buffer mirror);
+          LP turns off 6 of 16 fixed stack units and 17 of 26 buffer units
 pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 ```
 
@@ -31,7 +32,7 @@ pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 | Common-gate stage | `circuits/cg_stage.spice` | M1, mirror diode M1r, VB1 filter |
 | Common-source stage | `circuits/cs_stage.spice` | M2 in its isolated p-well, C1, R1, Rs2, Cs2, Cmid, Rd, feedback Rf and Cf |
 | Output buffer | `circuits/out_buffer.spice` | M3 in its isolated p-well, M4, its mirror diode, Cc, Rb, Cout |
-| Bias | `circuits/bias_gen.spice` | beta multiplier, start-up, trim legs, mirror outputs |
+| Bias | `circuits/bias_gen.spice` | beta multiplier, start-up, trim legs, mirror outputs, range buffer and the legs that LP turns off |
 | Power-down | `circuits/pd_ctrl.spice` | PD inverter, GB header, bias clamps |
 
 Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `ad` are left at zero. An operating point at tt shows M1 with AD of 17.5 um2 and 17.7 fF of drain junction capacitance. The block files carry no wire loads, because the drawn core brings its own extracted capacitance. Magic extracts no junction for the isolated p-wells, so `make layout` also writes `build/layout/lna_core.wells` with each well's size, and every command bench adds a diode with the capacitance of the kit's isolbox at that size (about 115 fF on S2 and 170 fF on S3 at zero bias). The plain decks (`power`, `pdown`, `startup`, `core`) run without it.
@@ -42,7 +43,8 @@ Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `a
 | RFOUT | out | output into the mixer (50 ohm in the benches) |
 | VDD, VSS | supply | 1.2 V nominal |
 | PD | in | power-down, asserted high |
-| TRIM2..TRIM0 | in | stack current trim, (16 + code)/16 of nominal |
+| TRIM2..TRIM0 | in | stack current trim, (16 + code)/16 of nominal, or (10 + code)/16 with LP |
+| LP | in | low-power range, asserted high, static like the trim pins |
 
 The core has five more pins on its lower edge, for the coils of the macro:
 
@@ -141,11 +143,14 @@ Inner nets of the extracted core keep their schematic names, flattened and in lo
 
 ## Trim
 
-`trim/trim.tcl` is the production trim procedure. It reads a table of code against the lowest in-band S21 and returns the lowest code that meets 9 dB, in any order of lines. A missing or garbled table is an error. When no code meets 9 dB it returns the highest-gain code with a flag, and the caller reports that code's figures.
+`trim/trim.tcl` is the production trim procedure. It reads a table of code against the lowest in-band S21 and returns the lowest code that meets the gain row, in any order of lines. The row is 9 dB unless another is given, and the low-power range uses 6 dB. A missing or garbled table, or a row that is not a number, is an error. When no code meets the row it returns the highest-gain code with a flag, and the caller reports that code's figures.
 
 ```
-tclsh trim/trim.tcl TABLE        # prints: code N s21_min_db X met 0|1
+tclsh trim/trim.tcl TABLE            # full range, 9 dB; prints: code N s21_min_db X met 0|1
+tclsh trim/trim.tcl --row 6 TABLE    # low-power range
 ```
+
+The benches pass the row of their range (`bench::gain_row`). A part is trimmed once in each range, at the same insertion conditions, and keeps both codes.
 
 Trim insertion is at 1.08 V and 85 C, where the gain at a fixed code is lowest, so the code that a part keeps holds over the supply and temperature range. The `rf` bench picks a code at the corner itself and also at insertion conditions, for the same process and mismatch sample, and reports the figures of both codes at the corner's own supply and temperature. The `*_fixed` figures are judged by the project rows `s21_fixed_code`, `s11_fixed_code`, `nf_fixed_code` and the two stability rows. The `p1db` bench does the same, and its `ip1db_fixed_dbm` is judged by `p1db_fixed_code`. Where both codes agree, the kept code takes the picked code's figure without further transients.
 
