@@ -352,3 +352,11 @@ Coil drop at the ff_hot_lv crossing
 * Lcs at 2.4 nH with Lsp at 0.7 nH (the probe of "Series peaking at the CS drain"): every ss_hot sample stays under 9 dB on code 7.
 
 The coil's loss is set by the model's Q, so the drop falls only with Lcs, and Lcs sets the gain at 3.1 GHz at the slow corners. Lcs stays at 2.7 nH, and the case stands in ``signoff/pending``.
+
+Range switch and wake-up in LP
+------------------------------
+
+Both failures below were met in the test waveforms of the ``lpswitch`` bench's measure.
+
+* The final value of the rising LP edge is read at the start of the falling edge, 2200.1 ns into the run. The first test waveforms were sampled every 1 ns only, so that value was interpolated towards the sample at 2201 ns, which had already moved with the falling edge. The stack then read 0.3795 of its full value instead of 0.375, and the rising edge settled 14 ns early. The test waveforms now also carry a sample at each edge, as ngspice does at the corners of a PWL source.
+* The first test waveforms stopped at their last 1 ns sample, 3700 ns, short of the run's stop time of 3700.2 ns, and the measure refused them as not spanning the falling edge. They now end on the first sample at or after the stop time. The stop time itself came to 3.7001999999999997e-6 s in floating point, and a run's last sample, printed at ten digits, can fall a rounding step short of such a value, as it did for the window at the gain peak. The bench's edge and stop times are therefore rounded to ten digits before the deck is written.

@@ -124,3 +124,62 @@ proc settling::wake_from_off {path names fall stop} {
     dict set result wake_s $worst_wake
     return $result
 }
+
+# Settling of each named current after each edge of one run, such as a range
+# switch and its return. edges holds a label, the time at which the control
+# starts to move, and the end of the edge's span, where its final value is
+# taken. A current that never leaves the band did not answer the edge, and is
+# an error.
+proc settling::steps {path names edges} {
+    variable band
+    if {![llength $edges] || [llength $edges] % 3} {
+        error "edges must be label, start and stop for each edge"
+    }
+    set table [datafile::read $path]
+    set times [datafile::scale $table]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name [datafile::real $table $name]
+    }
+
+    set result [dict create edges {}]
+    set worst 0.0
+    set worst_edge {}
+    foreach {label start stop} $edges {
+        if {![string is double -strict $start] || ![string is double -strict $stop] || $stop <= $start} {
+            error "edge $label has no span from $start to $stop"
+        }
+        if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+            error "waveform in $path does not span the edge $label from $start s to $stop s"
+        }
+        set last [lsearch -bisect -real $times $stop]
+
+        set edge [dict create currents {}]
+        set edge_worst 0.0
+        foreach name $names {
+            set values [dict get $columns $name]
+            set before [value_at $times $values $start]
+            set final [value_at $times $values $stop]
+            if {$before == 0.0 || $final == 0.0} {
+                error "$name is zero at the edge $label or at the end of its span in $path"
+            }
+            set crossing [last_crossing [lrange $times 0 $last] [lrange $values 0 $last] $final $band $start]
+            if {$crossing eq ""} {
+                error "$name in $path never left the band after the edge $label, so the edge did not move it"
+            }
+            set settle [expr {$crossing - $start}]
+            dict set edge currents $name [dict create before $before final $final settle_s $settle \
+                change_pct [expr {100.0 * ($final / $before - 1.0)}]]
+            set edge_worst [expr {max($edge_worst, $settle)}]
+        }
+        dict set edge settle_s $edge_worst
+        dict set result edges $label $edge
+        if {$worst_edge eq "" || $edge_worst > $worst} {
+            set worst $edge_worst
+            set worst_edge $label
+        }
+    }
+    dict set result settle_s $worst
+    dict set result worst_edge $worst_edge
+    return $result
+}

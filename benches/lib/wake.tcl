@@ -5,6 +5,10 @@ namespace eval wake {
     variable rise 2e-6          ;# PD pulse after 1.5 us of normal running
     variable width 200e-9
     variable edge 100e-12
+    # LP leaves the bench's range 50 ns into the pulse and comes back 50 ns
+    # before PD falls, so the restart follows a range change in power-down.
+    variable away 50e-9
+    variable back 150e-9
     variable budget 300e-9
     variable code 0             ;# least stack current, slowest to recharge
     variable running_floor 1e-6
@@ -28,6 +32,8 @@ proc wake::deck {corner} {
     variable edge
     variable budget
     variable code
+    variable away
+    variable back
     variable saved
     set vdd [dict get $corner vdd]
     set fall [expr {$rise + $edge + $width}]
@@ -41,13 +47,18 @@ proc wake::deck {corner} {
         set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
         append trim "Vtrim$bit trim${bit}_drive 0 dc $level\nRtrim$bit trim${bit}_drive TRIM$bit 1k\n"
     }
-    append trim "Vlp lp_drive 0 dc [bench::lp_level $corner]\nRlp lp_drive LP 1k\n"
+    set home [bench::lp_level $corner]
+    set other [expr {$home == 0 ? $vdd : 0}]
+    set lp [format "pwl(0 %s %g %s %g %s %g %s %g %s)" $home [expr {$rise + $away}] $home \
+        [expr {$rise + $away + $edge}] $other [expr {$rise + $back}] $other [expr {$rise + $back + $edge}] $home]
+    append trim "Vlp lp_drive 0 dc $home $lp\nRlp lp_drive LP 1k\n"
     return [string map [list @MACRO@ [bench::macro_lines $corner] @PD@ $pd @STOP@ $stop \
         @TRIM@ $trim @SAVE@ [join $saved " "]] {* keawideband wake-up testbench
 @MACRO@
 * CONTROL PINS
 * The run starts in power-down, wakes, runs, and is powered down once more by a
-* short pulse, so both a wake-up from rest and a restart are measured.
+* short pulse, so both a wake-up from rest and a restart are measured. LP goes
+* to the other range and back during the pulse.
 Vpd pd_drive 0 dc 0 @PD@
 Rpd pd_drive PD 1k
 @TRIM@
