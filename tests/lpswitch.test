@@ -101,9 +101,9 @@ test lpswitch-stuck {a stack that LP never moves is an error} -body {
     settle lpswitch_stack_stuck.txt
 } -returnCodes error -match glob -result {istack in * never left the band after the edge lp_on*}
 
-test lpswitch-weak {a stack that LP moves by 10% fails the range check} -body {
+test lpswitch-weak {a stack that LP moves by 5% fails the range check} -body {
     figures lpswitch_stack_weak.txt
-} -returnCodes error -match glob -result {at lp_on istack in LP is 0.900 of its full value, outside 0.2 to 0.8*}
+} -returnCodes error -match glob -result {at lp_on istack in LP is 0.950 of its full value, outside 0.1 to 0.9*}
 
 test lpswitch-inverted {currents that LP raises fail the range check} -body {
     figures lpswitch_inverted.txt

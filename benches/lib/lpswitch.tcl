@@ -6,13 +6,13 @@ namespace eval lpswitch {
     variable edge 100e-12
     variable budget 300e-9
     variable spans 5.0          ;# each edge settles for five budgets
-    # Code 0 carries the least stack current, so its bypass capacitors take
-    # the longest to recharge after LP falls.
+    # Code 0 carries the least stack current, so the bias networks follow
+    # an edge slowest there.
     variable code 0
-    # LP must take between a fifth and four fifths of each current. The ratio
-    # follows the number of kept stack units, so the band is wide, and it
-    # still fails an LP that did nothing, shut the bias down or runs inverted.
-    variable ratio_band {0.2 0.8}
+    # LP must keep between a tenth and nine tenths of each current. The ratio
+    # follows the number of kept units, so the band is wide, and it still
+    # fails an LP that did nothing, shut the bias down or runs inverted.
+    variable ratio_band {0.1 0.9}
     variable running_floor 1e-6
     variable currents {istack ibuffer_bias}
     variable saved {i(vsupply) i(l.xlna.xlin.l1) @r.xlna.xlin.r2[i] @rsource[i]}

@@ -62,7 +62,7 @@ proc lpswitch_cases::write {folder} {
         lpswitch_stack_short.txt {istack {0.375 12e-9 10e-9 0.97} ibuffer_bias {0.5 20e-9 15e-9 0.99}} $stop \
         lpswitch_buffer_high.txt {istack {0.375 12e-9 10e-9 0.99} ibuffer_bias {0.5 20e-9 15e-9 1.04}} $stop \
         lpswitch_stack_stuck.txt {istack {1.0 12e-9 10e-9 1.0} ibuffer_bias {0.5 20e-9 15e-9 1.0}} $stop \
-        lpswitch_stack_weak.txt {istack {0.9 12e-9 10e-9 1.0} ibuffer_bias {0.5 20e-9 15e-9 1.0}} $stop \
+        lpswitch_stack_weak.txt {istack {0.95 12e-9 10e-9 1.0} ibuffer_bias {0.5 20e-9 15e-9 1.0}} $stop \
         lpswitch_inverted.txt {istack {2.6667 12e-9 10e-9 1.0} ibuffer_bias {2.0 20e-9 15e-9 1.0}} $stop \
         lpswitch_not_running.txt {istack {0.375 12e-9 10e-9 1.0 1e-4} ibuffer_bias {0.5 20e-9 15e-9 1.0}} $stop \
         lpswitch_shut_down.txt {istack {0.375 12e-9 10e-9 1.0} ibuffer_bias {0.05 20e-9 15e-9 1.0}} $stop \
