@@ -33,14 +33,14 @@ XMS4 KICK VBN VDD VDD sg13_lv_pmos w=0.15u l=20u            ; weak pull-up, at m
 XMS5 KICK PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; preset, meets no path to VSS in power-down
 
 * STACK AND BUFFER MIRRORS
-* LP turns off 6 of the 16 fixed stack units and 17 of the 26 buffer units.
+* LP turns off 5 of the 16 fixed stack units and 17 of the 26 buffer units.
 * The buffer takes 0.34 mA a unit against 0.15 mA for a stack unit and buys
 * half the gain, so LP keeps stack current and gives up buffer current, down
 * to what P-1dB at 6 GHz needs. A trim step is the same current in both ranges.
-XSB BASE VSS VDD VDD sg13_lv_pmos w=30u l=0.13u ng=10       ; always on, matches the trim switches
-XMB IB1 VBP BASE VDD sg13_lv_pmos w=30u l=0.5u ng=10        ; 10 units kept in LP, 69 uA
-XSBF BASEF LPS VDD VDD sg13_lv_pmos w=18u l=0.13u ng=6      ; off in LP
-XMBF IB1 VBP BASEF VDD sg13_lv_pmos w=18u l=0.5u ng=6       ; 6 units, full range only, 41 uA
+XSB BASE VSS VDD VDD sg13_lv_pmos w=33u l=0.13u ng=11       ; always on, matches the trim switches
+XMB IB1 VBP BASE VDD sg13_lv_pmos w=33u l=0.5u ng=11        ; 11 units kept in LP, 76 uA
+XSBF BASEF LPS VDD VDD sg13_lv_pmos w=15u l=0.13u ng=5      ; off in LP
+XMBF IB1 VBP BASEF VDD sg13_lv_pmos w=15u l=0.5u ng=5       ; 5 units, full range only, 34 uA
 XS4 OUT4 VSS VDD VDD sg13_lv_pmos w=27u l=0.13u ng=9        ; always on, same drop per unit
 XM4 IB4 VBP OUT4 VDD sg13_lv_pmos w=27u l=0.5u ng=9         ; 9 units kept in LP, 62 uA
 XS4F OUT4F LPS VDD VDD sg13_lv_pmos w=51u l=0.13u ng=17     ; off in LP
@@ -67,6 +67,6 @@ XIN0 ON0B TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; drives one switch 
 * sees one small gate like the trim pins.
 XIPL LPB LP VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; drives the second stage
 XINL LPB LP VSS VSS sg13_lv_nmos w=0.3u l=0.13u             ; drives the second stage
-XIPS LPS LPB VDD VDD sg13_lv_pmos w=1u l=0.13u              ; drives 23 switch units, about 70 fF
+XIPS LPS LPB VDD VDD sg13_lv_pmos w=1u l=0.13u              ; drives 22 switch units, about 70 fF
 XINS LPS LPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u            ; half the PMOS width for a mid-supply threshold
 .ends bias_gen

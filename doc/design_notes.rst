@@ -360,7 +360,7 @@ We split the single layout script into one script a block before drawing the low
 
 The bias cell was then redrawn for the low-power range:
 
-* The PMOS row still holds 65 units of 3 by 0.5 um, with their 3 by 0.13 um switches below them. XMB's 16 units became XMB (10) and XMBF (6), and XM4's 26 became XM4 (9) and XM4F (17), the split that the low-power sizing below settled on (the cell was first drawn with 6 and 10, 13 and 13, and only the unit counts in the leg table changed). The switches of XMBF and XM4F take LPS, and BASE, BASEF, OUT4 and OUT4F each have a bus of their own between the rows.
+* The PMOS row still holds 65 units of 3 by 0.5 um, with their 3 by 0.13 um switches below them. XMB's 16 units became XMB (11) and XMBF (5), and XM4's 26 became XM4 (9) and XM4F (17), the split that the low-power sizing below settled on. The cell was first drawn with 6 and 10, 13 and 13, and only the unit counts in the leg table changed. The switches of XMBF and XM4F take LPS, and BASE, BASEF, OUT4 and OUT4F each have a bus of their own between the rows.
 * The channel between the rows gained two buses and the switch channel one, so both PMOS rows and the upper tap moved up by 1.8 um. The cell grew from 110.8 by 74.3 um to 110.8 by 76.1 um, and its origin in the top cell moved down by 0.9 um to y = 156.1 um, so the core keeps its 340 by 232.2 um.
 * The range buffer (XINL, XINS, XIPL, XIPS) stands at the right end of the two small rows, after ``pd_ctrl``. LP, LPB and LPS share channel levels with INJECT, SENSE and KICK in the NMOS row and with KICK, VBN and PDB in the PMOS row, which all end further left, so neither small row grew. The script stops with an error when two buses on one level come within 0.5 um.
 * LP is the last pin of ``bias_pd``, at x = 57 um. Its Metal4 spine would have crossed the Metal4 strap from the VSS spine to the GB capacitor's bottom plate, so that link now runs on Metal5.
@@ -504,9 +504,7 @@ An operating point of the same probe split the supply. At tt on code 7 in LP the
      - 6.55
      - 6.81
 
-A stack unit buys about twice the gain of a buffer unit for half the current, so LP keeps stack current and gives up buffer current down to what P-1dB at 6 GHz needs. Compression at 6 GHz is at the follower's output, so the input P-1dB falls with the buffer current, about 20 log of the current ratio. From -17.44 dBm with 13 units, 9 units leave about 3 dB and 8 units about 1 dB above -23 dBm at ss_cold. We keep 10 stack units and 9 buffer units. LP code 7 then carries 17/16 of the full range's code 0 stack current and about 35 % of the buffer current.
-
-With that sizing the same probe gave, with the benches (``signoff sim`` with ``extracted`` set to the rewired netlist, no mismatch samples):
+A stack unit buys about twice the gain of a buffer unit for half the current, so LP keeps stack current and gives up buffer current down to what P-1dB at 6 GHz needs. Compression at 6 GHz is at the follower's output, so the input P-1dB falls with the buffer current, about 20 log of the current ratio. From -17.44 dBm with 13 units, 9 units leave about 3 dB and 8 units about 1 dB above -23 dBm at ss_cold. We first kept 10 stack units and 9 buffer units. With that sizing the same probe gave, with the benches (``signoff sim`` with ``extracted`` set to the rewired netlist, no mismatch samples):
 
 .. list-table::
    :header-rows: 1
@@ -554,7 +552,33 @@ With that sizing the same probe gave, with the benches (``signoff sim`` with ``e
      - 26.3, 1.038
      - -16.94
 
-The supply at tt on code 7 in LP was 7.78 mW. ss_hot keeps code 7 in reserve. The figures of the drawn bias cell are in the datasheet.
+The supply at tt on code 7 in LP was 7.78 mW, and ss_hot kept code 7 in reserve. Ten mismatch samples at ss_hot then showed that one code is not enough. The stack current at a fixed code spreads by about 13 % between samples, mostly from the M1r to M1 mirror, which is about one LP code at 1.4 codes a dB. Two samples found no code that meets 6 dB, at 5.49 dB (stack current 13 % under nominal) and 6.000 dB. ss_cold kept codes 0 to 5. Three sizings were run over ten samples at ss_hot, each with its own schematic and rewired netlist (``rf_lp``, extracted probe):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kept stack, buffer units
+     - Power at tt, code 7 (mW)
+     - ss_hot codes picked
+     - Lowest S21 over the samples (dB)
+     - Samples under 6 dB
+   * - 10, 9
+     - 7.78
+     - 4 to 7
+     - 5.49
+     - 2
+   * - 12, 8
+     - 7.77
+     - 5 to 7
+     - 5.99
+     - 1
+   * - 11, 9
+     - 7.96
+     - 4 to 7
+     - 6.00
+     - 0
+
+We keep 11 stack units and 9 buffer units. LP code 7 carries 18/16 of the full range's code 0 stack current and about 35 % of the buffer current. The supply on code 7 at tt is within 0.05 mW of 8 mW, so no unit can be added to either mirror in LP. A tt part picks LP code 0 and runs at about 6.5 mW. The figures of the drawn bias cell are in the datasheet.
 
 Range switch and wake-up in LP
 ------------------------------

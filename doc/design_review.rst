@@ -225,8 +225,8 @@ Cases from the review of the drawn core
    * - R32
      - The low-power range planned with half of XMB's units draws 8.2 to 8.9 mW at tt on code 7, over 8 mW.
      - serious
-     - Six of XMB's sixteen units in the low-power range.
-     - ``low_power_range`` in ``signoff/pending``, not built yet.
+     - Measured on the extraction, six stack units and half the buffer gave 8.56 mW at tt on code 7 and no code meeting 6 dB at ss_hot (5.83 dB). A buffer unit costs twice the current of a stack unit for half the gain, so LP keeps 11 of XMB's 16 fixed units and 9 of the buffer mirror's 26 units (7.96 mW), the sizing that keeps every one of ten mismatch samples at ss_hot at or over 6 dB. The sweep is in ``doc/design_notes.rst``, "Sizing the low-power range".
+     - Rows ``lp_power``, ``lp_s21``, ``lp_s11``, ``lp_nf`` and ``lp_ip1db``, and ``lp_s21_mismatch`` over ten samples at the slow corners.
    * - R33
      - The drawn core loses about 3 dB at 10.6 GHz against itself without its wiring, mostly on CSD, G3 and CGD.
      - serious
@@ -289,7 +289,7 @@ These were worked on the extraction of commit 9dac1cd and on probes of it, and t
      - Lsp on M2's side raises S21 at 6 GHz and lowers the input P-1dB by as much, because compression at 6 GHz is at the follower's output.
      - serious
      - Lsp small enough that S21 at 6 GHz at ss_cold stays at 13.3 dB (picked code 0, extracted), under the 15.8 dB that -20 dBm allows. The buffer current was not changed.
-     - Rows ``p1db`` and ``p1db_fixed_code`` at every corner.
+     - Rows ``p1db`` and ``p1db_fixed_code`` at every corner, and ``lp_ip1db``, where the low-power range keeps 9 of 26 buffer units and compresses at -19.58 dBm at ss_cold (probe before the bias cell was redrawn).
    * - R39
      - Rf taken after Lsp feeds back through Lsp's phase and turns regenerative at G2IN above about 12 GHz, which K and mu at the ports cannot see.
      - minor

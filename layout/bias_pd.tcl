@@ -419,8 +419,8 @@ proc bias_gen {} {
     set legs {
         XMP1 8  VBN XSR1 VSS  REF1
         XMP2 8  VBP XSR2 VSS  REF2
-        XMB  10 IB1 XSB  VSS  BASE
-        XMBF 6  IB1 XSBF LPS  BASEF
+        XMB  11 IB1 XSB  VSS  BASE
+        XMBF 5  IB1 XSBF LPS  BASEF
         XM4  9  IB4 XS4  VSS  OUT4
         XM4F 17 IB4 XS4F LPS  OUT4F
         XML2 4  IB1 XSL2 ON2B LEG2

@@ -18,7 +18,7 @@ RFIN --+-- M1 (CG) --CGD-- Lpk --G2IN--+--C1-- M2 (CS) --CSD-+-- Lsp --BUFIN-- C
 DC stack: VDD - Lcs - M2 - Rs2 - MID - Lcg - M1 - Lin - VSS
 
 bias_gen: beta multiplier, start-up, trim legs -> IB1 (stack mirror), IB4 (buffer mirror);
-          LP turns off 6 of 16 fixed stack units and 17 of 26 buffer units
+          LP turns off 5 of 16 fixed stack units and 17 of 26 buffer units
 pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 ```
 
@@ -43,7 +43,7 @@ Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `a
 | RFOUT | out | output into the mixer (50 ohm in the benches) |
 | VDD, VSS | supply | 1.2 V nominal |
 | PD | in | power-down, asserted high |
-| TRIM2..TRIM0 | in | stack current trim, (16 + code)/16 of nominal, or (10 + code)/16 with LP |
+| TRIM2..TRIM0 | in | stack current trim, (16 + code)/16 of nominal, or (11 + code)/16 with LP |
 | LP | in | low-power range, asserted high, static like the trim pins |
 
 The core has five more pins on its lower edge, for the coils of the macro:
@@ -111,7 +111,7 @@ The plot is made by `make layout-plot` (Magic under Xvfb, from the built GDS).
 - Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands just above Cc's upper left corner. CSD runs from M2's drain bus on Metal2 to Rd and then up a 0.3 um Metal2 riser to Rf's lower end, in the gap between Rd's VDD via stack and Cc. No CSD wire runs under or over Cc's plates, because any coupling from CSD to BUFIN bypasses Lsp. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um (it is 128 um), and every device is drawn from the size table at the head of `layout/rf_row.tcl`.
 - Each transistor has its own substrate ring. M2 and M3 stand in isolated p-wells, with the ring on their own source (S2, S3) and an NWell ring with its n+ tap on VDD around it. The RF row's script draws the nBuLay and the NWell ring itself, because the kit's `deep_nwell_draw` leaves only 0.365 um of NWell inside the nBuLay. Measured from the ring's outer active edge, the NWell starts at 0.4 um, the n+ tap lies at 0.8 to 1.24 um, the nBuLay ends at 1.45 um and the NWell at 1.85 um, which meets nmosi.b, .c and .d. The well's tap is a plain ptap, not butted to n+, so nmosi.f and .g do not apply.
 - Above the RF row, the bias tracks (IB1, VB1, IB4, VB4, GB) run on Metal2 under a Metal5 VSS strap, next to a TopMetal1 VDD strap. The bypass row (Cb1, Cs2, Cmid, Cb4 and one decoupling plate) stands on the straps. The other three decoupling plates and the bias cell form the top row, with the bias cell in the right corner. S2 and MID rise to Cs2 right of Cf, under the VDD pin's TopMetal1.
-- In the bias cell the PMOS reference, mirror, trim legs and low-power legs are 3 um units in one interleaved row of 65 (XMP1 8, XMP2 8, XMB 10, XMBF 6, XM4 9, XM4F 17, XML2 4, XML1 2, XML0 1) with their source switches in a second row of the same order, XMN1 and XMN2 form one mirrored row of 5 um units, and every row has a dummy at each end. The switches of XMBF and XM4F take LPS from the range buffer, which stands at the right end of the small device rows. The bias cell is 110.8 by 76.1 um.
+- In the bias cell the PMOS reference, mirror, trim legs and low-power legs are 3 um units in one interleaved row of 65 (XMP1 8, XMP2 8, XMB 11, XMBF 5, XM4 9, XM4F 17, XML2 4, XML1 2, XML0 1) with their source switches in a second row of the same order, XMN1 and XMN2 form one mirrored row of 5 um units, and every row has a dummy at each end. The switches of XMBF and XM4F take LPS from the range buffer, which stands at the right end of the small device rows. The bias cell is 110.8 by 76.1 um.
 - The control pins PD, TRIM2, TRIM1, TRIM0 and LP are labelled on Metal2 at the right edge, 1.6 um apart from y = 144 um upward, in that order.
 - A MIM's top plate is its first terminal in the schematic. C1, Cc and Cout have their bottom plates on the driven side (G2IN, BUFIN, S3). Cf has its top plate on G2IN and its bottom plate on FB, behind Rf.
 - Magic writes rppd without EXTBlock (111/0), so the top script adds one rectangle per rppd to the written GDS.
