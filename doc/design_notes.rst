@@ -577,8 +577,15 @@ The supply at tt on code 7 in LP was 7.78 mW, and ss_hot kept code 7 in reserve.
      - 4 to 7
      - 6.00
      - 0
+   * - 11, 9, drawn
+     - 7.96
+     - 3 to 7
+     - 5.78
+     - 1
 
-We keep 11 stack units and 9 buffer units. LP code 7 carries 18/16 of the full range's code 0 stack current and about 35 % of the buffer current. The supply on code 7 at tt is within 0.05 mW of 8 mW, so no unit can be added to either mirror in LP. A tt part picks LP code 0 and runs at about 6.5 mW. The figures of the drawn bias cell are in the datasheet.
+We keep 11 stack units and 9 buffer units. LP code 7 carries 18/16 of the full range's code 0 stack current and about 35 % of the buffer current. The last row is the drawn bias cell (``signoff sim signoff/keawideband.toml rf_lp`` at ss_hot, ss_cold and tt with ten samples each, extracted). Its extraction orders the devices differently, so ngspice draws other samples, and sample 8 at ss_hot draws 9.4 % less supply current at LP code 0 than the nominal part and reaches 5.78 dB on code 7. Every other sample at ss_hot picks code 3 to 6, and every ss_cold sample code 0 to 4. The supply on code 7 at tt is 7.96 mW, within 0.05 mW of 8 mW, so no unit can be added to either mirror in LP. With the gain that a unit buys at ss_hot (0.25 dB for a stack unit, 0.3 dB for a buffer unit at twice the current), the low sample needs about 0.3 mW more than ``lp_power`` allows. ``lp_s21_mismatch`` therefore stands in ``signoff/pending`` with these three sizings as its attempts. The nominal slow corners keep two LP codes in reserve, and a tt part picks LP code 0 at 6.70 mW (``rf_lp``, 5.58 mA at the VDD pin).
+
+On the drawn core the input P-1dB at 6 GHz in LP at ss_cold is -19.58 dBm on the picked code 1 and -20.74 dBm on the kept code 5 (``p1db_lp``, extracted), against -23 dBm.
 
 Range switch and wake-up in LP
 ------------------------------

@@ -6,6 +6,10 @@ t0 = 290.0
 pd_fall = 0.5e-6   # first PD falling edge in the wake bench
 
 sp(c) = sprintf("%s/spec/rf/%s/sp_picked.txt", run, c)
+sp_lp(c) = sprintf("%s/spec/rf_lp/%s/sp_picked.txt", run, c)
+noise_lp(c) = sprintf("%s/spec/rf_lp/%s/noise_picked.txt", run, c)
+rf_lp_log(c) = sprintf("%s/spec/rf_lp/%s/rf.log", run, c)
+lpswitch(c) = sprintf("%s/spec/lpswitch/%s/lpswitch.txt", run, c)
 noise(c) = sprintf("%s/spec/rf/%s/noise_picked.txt", run, c)
 rf_log(c) = sprintf("%s/spec/rf/%s/rf.log", run, c)
 wake(c) = sprintf("%s/spec/wake/%s/wake.txt", run, c)
@@ -17,6 +21,8 @@ sweep(c) = sprintf("%s/spec/model/%s/ip1db_sweep.txt", records, c)
 # first to avoid writing a plot with curves left out.
 inputs = run."/report.json"
 do for [c in corners] { inputs = inputs." ".sp(c)." ".noise(c)." ".rf_log(c) }
+do for [c in corners] { inputs = inputs." ".sp_lp(c)." ".noise_lp(c)." ".rf_lp_log(c) }
+do for [c in wake_corners] { inputs = inputs." ".lpswitch(c) }
 do for [c in wake_corners] { inputs = inputs." ".wake(c) }
 do for [c in model_corners] { inputs = inputs." ".curve(c) }
 do for [c in corners] { inputs = inputs." ".sweep(c) }
@@ -32,6 +38,8 @@ code(c) = system("sed -n 's/^figure code = //p' '".rf_log(c)."'")
 signoff = "signoff run signoff/keawideband.toml, ".date_of(run."/report.json").", extracted"
 model = "make records, ".date_of(curve(word(model_corners, 1))).", model"
 picked(c) = c.", code ".code(c)
+code_lp(c) = system("sed -n 's/^figure code = //p' '".rf_lp_log(c)."'")
+picked_lp(c) = c.", LP code ".code_lp(c)
 
 # COMMON
 system "mkdir -p doc/plots"
@@ -50,6 +58,14 @@ set arrow 1 from 3.1, 9 to 10.6, 9 nohead lw 2 dashtype 2 linecolor "black"
 set label 1 "9 dB" at 3.2, 9 offset 0, -0.7 left
 plot for [i=1:words(corners)] sp(word(corners, i)) skip 1 \
     using ($1/1e9):(10*log10($4**2 + $5**2)) with lines linetype i lw 1.5 title picked(word(corners, i))
+
+# S21 IN THE LOW-POWER RANGE
+set output "doc/plots/s21_lp.png"
+set title "S21 in the low-power range at the picked LP code\n".signoff
+set arrow 1 from 3.1, 6 to 10.6, 6 nohead lw 2 dashtype 2 linecolor "black"
+set label 1 "6 dB" at 3.2, 6 offset 0, -0.7 left
+plot for [i=1:words(corners)] sp_lp(word(corners, i)) skip 1 \
+    using ($1/1e9):(10*log10($4**2 + $5**2)) with lines linetype i lw 1.5 title picked_lp(word(corners, i))
 
 # S11
 set output "doc/plots/s11.png"
@@ -76,6 +92,14 @@ unset label 1
 set label 1 "5.5 dB" at graph 0.02, first 5.5 offset 0, 0.6 left
 plot for [i=1:words(corners)] noise(word(corners, i)) skip 1 \
     using ($1/1e9):(10*log10($2**2 / (4*boltzmann*t0*50))) with lines linetype i lw 1.5 title picked(word(corners, i))
+
+set output "doc/plots/nf_lp.png"
+set title "Noise figure in the low-power range at the picked LP code\n".signoff
+set yrange [0:7<*]
+set arrow 1 from graph 0, first 6.5 to graph 1, first 6.5
+set label 1 "6.5 dB" at graph 0.02, first 6.5 offset 0, 0.6 left
+plot for [i=1:words(corners)] noise_lp(word(corners, i)) skip 1 \
+    using ($1/1e9):(10*log10($2**2 / (4*boltzmann*t0*50))) with lines linetype i lw 1.5 title picked_lp(word(corners, i))
 
 # P-1dB AT 6 GHZ
 # Small-signal gain is taken at the lowest input power, and the point is
@@ -150,3 +174,20 @@ plot for [i=1:words(wake_corners)] wake(word(wake_corners, i)) skip 1 \
     for [i=1:words(wake_corners)] wake(word(wake_corners, i)) skip 1 \
         using (($1 - pd_fall)*1e9):($3/ibuffer_end[i]) with lines linetype i lw 1.5 dashtype 2 \
         title "ibuffer_bias, ".word(wake_corners, i)
+
+# LOW-POWER SWITCH
+# LP rises at 0.7 us and falls at 2.2 us, while powered, on code 0.
+set output "doc/plots/lpswitch.png"
+set title "Bias currents across the LP edges, code 0\n".signoff
+set xlabel "time (us)"
+set ylabel "current (mA)"
+set key top right vertical
+unset arrow 1
+unset arrow 2
+unset label
+set xrange [0.5:3.7]
+set yrange [0:*]
+plot for [i=1:words(wake_corners)] lpswitch(word(wake_corners, i)) skip 1 \
+        using ($1*1e6):($2*1e3) with lines linetype i lw 1.5 title "istack, ".word(wake_corners, i), \
+    for [i=1:words(wake_corners)] lpswitch(word(wake_corners, i)) skip 1 \
+        using ($1*1e6):($3*1e3) with lines linetype i lw 1.5 dashtype 2 title "ibuffer_bias, ".word(wake_corners, i)
