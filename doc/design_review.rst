@@ -225,8 +225,8 @@ Cases from the review of the drawn core
    * - R32
      - The low-power range planned with half of XMB's units draws 8.2 to 8.9 mW at tt on code 7, over 8 mW.
      - serious
-     - Measured on the extraction, six stack units and half the buffer gave 8.56 mW at tt on code 7 and no code meeting 6 dB at ss_hot (5.83 dB). A buffer unit costs twice the current of a stack unit for half the gain, so LP keeps 11 of XMB's 16 fixed units and 9 of the buffer mirror's 26 units (7.96 mW), the sizing that keeps every one of ten mismatch samples at ss_hot at or over 6 dB. The sweep is in ``doc/design_notes.rst``, "Sizing the low-power range".
-     - Rows ``lp_power``, ``lp_s21``, ``lp_s11``, ``lp_nf`` and ``lp_ip1db``, and ``lp_s21_mismatch`` over ten samples at the slow corners.
+     - Measured on the extraction, six stack units and half the buffer gave 8.56 mW at tt on code 7 and no code meeting 6 dB at ss_hot (5.83 dB). A buffer unit costs twice the current of a stack unit for half the gain, so LP keeps 11 of XMB's 16 fixed units and 9 of the buffer mirror's 26 units (7.96 mW). One of ten mismatch samples at ss_hot still finds no LP code that meets 6 dB (5.78 dB on code 7, extracted), and no unit can be added within 8 mW. The sweep is in ``doc/design_notes.rst``, "Sizing the low-power range".
+     - Rows ``lp_power``, ``lp_s21``, ``lp_s11``, ``lp_nf`` and ``lp_ip1db`` at every corner. ``lp_s21_mismatch`` over ten samples at the slow corners, out of reach with three recorded attempts and in ``signoff/pending``.
    * - R33
      - The drawn core loses about 3 dB at 10.6 GHz against itself without its wiring, mostly on CSD, G3 and CGD.
      - serious
