@@ -326,6 +326,51 @@ Rload RFOUT 0 1e12 noisy=0
 }]
 }
 
+# BIAS TRANSIENT
+# A transient of the macro with its pins driven by PWL sources, which writes
+# the stack current and the buffer and bias current to output. pd and lp are
+# the sources' values after "dc", extra holds more control lines before the
+# write and vectors more vectors to write.
+proc bench::bias_deck {corner title comment code pd lp stop saved output {extra {}} {vectors {}}} {
+    set vdd [dict get $corner vdd]
+    set trim {}
+    foreach bit {2 1 0} {
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+        append trim "Vtrim$bit trim${bit}_drive 0 dc $level\nRtrim$bit trim${bit}_drive TRIM$bit 1k\n"
+    }
+    set comment_lines [join [lmap line [split $comment \n] {string cat "* " $line}] \n]
+    set extra_lines [expr {[llength $extra] ? "[join $extra \n]\n" : ""}]
+    return [string map [list @TITLE@ $title @MACRO@ [macro_lines $corner] @COMMENT@ $comment_lines \
+        @PD@ $pd @LP@ $lp @TRIM@ $trim @STOP@ $stop @SAVE@ [join $saved " "] @EXTRA@ $extra_lines \
+        @OUTPUT@ $output @VECTORS@ [join [concat istack ibuffer_bias $vectors] " "]] {@TITLE@
+@MACRO@
+* CONTROL PINS
+@COMMENT@
+Vpd pd_drive 0 dc @PD@
+Rpd pd_drive PD 1k
+@TRIM@Vlp lp_drive 0 dc @LP@
+Rlp lp_drive LP 1k
+Xlna RFIN RFOUT VDD 0 PD TRIM2 TRIM1 TRIM0 LP lna
+
+* SOURCE AND LOAD
+Rsource RFIN 0 50
+Rload RFOUT 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+option method = gear reltol = 1e-4
+save @SAVE@
+tran 1n @STOP@ 0 1n
+let istack = i(l.xlna.xlin.l1) + @r.xlna.xlin.r2[i] + @rsource[i]
+let ibuffer_bias = -i(vsupply) - istack
+@EXTRA@wrdata @OUTPUT@ @VECTORS@
+.endc
+.end
+}]
+}
+
 # CONTROL LINES
 proc bench::trim_lines {code vdd} {
     set lines {}

@@ -44,41 +44,10 @@ proc lpswitch::deck {corner} {
     set pd [format "pwl(0 %s %g %s %g 0)" $vdd $release $vdd [expr {$release + $edge}]]
     set lp [format "pwl(0 0 %g 0 %g %s %g %s %g 0)" $on [expr {$on + $edge}] $vdd $off $vdd [expr {$off + $edge}]]
 
-    set trim {}
-    foreach bit {2 1 0} {
-        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
-        append trim "Vtrim$bit trim${bit}_drive 0 dc $level\nRtrim$bit trim${bit}_drive TRIM$bit 1k\n"
-    }
-    return [string map [list @MACRO@ [bench::macro_lines $corner] @PD@ $pd @LP@ $lp @STOP@ $stop \
-        @TRIM@ $trim @SAVE@ [join $saved " "]] {* keawideband low-power range switch testbench
-@MACRO@
-* CONTROL PINS
-* A short power-down starts the reference, then LP rises and falls while
-* the macro runs.
-Vpd pd_drive 0 dc 0 @PD@
-Rpd pd_drive PD 1k
-@TRIM@
-Vlp lp_drive 0 dc 0 @LP@
-Rlp lp_drive LP 1k
-Xlna RFIN RFOUT VDD 0 PD TRIM2 TRIM1 TRIM0 LP lna
-
-* SOURCE AND LOAD
-Rsource RFIN 0 50
-Rload RFOUT 0 50
-
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=10
-option method = gear reltol = 1e-4
-save @SAVE@
-tran 1n @STOP@ 0 1n
-let istack = i(l.xlna.xlin.l1) + @r.xlna.xlin.r2[i] + @rsource[i]
-let ibuffer_bias = -i(vsupply) - istack
-wrdata lpswitch.txt istack ibuffer_bias
-.endc
-.end
-}]
+    set comment "A short power-down starts the reference, then LP rises and falls while
+the macro runs."
+    return [bench::bias_deck $corner "* keawideband low-power range switch testbench" $comment $code \
+        "0 $pd" "0 $lp" $stop $saved lpswitch.txt]
 }
 
 # RANGE CHECK

@@ -42,46 +42,15 @@ proc wake::deck {corner} {
     set pd [format "pwl(0 %s %g %s %g 0 %g 0 %g %s %g %s %g 0)" $vdd $release $vdd [expr {$release + $edge}] \
         $rise [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}]]
 
-    set trim {}
-    foreach bit {2 1 0} {
-        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
-        append trim "Vtrim$bit trim${bit}_drive 0 dc $level\nRtrim$bit trim${bit}_drive TRIM$bit 1k\n"
-    }
     set home [bench::lp_level $corner]
     set other [expr {$home == 0 ? $vdd : 0}]
     set lp [format "pwl(0 %s %g %s %g %s %g %s %g %s)" $home [expr {$rise + $away}] $home \
         [expr {$rise + $away + $edge}] $other [expr {$rise + $back}] $other [expr {$rise + $back + $edge}] $home]
-    append trim "Vlp lp_drive 0 dc $home $lp\nRlp lp_drive LP 1k\n"
-    return [string map [list @MACRO@ [bench::macro_lines $corner] @PD@ $pd @STOP@ $stop \
-        @TRIM@ $trim @SAVE@ [join $saved " "]] {* keawideband wake-up testbench
-@MACRO@
-* CONTROL PINS
-* The run starts in power-down, wakes, runs, and is powered down once more by a
-* short pulse, so both a wake-up from rest and a restart are measured. LP goes
-* to the other range and back during the pulse.
-Vpd pd_drive 0 dc 0 @PD@
-Rpd pd_drive PD 1k
-@TRIM@
-Xlna RFIN RFOUT VDD 0 PD TRIM2 TRIM1 TRIM0 LP lna
-
-* SOURCE AND LOAD
-Rsource RFIN 0 50
-Rload RFOUT 0 50
-
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=10
-option method = gear reltol = 1e-4
-save @SAVE@
-tran 1n @STOP@ 0 1n
-let istack = i(l.xlna.xlin.l1) + @r.xlna.xlin.r2[i] + @rsource[i]
-let ibuffer_bias = -i(vsupply) - istack
-let vbn = v(xlna.xcore.vbn)
-wrdata wake.txt istack ibuffer_bias vbn
-.endc
-.end
-}]
+    set comment "The run starts in power-down, wakes, runs, and is powered down once more by a
+short pulse, so both a wake-up from rest and a restart are measured. LP goes
+to the other range and back during the pulse."
+    return [bench::bias_deck $corner "* keawideband wake-up testbench" $comment $code "0 $pd" "$home $lp" \
+        $stop $saved wake.txt {"let vbn = v(xlna.xcore.vbn)"} vbn]
 }
 
 # Runs the wake-up transient and returns its figures in printing order.
