@@ -352,3 +352,56 @@ Coil drop at the ff_hot_lv crossing
 * Lcs at 2.4 nH with Lsp at 0.7 nH (the probe of "Series peaking at the CS drain"): every ss_hot sample stays under 9 dB on code 7.
 
 The coil's loss is set by the model's Q, so the drop falls only with Lcs, and Lcs sets the gain at 3.1 GHz at the slow corners. Lcs stays at 2.7 nH, and the case stands in ``signoff/pending``.
+
+Model compression at the gain peak
+----------------------------------
+
+The model first compressed at one output level at every frequency, taken from the 6 GHz transients. At the CG tank's lower mode M2's gate swings far more for each volt of input than at 6 GHz, so the transistors compress 9.6 dB earlier at the peak (4.1 GHz) than at 6 GHz while S21 rises only 3.6 dB, and the model read 6 dB high there. The model bench now fits a second cubic at the frequency of the highest S21 of the picked code, in a window from 13 ns after a -46 dBm tone has matched .sp within 0.1 dB, and it does so in both ranges. Every figure in this section is from the schematic at tt, code 0, full range.
+
+The first law put the output scale V (dB) on a straight line in S21 between the two anchors, clamped outside them. It met the peak, but a probe that bisected the transistors at more frequencies found it 10 dB high at 3.1 GHz and 8.7 dB high at 3.6 GHz, where S21 is at or under its 6 GHz value while the gate gain is still high. The model now reads a gate gain table (M2's gate over the incident wave, from an AC run at every code) and takes the earlier of two limits: the output stage at the larger anchor scale, and the gate limit on a straight line in gate gain between the anchors. Both anchors are met exactly by construction.
+
+.. list-table:: Input P-1dB in dBm, transistors against the two laws (schematic, tt, code 0)
+   :header-rows: 1
+
+   * - GHz
+     - 3.1
+     - 3.6
+     - 4.1 (peak)
+     - 4.6
+     - 5.1
+     - 6.0
+     - 8.6
+     - 10.1
+   * - Transistors
+     - -19.71
+     - -24.78
+     - -25.69
+     - -21.22
+     - -18.00
+     - -16.13
+     - -17.65
+     - -18.10
+   * - Law on S21
+     - -9.65
+     - -16.08
+     - -25.81
+     - -22.58
+     - -18.64
+     - -16.17
+     - -18.22
+     - -16.39
+   * - Law on the gate gain
+     - -19.36
+     - -24.02
+     - -25.81
+     - -22.94
+     - -19.85
+     - -16.17
+     - -16.89
+     - -16.25
+
+At these eight frequencies the gate law is within 2 dB of the transistors, low by up to 1.9 dB between the peak and 6 GHz and high by up to 1.9 dB at 10.1 GHz, where the output stage alone is not what compresses. The transistors' P-1dB at the peak from the model bench's own bisection is -25.69 dBm, the same as the wider bisection of ``p1db_peak`` (-25.69 dBm).
+
+With the planted fault (Lcs a decade low) the band peaks at 10.6 GHz, where the -46 dBm tone read 0.16 dB over .sp, and the bench stopped before it printed any figure, so ``model_s21_6g`` was not measured rather than failed. An untrusted window now leaves the model without its peak anchor and prints the offset, which rows ``model_peak_window`` and ``model_peak_window_lp`` judge, and the bench runs to the end. With the fault ``model_s21_6g`` reads -3.38 dB at tt (schematic).
+
+Icarus 13 left an array element that was passed as a task's output argument unwritten, with no warning, and the LP code read 0. The parser now reads into a local and assigns it.

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [file normalize [info script]]] .. benches model.tcl]
+source [file join [file dirname [file normalize [info script]]] record_text.tcl]
 
 namespace eval records {
     variable corners {tt ss_cold ss_hot ff_hot ff_cold}
@@ -8,9 +9,55 @@ namespace eval records {
     variable sweep_points 76        ;# 3.1 to 10.6 GHz in 0.1 GHz steps
     variable peak_corners {tt ss_hot ss_cold}
     variable peak_figures {code peak_ghz s21_peak_db check_offset_db ip1db_dbm}
+    variable p1db_figures {code ip1db_dbm}
+    variable range_names {full "full range" lp "low-power range"}
 }
 
-# One corner's parameter file through the model with its records.
+# NETLIST
+# Extracted or schematic, from the header of the run's cells.spice.
+proc records::netlist {dir} {
+    set path [file join $dir cells.spice]
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set text [read_text $path]
+    if {[regexp {(?n)^\* lna_core, extracted by } $text]} {
+        return extracted
+    }
+    if {[regexp {(?n)^\* The cells of bench } $text] && [regexp {(?in)^\.subckt\s+lna_core\s} $text]} {
+        return schematic
+    }
+    error "$path holds neither the extracted nor the schematic lna_core"
+}
+
+# Figures that a bench printed in command.log, each a number, and the bench's
+# own error line if it stopped.
+proc records::printed {dir log names} {
+    set log_path [file join $dir $log]
+    if {![file readable $log_path]} {
+        error "no bench log $log_path"
+    }
+    if {[regexp -line {^error: (.*)$} [read_text $log_path] -> message]} {
+        error "the bench stopped with \"$message\""
+    }
+    set figures [dict create]
+    foreach line [split [read_text [file join $dir command.log]] \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "$dir: the bench printed no figure $name"
+        }
+        compression::check_number [dict get $figures $name] "$name in $dir"
+    }
+    return $figures
+}
+
+# MODEL
+# One corner's parameter file through the model with its records, in both
+# ranges. The curve and sweep files are for the datasheet plots.
 proc records::corner {run corner} {
     variable curve_points
     variable sweep_points
@@ -19,105 +66,60 @@ proc records::corner {run corner} {
     if {![file readable $parameters]} {
         error "no parameter file $parameters"
     }
+    set bench [printed $dir model.log {code code_lp peak_ghz peak_lp_ghz}]
     set text [model::icarus $dir $parameters +records]
     set figures [model::figures $text]
 
-    set curve {}
-    set sweep {}
+    set lists [dict create p1db_curve {} ip1db_sweep {} p1db_curve_lp {} ip1db_sweep_lp {}]
     foreach line [split $text \n] {
-        if {[regexp {^p1db_curve\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> pin pout gain]} {
-            foreach value [list $pin $pout $gain] {
-                compression::check_number $value "p1db_curve value in $dir"
-            }
-            lappend curve [list $pin $pout $gain]
-        } elseif {[regexp {^ip1db_sweep\s+(\S+)\s+(\S+)\s*$} $line -> ghz dbm]} {
-            foreach value [list $ghz $dbm] {
-                compression::check_number $value "ip1db_sweep value in $dir"
-            }
-            lappend sweep [list $ghz $dbm]
-        } elseif {[regexp {^(p1db_curve|ip1db_sweep)} $line]} {
+        set kind [lindex [split [string trim $line]] 0]
+        if {![dict exists $lists $kind]} {
+            continue
+        }
+        set values [lrange [regexp -all -inline {\S+} $line] 1 end]
+        set wanted [expr {[string match p1db_curve* $kind] ? 3 : 2}]
+        if {[llength $values] != $wanted} {
             error "garbled record line in $dir: $line"
         }
-    }
-    if {[llength $curve] != $curve_points || [llength $sweep] != $sweep_points} {
-        error "$dir: [llength $curve] curve points and [llength $sweep] sweep points, not $curve_points and $sweep_points"
+        foreach value $values {
+            compression::check_number $value "$kind value in $dir"
+        }
+        dict lappend lists $kind $values
     }
 
-    # Files for the datasheet plots
-    set handle [open [file join $dir p1db_curve.txt] w]
-    puts $handle "# pin_dbm pout_dbm gain_db, 6 GHz, code [code_of $parameters], model, records/model_records.tcl"
-    foreach point $curve {
+    set result [dict create netlist [netlist $dir]]
+    foreach {range suffix code_name} {full "" code lp _lp code_lp} {
+        set curve [dict get $lists p1db_curve$suffix]
+        set sweep [dict get $lists ip1db_sweep$suffix]
+        if {[llength $curve] != $curve_points || [llength $sweep] != $sweep_points} {
+            error "$dir: [llength $curve] $range curve points and [llength $sweep] sweep points, not $curve_points and $sweep_points"
+        }
+        set code [dict get $bench $code_name]
+        write_points [file join $dir p1db_curve$suffix.txt] \
+            "# pin_dbm pout_dbm gain_db, 6 GHz, $range code $code, model, records/model_records.tcl" $curve
+        write_points [file join $dir ip1db_sweep$suffix.txt] \
+            "# freq_ghz ip1db_dbm, $range code $code, model, records/model_records.tcl" $sweep
+        set lowest [lindex [lsort -real -index 1 $sweep] 0]
+        dict set result $range [dict create code $code ip1db_6g [dict get $figures ip1db${suffix}_model_dbm] \
+            s21_6g [dict get $figures s21_6g${suffix}_model_db] peak_ghz [dict get $bench peak${suffix}_ghz] \
+            anchor_ghz [dict get $figures peak${suffix}_model_ghz] \
+            ip1db_peak [dict get $figures ip1db_peak${suffix}_model_dbm] lowest_dbm [lindex $lowest 1] \
+            lowest_ghz [lindex $lowest 0] sweep $sweep]
+    }
+    if {[dict exists $bench ip1db_peak_transistor_dbm]} {
+        compression::check_number [dict get $bench ip1db_peak_transistor_dbm] "ip1db_peak_transistor_dbm in $dir"
+        dict set result ip1db_peak_transistor [dict get $bench ip1db_peak_transistor_dbm]
+    }
+    return $result
+}
+
+proc records::write_points {path comment points} {
+    set handle [open $path w]
+    puts $handle $comment
+    foreach point $points {
         puts $handle [join $point " "]
     }
     close $handle
-    set handle [open [file join $dir ip1db_sweep.txt] w]
-    puts $handle "# freq_ghz ip1db_dbm, code [code_of $parameters], model, records/model_records.tcl"
-    foreach point $sweep {
-        puts $handle [join $point " "]
-    }
-    close $handle
-
-    set lowest [lindex [lsort -real -index 1 $sweep] 0]
-    return [dict create code [code_of $parameters] ip1db_6g [dict get $figures ip1db_model_dbm] \
-        s21_6g [dict get $figures s21_6g_model_db] lowest_dbm [lindex $lowest 1] lowest_ghz [lindex $lowest 0] \
-        curve $curve sweep $sweep]
-}
-
-proc records::code_of {parameters} {
-    set handle [open $parameters r]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line {^code\s+(\d)\s*$} $text -> code]} {
-        error "no code line in $parameters"
-    }
-    return $code
-}
-
-# One corner of the p1db_peak run on the extracted core: the figures that the
-# bench printed, and whether its bisection bracketed the 1 dB point.
-proc records::peak {run corner} {
-    variable peak_figures
-    set dir [file join $run spec p1db_peak $corner]
-    set netlist [file join $dir cells.spice]
-    if {![file readable $netlist]} {
-        error "no netlist $netlist"
-    }
-    if {![regexp {(?n)^\* lna_core, extracted by } [text_of $netlist]]} {
-        error "$netlist does not hold the extracted lna_core"
-    }
-    set log [file join $dir p1db_peak.log]
-    if {![file readable $log]} {
-        error "no bench log $log"
-    }
-    set log_text [text_of $log]
-    if {[regexp -line {^error: (.*)$} $log_text -> message]} {
-        error "the bench stopped with \"$message\""
-    }
-
-    set figures [dict create]
-    foreach line [split [text_of [file join $dir command.log]] \n] {
-        if {[regexp {^([a-z0-9_]+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    foreach name $peak_figures {
-        if {![dict exists $figures $name]} {
-            error "$dir: the bench printed no figure $name"
-        }
-        compression::check_number [dict get $figures $name] "$name in $dir"
-    }
-    dict set figures bracketed [expr {![regexp {not bracketed} $log_text]}]
-    return $figures
-}
-
-proc records::text_of {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # The model's input P-1dB at a frequency of its sweep.
@@ -130,134 +132,172 @@ proc records::model_at {sweep ghz} {
     error "the model's sweep has no point at $ghz GHz"
 }
 
-proc records::main {run peak_run command} {
+# TRANSISTORS
+# The p1db_peak bench at the gain peak and the p1db bench at 6 GHz, at the
+# code picked at the corner.
+proc records::peak {run corner} {
+    variable peak_figures
+    set dir [file join $run spec p1db_peak $corner]
+    set figures [printed $dir p1db_peak.log $peak_figures]
+    dict set figures bracketed [expr {![regexp {not bracketed} [read_text [file join $dir p1db_peak.log]]]}]
+    dict set figures netlist [netlist $dir]
+    return $figures
+}
+
+proc records::p1db {run corner} {
+    variable p1db_figures
+    set dir [file join $run spec p1db $corner]
+    set figures [printed $dir p1db.log $p1db_figures]
+    dict set figures netlist [netlist $dir]
+    return $figures
+}
+
+# A list of names as words: "tt", "tt and ss_hot", "tt, ss_hot and ss_cold".
+proc records::words {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+# RST
+proc records::model_table {results range} {
+    set rows {}
+    dict for {corner result} $results {
+        set data [dict get $result $range]
+        lappend rows [list $corner [dict get $result netlist] [dict get $data code] \
+            [format %.2f [dict get $data s21_6g]] [format %.2f [dict get $data ip1db_6g]] \
+            [format %.1f [dict get $data anchor_ghz]] [format %.2f [dict get $data ip1db_peak]] \
+            [format %.2f [dict get $data lowest_dbm]] [format %.1f [dict get $data lowest_ghz]]]
+    }
+    table {Corner "Parameters from" Code "S21 at 6 GHz (dB)" "Input P-1dB at 6 GHz (dBm)" "Peak anchor (GHz)"
+        "Input P-1dB at the peak anchor (dBm)" "Lowest input P-1dB, 3.1 to 10.6 GHz (dBm)" "At (GHz)"} $rows
+}
+
+proc records::main {run peak_run p1db_run command} {
     variable corners
+    variable peak_corners
+    variable range_names
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set results [dict create]
     set failures {}
     foreach corner $corners {
         if {[catch {records::corner $run $corner} result]} {
-            lappend failures "$corner: $result"
+            lappend failures "$corner, model: $result"
         } else {
             dict set results $corner $result
         }
     }
-    variable peak_corners
-    set peaks [dict create]
+
+    # Transistor points beside the model, at the same code
+    set points [dict create]
     foreach corner $peak_corners {
-        if {[catch {records::peak $peak_run $corner} result]} {
-            lappend failures "$corner, P-1dB at the gain peak: $result"
-            continue
-        }
         if {![dict exists $results $corner]} {
             continue
         }
-        set model [dict get $results $corner]
-        if {[dict get $result code] != [dict get $model code]} {
-            lappend failures "$corner, P-1dB at the gain peak: code [dict get $result code] on the extracted core, [dict get $model code] in the model"
-            continue
+        set model [dict get $results $corner full]
+        set point [dict create]
+        if {[catch {records::p1db $p1db_run $corner} p1db]} {
+            lappend failures "$corner, P-1dB at 6 GHz: $p1db"
+        } elseif {[dict get $p1db code] != [dict get $model code]} {
+            lappend failures "$corner, P-1dB at 6 GHz: code [dict get $p1db code] in the p1db bench, [dict get $model code] in the model"
+        } else {
+            dict set point p1db $p1db
         }
-        if {[catch {records::model_at [dict get $model sweep] [dict get $result peak_ghz]} model_dbm]} {
+        if {[catch {records::peak $peak_run $corner} peak]} {
+            lappend failures "$corner, P-1dB at the gain peak: $peak"
+        } elseif {[dict get $peak code] != [dict get $model code]} {
+            lappend failures "$corner, P-1dB at the gain peak: code [dict get $peak code] in the p1db_peak bench, [dict get $model code] in the model"
+        } elseif {[catch {records::model_at [dict get $model sweep] [dict get $peak peak_ghz]} model_dbm]} {
             lappend failures "$corner, P-1dB at the gain peak: $model_dbm"
-            continue
+        } else {
+            dict set peak model_dbm $model_dbm
+            dict set point peak $peak
         }
-        dict set result model_dbm $model_dbm
-        dict set peaks $corner $result
+        if {[dict size $point]} {
+            dict set points $corner $point
+        }
     }
 
     puts ".. Generated by records/model_records.tcl from `$command`; do not edit."
     puts ""
-    puts "Compression records on the model"
-    puts "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~"
-    puts ""
-    puts "We ran `$command` on $date. The model bench ran on the extracted core at each"
-    puts "corner and wrote the model's parameter file, and the real-number model was then"
-    puts "swept at the code that the trim procedure picked there. Every figure in the"
-    puts "first table is a model figure."
-    puts ""
-    if {[dict size $results]} {
-        puts ".. list-table:: Input P-1dB from the model"
-        puts "   :header-rows: 1"
-        puts ""
-        puts "   * - Corner"
-        puts "     - Code"
-        puts "     - S21 at 6 GHz (dB)"
-        puts "     - Input P-1dB at 6 GHz (dBm)"
-        puts "     - Lowest input P-1dB, 3.1 to 10.6 GHz (dBm)"
-        puts "     - At (GHz)"
-        dict for {corner result} $results {
-            puts "   * - $corner"
-            puts "     - [dict get $result code]"
-            puts "     - [format %.2f [dict get $result s21_6g]]"
-            puts "     - [format %.2f [dict get $result ip1db_6g]]"
-            puts "     - [format %.2f [dict get $result lowest_dbm]]"
-            puts "     - [format %.1f [dict get $result lowest_ghz]]"
+    heading "Compression records on the model" ~
+    paragraph "We ran `$command` on $date. The model bench ran at each corner and wrote the\
+        model's parameter file, and the real-number model was then swept at the code that the\
+        trim procedure picked there in each range. The column \"Parameters from\" names the\
+        netlist of the transistor runs that set the parameters. Every figure in the first two\
+        tables is a model figure."
+    paragraph "The model takes its compression from two cubics in each range, fitted to\
+        transistor transients at 6 GHz and at the frequency of the highest S21 of the picked\
+        code from 3.1 to 10.6 GHz. Each cubic sets an output scale V = sqrt(a1^3 / a3) at its\
+        anchor. At any code and frequency V in dB follows the small-signal gain G in dB on the\
+        straight line through the two anchors, and is held at the nearer anchor outside them.\
+        The input P-1dB is V - G plus a constant, so it too is linear in G between the anchors,\
+        and under the 6 GHz gain the output compresses at the 6 GHz level."
+    foreach range {full lp} {
+        if {[dict size $results]} {
+            puts "Input P-1dB from the model, [dict get $range_names $range]:"
+            puts ""
+            model_table $results $range
         }
-        puts ""
-        set worst [lindex [lsort -real -index 1 [lmap {corner result} $results {list $corner [dict get $result lowest_dbm]}]] 0]
-        puts [format "The lowest input P-1dB in the band is %.2f dBm, at %s, where the gain peaks. The model" \
-            [lindex $worst 1] [lindex $worst 0]]
-        puts "compresses at one output level at every frequency, so the input P-1dB falls"
-        puts "by as much as the small-signal gain rises."
-        puts ""
     }
-    if {[dict size $peaks]} {
-        set names [dict keys $peaks]
-        if {[llength $names] > 1} {
-            set names "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
-        }
-        puts "The same command ran the ``p1db_peak`` bench on the extracted core at $names,"
-        puts "at the code picked at each corner. The tone runs at the frequency of the highest"
-        puts "S21 from 3.1 to 10.6 GHz in the corner's own .sp sweep, and its window holds whole"
-        puts "cycles from 13 ns, after the CG tank's ring. A -46 dBm tone must give the .sp gain"
-        puts "within 0.1 dB before the input P-1dB is bisected in six transients. The model's"
-        puts "figure is read from its sweep at the same frequency."
-        puts ""
-        puts ".. list-table:: Input P-1dB at the gain peak, extracted core and model"
-        puts "   :header-rows: 1"
-        puts ""
-        puts "   * - Corner"
-        puts "     - Code"
-        puts "     - Peak (GHz)"
-        puts "     - S21 at the peak (dB)"
-        puts "     - Tone at -46 dBm, off .sp by (dB)"
-        puts "     - Input P-1dB, extracted (dBm)"
-        puts "     - Input P-1dB, model (dBm)"
-        dict for {corner peak} $peaks {
-            set extracted [format %.2f [dict get $peak ip1db_dbm]]
-            if {![dict get $peak bracketed]} {
-                append extracted " (range end)"
+    if {[dict size $points]} {
+        set rows {}
+        dict for {corner point} $points {
+            set model [dict get $results $corner full]
+            set row [list $corner [dict get $model code]]
+            if {[dict exists $point p1db]} {
+                lappend row [format "%.2f (%s)" [dict get $point p1db ip1db_dbm] [dict get $point p1db netlist]]
+            } else {
+                lappend row "no record"
             }
-            puts "   * - $corner"
-            puts "     - [dict get $peak code]"
-            puts "     - [format %.1f [dict get $peak peak_ghz]]"
-            puts "     - [format %.2f [dict get $peak s21_peak_db]]"
-            puts "     - [format %.3f [dict get $peak check_offset_db]]"
-            puts "     - $extracted"
-            puts "     - [format %.2f [dict get $peak model_dbm]]"
+            lappend row [format %.2f [dict get $model ip1db_6g]]
+            if {[dict exists $point peak]} {
+                set peak [dict get $point peak]
+                set transistors [format "%.2f (%s)" [dict get $peak ip1db_dbm] [dict get $peak netlist]]
+                if {![dict get $peak bracketed]} {
+                    append transistors ", range end"
+                }
+                lappend row [format %.1f [dict get $peak peak_ghz]] [format %.3f [dict get $peak check_offset_db]] \
+                    $transistors [format %.2f [dict get $peak model_dbm]] \
+                    [format %.2f [expr {[dict get $peak model_dbm] - [dict get $peak ip1db_dbm]}]]
+            } else {
+                lappend row "" "" "no record" "" ""
+            }
+            lappend rows $row
         }
+        paragraph "The same command ran the ``p1db`` bench at 6 GHz and the ``p1db_peak`` bench at\
+            [words [dict keys $points]], in the full range at the code picked at each corner. The\
+            peak tone runs at the frequency of the highest S21 from 3.1 to 10.6 GHz in the corner's\
+            own .sp sweep, and its window holds whole cycles from 13 ns, after the CG tank's ring. A\
+            -46 dBm tone must give the .sp gain within 0.1 dB before the input P-1dB is bisected in\
+            six transients. The model's figure at the peak is read from its sweep at the same\
+            frequency."
+        puts "Input P-1dB of the transistors and the model, full range (dBm):"
         puts ""
-        set gaps [lmap {corner peak} $peaks {list $corner [expr {[dict get $peak model_dbm] - [dict get $peak ip1db_dbm]}]}]
-        lassign [lindex [lsort -real -decreasing -index 2 [lmap gap $gaps {list {*}$gap [expr {abs([lindex $gap 1])}]}]] 0] \
-            widest_corner widest_db
-        puts [format "The model takes its compression from the 6 GHz transients. At the gain peak its input P-1dB is up to %.1f dB %s the extracted core's (%s)." \
-            [expr {abs($widest_db)}] [expr {$widest_db >= 0 ? "above" : "below"}] $widest_corner]
-        puts ""
+        table {Corner Code "6 GHz, transistors" "6 GHz, model" "Peak (GHz)" "Tone at -46 dBm, off .sp by (dB)"
+            "Peak, transistors" "Peak, model" "Model less transistors at the peak (dB)"} $rows
     }
+    if {[dict exists $results tt ip1db_peak_transistor]} {
+        set tt [dict get $results tt]
+        paragraph [format "At tt the model bench itself bisects the transistors at its peak anchor (%.1f GHz,\
+            %s) in three transients around the model's figure. It gave %.2f dBm against the model's %.2f\
+            dBm, %.2f dB apart, which the row ``model_peak_compression`` holds within 1 dB." \
+            [dict get $tt full anchor_ghz] [dict get $tt netlist] [dict get $tt ip1db_peak_transistor] \
+            [dict get $tt full ip1db_peak] \
+            [expr {abs([dict get $tt full ip1db_peak] - [dict get $tt ip1db_peak_transistor])}]]
+    }
+    paragraph "In the low-power range the model's figures stand alone, because the ``p1db`` and\
+        ``p1db_peak`` benches run the full range only."
     if {[llength $failures]} {
-        puts "These corners gave no record:"
-        puts ""
-        foreach failure $failures {
-            puts "- $failure"
-        }
-        puts ""
+        bullets "These records were not made:" $failures
         return 1
     }
     return 0
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh records/model_records.tcl MODEL_RUN PEAK_RUN COMMAND"
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh records/model_records.tcl MODEL_RUN PEAK_RUN P1DB_RUN COMMAND"
     exit 2
 }
 exit [records::main {*}$argv]
