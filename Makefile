@@ -1,12 +1,13 @@
 CONFIG := signoff/keawideband.toml
 BUDGETS := signoff/budgets.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CROSSING_BENCHES := rf p1db power pdown wake startup ringdown
+CROSSING_BENCHES := rf p1db power pdown wake startup ringdown rf_lp p1db_lp wake_lp lpswitch ringdown_lp
 BENCHES := $(CROSSING_BENCHES) model
 BUDGET_BENCHES := stack bias_gen
 CORNER ?= tt
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold
 GDS := build/layout/lna_core.gds
+LAYOUT := layout/primitives.tcl layout/bias_pd.tcl layout/rf_row.tcl layout/lna_core.tcl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all benches test unit signoff layout layout-plot crossings coil-search records iip3 admittance wiring plots $(BENCHES) $(BUDGET_BENCHES)
@@ -34,9 +35,9 @@ signoff: $(GDS)
 	done; exit $$status
 
 # DRAWN CORE
-# The GDS is rebuilt when the script or a block file is newer, and make layout
-# always rebuilds it.
-$(GDS): layout/lna_core.tcl $(wildcard circuits/*.spice)
+# The GDS is rebuilt when a layout script or a block file is newer, and make
+# layout always rebuilds it.
+$(GDS): $(LAYOUT) $(wildcard circuits/*.spice)
 	$(MAGIC) layout/lna_core.tcl </dev/null
 
 layout:
@@ -53,6 +54,7 @@ layout-plot: $(GDS)
 crossings: $(GDS)
 	@status=0; \
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/keawideband || status=1; \
+	signoff sim crossings/crossings.toml power --at lp=1 --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/keawideband_lp || status=1; \
 	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/budgets || status=1; \
 	tclsh crossings/table.tcl build/crossings > build/crossings/table.rst || status=1; \
 	exit $$status

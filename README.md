@@ -17,7 +17,8 @@ RFIN --+-- M1 (CG) --CGD-- Lpk --G2IN--+--C1-- M2 (CS) --CSD-+-- Lsp --BUFIN-- C
 
 DC stack: VDD - Lcs - M2 - Rs2 - MID - Lcg - M1 - Lin - VSS
 
-bias_gen: beta multiplier, start-up, trim legs -> IB1 (stack mirror), IB4 (buffer mirror)
+bias_gen: beta multiplier, start-up, trim legs -> IB1 (stack mirror), IB4 (buffer mirror);
+          LP turns off 6 of 16 fixed stack units and 17 of 26 buffer units
 pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 ```
 
@@ -31,7 +32,7 @@ pd_ctrl:  PD inverter, GB header, clamps on VBP, VBN, VB1, VB4 and GB
 | Common-gate stage | `circuits/cg_stage.spice` | M1, mirror diode M1r, VB1 filter |
 | Common-source stage | `circuits/cs_stage.spice` | M2 in its isolated p-well, C1, R1, Rs2, Cs2, Cmid, Rd, feedback Rf and Cf |
 | Output buffer | `circuits/out_buffer.spice` | M3 in its isolated p-well, M4, its mirror diode, Cc, Rb, Cout |
-| Bias | `circuits/bias_gen.spice` | beta multiplier, start-up, trim legs, mirror outputs |
+| Bias | `circuits/bias_gen.spice` | beta multiplier, start-up, trim legs, mirror outputs, range buffer and the legs that LP turns off |
 | Power-down | `circuits/pd_ctrl.spice` | PD inverter, GB header, bias clamps |
 
 Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `ad` are left at zero. An operating point at tt shows M1 with AD of 17.5 um2 and 17.7 fF of drain junction capacitance. The block files carry no wire loads, because the drawn core brings its own extracted capacitance. Magic extracts no junction for the isolated p-wells, so `make layout` also writes `build/layout/lna_core.wells` with each well's size, and every command bench adds a diode with the capacitance of the kit's isolbox at that size (about 115 fF on S2 and 170 fF on S3 at zero bias). The plain decks (`power`, `pdown`, `startup`, `core`) run without it.
@@ -42,7 +43,8 @@ Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `a
 | RFOUT | out | output into the mixer (50 ohm in the benches) |
 | VDD, VSS | supply | 1.2 V nominal |
 | PD | in | power-down, asserted high |
-| TRIM2..TRIM0 | in | stack current trim, (16 + code)/16 of nominal |
+| TRIM2..TRIM0 | in | stack current trim, (16 + code)/16 of nominal, or (10 + code)/16 with LP |
+| LP | in | low-power range, asserted high, static like the trim pins |
 
 The core has five more pins on its lower edge, for the coils of the macro:
 
@@ -90,22 +92,34 @@ The Rs2 drop, the coil drop and the trim legs meet their budgets at every corner
 
 ## Layout
 
-`layout/lna_core.tcl` draws the core in batch Magic from the kit's device generators, one procedure a block, and `make layout` writes `build/layout/lna_core.gds`. The core is 340 by 232.2 um, an area of 78,948 um2 (`lna_core.area_um2`). The five coils stay outside it. At 5 nH or less each, with about 150 um of diameter, they are estimated at 0.11 mm2 together.
+The core is drawn in batch Magic from the kit's device generators by four scripts in `layout/`, one procedure a block. `make layout` writes `build/layout/lna_core.gds`, the well list `build/layout/lna_core.wells` and the LEF view `build/layout/lna_core.lef`.
+
+| Script | Draws |
+|---|---|
+| `layout/primitives.tcl` | rectangles, vias and cell placement on the 5 nm grid, used by the other three |
+| `layout/bias_pd.tcl` | the bias and power-down cell `bias_pd` (`bias_gen` with its range buffer, and `pd_ctrl`) |
+| `layout/rf_row.tcl` | the RF blocks (`cg_stage`, `cs_stage`, `out_buffer`) and their size table |
+| `layout/lna_core.tcl` | the top cell with its floorplan, decoupling, straps, bias tracks and pins, which sources the other three and writes the GDS, the well list and the LEF |
+
+The core is 340 by 232.2 um, an area of 78,948 um2 (`lna_core.area_um2`). The five coils stay outside it. At 5 nH or less each, with about 150 um of diameter, they are estimated at 0.11 mm2 together.
 
 ![Layout of lna_core](doc/lna_core_layout.png)
 
 The plot is made by `make layout-plot` (Magic under Xvfb, from the built GDS).
 
 - The RF row stands on the lower edge, which faces the coils, in signal order: RFIN, M1 with M1r at the end of its fingers, CGD dropping from the end of M1's drain bus, C1 with G2IN under it, MID, M2 with CSD at the end of its drain bus, VDD with Rd, Cc with BUFIN under its lower left corner, M3 beside M4 with M4r at the end of M4, Cout and RFOUT. The coil pins and RFOUT are labelled on metal in the top cell, on Metal5 (G2IN, CSD, BUFIN) or TopMetal1 (RFIN, CGD, MID, VDD, RFOUT). Lsp joins CSD and BUFIN outside the core, with the VDD pin between them. Cc stands between BUFIN and M3's gate, and M3 and M4 share their lower bus (S3).
-- Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands just above Cc's upper left corner. CSD runs from M2's drain bus on Metal2 to Rd and then up a 0.3 um Metal2 riser to Rf's lower end, in the gap between Rd's VDD via stack and Cc. No CSD wire runs under or over Cc's plates, because any coupling from CSD to BUFIN bypasses Lsp. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um (it is 128 um), and every device is drawn from the size table at the head of the script's RF part.
-- Each transistor has its own substrate ring. M2 and M3 stand in isolated p-wells, with the ring on their own source (S2, S3) and an NWell ring with its n+ tap on VDD around it. The script draws the nBuLay and the NWell ring itself, because the kit's `deep_nwell_draw` leaves only 0.365 um of NWell inside the nBuLay. Measured from the ring's outer active edge, the NWell starts at 0.4 um, the n+ tap lies at 0.8 to 1.24 um, the nBuLay ends at 1.45 um and the NWell at 1.85 um, which meets nmosi.b, .c and .d. The well's tap is a plain ptap, not butted to n+, so nmosi.f and .g do not apply.
+- Cf stands above M2 beside C1's corner, so that G2IN reaches its top plate on a short TopMetal1 link, and Rf stands just above Cc's upper left corner. CSD runs from M2's drain bus on Metal2 to Rd and then up a 0.3 um Metal2 riser to Rf's lower end, in the gap between Rd's VDD via stack and Cc. No CSD wire runs under or over Cc's plates, because any coupling from CSD to BUFIN bypasses Lsp. The floorplan keeps room for Cf up to 32 um square, Rf up to 6 um long and M4 up to 256 um (it is 128 um), and every device is drawn from the size table at the head of `layout/rf_row.tcl`.
+- Each transistor has its own substrate ring. M2 and M3 stand in isolated p-wells, with the ring on their own source (S2, S3) and an NWell ring with its n+ tap on VDD around it. The RF row's script draws the nBuLay and the NWell ring itself, because the kit's `deep_nwell_draw` leaves only 0.365 um of NWell inside the nBuLay. Measured from the ring's outer active edge, the NWell starts at 0.4 um, the n+ tap lies at 0.8 to 1.24 um, the nBuLay ends at 1.45 um and the NWell at 1.85 um, which meets nmosi.b, .c and .d. The well's tap is a plain ptap, not butted to n+, so nmosi.f and .g do not apply.
 - Above the RF row, the bias tracks (IB1, VB1, IB4, VB4, GB) run on Metal2 under a Metal5 VSS strap, next to a TopMetal1 VDD strap. The bypass row (Cb1, Cs2, Cmid, Cb4 and one decoupling plate) stands on the straps. The other three decoupling plates and the bias cell form the top row, with the bias cell in the right corner. S2 and MID rise to Cs2 right of Cf, under the VDD pin's TopMetal1.
-- In the bias cell the PMOS reference, mirror and trim legs are 3 um units in one interleaved row with their source switches in a second row of the same order, XMN1 and XMN2 form one mirrored row of 5 um units, and every row has a dummy at each end.
+- In the bias cell the PMOS reference, mirror, trim legs and low-power legs are 3 um units in one interleaved row of 65 (XMP1 8, XMP2 8, XMB 10, XMBF 6, XM4 9, XM4F 17, XML2 4, XML1 2, XML0 1) with their source switches in a second row of the same order, XMN1 and XMN2 form one mirrored row of 5 um units, and every row has a dummy at each end. The switches of XMBF and XM4F take LPS from the range buffer, which stands at the right end of the small device rows. The bias cell is 110.8 by 76.1 um.
+- The control pins PD, TRIM2, TRIM1, TRIM0 and LP are labelled on Metal2 at the right edge, 1.6 um apart from y = 144 um upward, in that order.
 - A MIM's top plate is its first terminal in the schematic. C1, Cc and Cout have their bottom plates on the driven side (G2IN, BUFIN, S3). Cf has its top plate on G2IN and its bottom plate on FB, behind Rf.
-- Magic writes rppd without EXTBlock (111/0), so the script adds one rectangle per rppd to the written GDS.
-- The whole script draws with one set of primitives: `core::rect`, `core::vias` and `core::put` on the 5 nm grid of `core::grid`.
+- Magic writes rppd without EXTBlock (111/0), so the top script adds one rectangle per rppd to the written GDS.
+- Every script draws with the primitives of `layout/primitives.tcl`: `core::rect`, `core::vias` and `core::put` on the 5 nm grid of `core::grid`.
 
-`signoff/lna_core.toml` (kind analog) checks DRC with the kit's KLayout deck and LVS with netgen, both clean, and runs the `core` bench on the extracted core at every corner. Its planted fault leaves out the via from M1's gate to VB1 and is caught by LVS.
+`signoff/lna_core.toml` (kind analog) checks DRC with the kit's KLayout deck, LVS with netgen and the LEF view against the layout, all clean, and runs the `core` bench on the extracted core at every corner. Its planted fault leaves out the via from M1's gate to VB1 and is caught by LVS.
+
+The LEF view is written by Magic's `lef write` from the drawn core. Each of the 14 ports is a pin that carries the whole of its net, in the order of the schematic's port list and with its direction and use (VDD power, VSS ground, the RF and coil pins analog, the control pins signal), and every other shape is an obstruction.
 
 Magic extracts each finger of M2 and M3 with its isolated p-well as the bulk net (`xcs_s2`, `xbuf_s3`) and adds no diode or other device for the wells. The junction capacitance of the p-well to the nBuLay and the NWell ring is therefore not in the extracted netlist. It lands on S2 and S3, and the command benches add it from the well list.
 
@@ -129,11 +143,14 @@ Inner nets of the extracted core keep their schematic names, flattened and in lo
 
 ## Trim
 
-`trim/trim.tcl` is the production trim procedure. It reads a table of code against the lowest in-band S21 and returns the lowest code that meets 9 dB, in any order of lines. A missing or garbled table is an error. When no code meets 9 dB it returns the highest-gain code with a flag, and the caller reports that code's figures.
+`trim/trim.tcl` is the production trim procedure. It reads a table of code against the lowest in-band S21 and returns the lowest code that meets the gain row, in any order of lines. The row is 9 dB unless another is given, and the low-power range uses 6 dB. A missing or garbled table, or a row that is not a number, is an error. When no code meets the row it returns the highest-gain code with a flag, and the caller reports that code's figures.
 
 ```
-tclsh trim/trim.tcl TABLE        # prints: code N s21_min_db X met 0|1
+tclsh trim/trim.tcl TABLE            # full range, 9 dB; prints: code N s21_min_db X met 0|1
+tclsh trim/trim.tcl --row 6 TABLE    # low-power range
 ```
+
+The benches pass the row of their range (`bench::gain_row`). A part is trimmed once in each range, at the same insertion conditions, and keeps both codes.
 
 Trim insertion is at 1.08 V and 85 C, where the gain at a fixed code is lowest, so the code that a part keeps holds over the supply and temperature range. The `rf` bench picks a code at the corner itself and also at insertion conditions, for the same process and mismatch sample, and reports the figures of both codes at the corner's own supply and temperature. The `*_fixed` figures are judged by the project rows `s21_fixed_code`, `s11_fixed_code`, `nf_fixed_code` and the two stability rows. The `p1db` bench does the same, and its `ip1db_fixed_dbm` is judged by `p1db_fixed_code`. Where both codes agree, the kept code takes the picked code's figure without further transients.
 
@@ -153,7 +170,7 @@ The project needs these tools on the path:
 | `make` | every bench of `keawideband` and `budgets` at tt, printing the figures and the rows they meet or miss |
 | `make CORNER=ss_hot` | the same at another corner |
 | `make rf`, `make stack` | one bench |
-| `make layout` | the drawn core, `build/layout/lna_core.gds` |
+| `make layout` | the drawn core, `build/layout/lna_core.gds`, with its well list and LEF view |
 | `make layout-plot` | `doc/lna_core_layout.png` from the built GDS (needs Debian's xvfb and netpbm) |
 | `make crossings` | every bench once at the crossings of `crossings/corners.toml`, outside CI, recorded in `doc/crossings.rst` |
 | `make coil-search` | S21 and S11 at tt for 300 coil sets, outside CI, recorded in `doc/design_notes.rst` |
