@@ -75,7 +75,7 @@ records: $(GDS)
 	@status=0; \
 	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j 5 --out build/records/model || status=1; \
 	signoff sim records/records.toml p1db_peak --corner $(PEAK_CORNERS) --samples 0 -j 3 --out build/records/peak || status=1; \
-	signoff sim $(CONFIG) p1db --corner $(PEAK_CORNERS) --samples 0 -j 3 --out build/records/p1db || status=1; \
+	signoff sim $(CONFIG) p1db p1db_lp --corner $(PEAK_CORNERS) --samples 0 -j 3 --out build/records/p1db || status=1; \
 	tclsh records/model_records.tcl build/records/model build/records/peak build/records/p1db "make records" > doc/records_model.rst || status=1; \
 	exit $$status
 

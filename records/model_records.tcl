@@ -144,12 +144,19 @@ proc records::peak {run corner} {
     return $figures
 }
 
-proc records::p1db {run corner} {
+proc records::p1db {run bench corner} {
     variable p1db_figures
-    set dir [file join $run spec p1db $corner]
+    set dir [file join $run spec $bench $corner]
     set figures [printed $dir p1db.log $p1db_figures]
     dict set figures netlist [netlist $dir]
     return $figures
+}
+
+proc records::transistor_cell {point bench} {
+    if {![dict exists $point $bench]} {
+        return "no record"
+    }
+    return [format "%.2f (%s)" [dict get $point $bench ip1db_dbm] [dict get $point $bench netlist]]
 }
 
 # A list of names as words: "tt", "tt and ss_hot", "tt, ss_hot and ss_cold".
@@ -197,12 +204,15 @@ proc records::main {run peak_run p1db_run command} {
         }
         set model [dict get $results $corner full]
         set point [dict create]
-        if {[catch {records::p1db $p1db_run $corner} p1db]} {
-            lappend failures "$corner, P-1dB at 6 GHz: $p1db"
-        } elseif {[dict get $p1db code] != [dict get $model code]} {
-            lappend failures "$corner, P-1dB at 6 GHz: code [dict get $p1db code] in the p1db bench, [dict get $model code] in the model"
-        } else {
-            dict set point p1db $p1db
+        foreach {range bench} {full p1db lp p1db_lp} {
+            set code [dict get $results $corner $range code]
+            if {[catch {records::p1db $p1db_run $bench $corner} p1db]} {
+                lappend failures "$corner, P-1dB at 6 GHz, $range range: $p1db"
+            } elseif {[dict get $p1db code] != $code} {
+                lappend failures "$corner, P-1dB at 6 GHz, $range range: code [dict get $p1db code] in the $bench bench, $code in the model"
+            } else {
+                dict set point $bench $p1db
+            }
         }
         if {[catch {records::peak $peak_run $corner} peak]} {
             lappend failures "$corner, P-1dB at the gain peak: $peak"
@@ -246,11 +256,7 @@ proc records::main {run peak_run p1db_run command} {
         dict for {corner point} $points {
             set model [dict get $results $corner full]
             set row [list $corner [dict get $model code]]
-            if {[dict exists $point p1db]} {
-                lappend row [format "%.2f (%s)" [dict get $point p1db ip1db_dbm] [dict get $point p1db netlist]]
-            } else {
-                lappend row "no record"
-            }
+            lappend row [transistor_cell $point p1db]
             lappend row [format %.2f [dict get $model ip1db_6g]]
             if {[dict exists $point peak]} {
                 set peak [dict get $point peak]
@@ -278,6 +284,21 @@ proc records::main {run peak_run p1db_run command} {
         table {Corner Code "6 GHz, transistors" "6 GHz, model" "Peak (GHz)" "Tone at -46 dBm, off .sp by (dB)"
             "Peak, transistors" "Peak, model" "Model less transistors at the peak (dB)"} $rows
     }
+    if {[dict size $points]} {
+        set rows {}
+        dict for {corner point} $points {
+            set model [dict get $results $corner lp]
+            lappend rows [list $corner [dict get $model code] [transistor_cell $point p1db_lp] \
+                [format %.2f [dict get $model ip1db_6g]] [format %.1f [dict get $model anchor_ghz]] \
+                [format %.2f [dict get $model ip1db_peak]]]
+        }
+        paragraph "In the low-power range the ``p1db_lp`` bench gives the transistors at 6 GHz.\
+            The ``p1db_peak`` bench runs the full range only, so the model's figure at the LP peak\
+            stands alone."
+        puts "Input P-1dB of the transistors and the model, low-power range (dBm):"
+        puts ""
+        table {Corner Code "6 GHz, transistors" "6 GHz, model" "Peak anchor (GHz)" "Peak, model"} $rows
+    }
     if {[dict exists $results tt ip1db_peak_transistor]} {
         set tt [dict get $results tt]
         paragraph [format "At tt the model bench itself bisects the transistors at its peak anchor (%.1f GHz,\
@@ -287,8 +308,6 @@ proc records::main {run peak_run p1db_run command} {
             [dict get $tt full ip1db_peak] \
             [expr {abs([dict get $tt full ip1db_peak] - [dict get $tt ip1db_peak_transistor])}]]
     }
-    paragraph "In the low-power range the model's figures stand alone, because the ``p1db`` and\
-        ``p1db_peak`` benches run the full range only."
     if {[llength $failures]} {
         bullets "These records were not made:" $failures
         return 1
