@@ -402,6 +402,8 @@ The first law put the output scale V (dB) on a straight line in S21 between the 
 
 At these eight frequencies the gate law is within 2 dB of the transistors, low by up to 1.9 dB between the peak and 6 GHz and high by up to 1.9 dB at 10.1 GHz, where the output stage alone is not what compresses. The transistors' P-1dB at the peak from the model bench's own bisection is -25.69 dBm, the same as the wider bisection of ``p1db_peak`` (-25.69 dBm).
 
+On the drawn core with the low-power range (``model``, ``p1db``, ``p1db_lp`` and ``p1db_peak`` at tt, extracted) the model puts the full range's P-1dB at its 3.7 GHz peak at -24.38 dBm, against -24.28 dBm from the model bench's bisection and -24.29 dBm from ``p1db_peak``. At 6 GHz the model reads -14.47 dBm against -14.83 dBm in the full range and -17.30 against -17.29 dBm in LP. Only the points at 6 GHz and at the peak were bisected on the extraction.
+
 With the planted fault (Lcs a decade low) the band peaks at 10.6 GHz, where the -46 dBm tone read 0.16 dB over .sp, and the bench stopped before it printed any figure, so ``model_s21_6g`` was not measured rather than failed. An untrusted window now leaves the model without its peak anchor and prints the offset, which rows ``model_peak_window`` and ``model_peak_window_lp`` judge, and the bench runs to the end. With the fault ``model_s21_6g`` reads -3.38 dB at tt (schematic).
 
 Icarus 13 left an array element that was passed as a task's output argument unwritten, with no warning, and the LP code read 0. The parser now reads into a local and assigns it.
