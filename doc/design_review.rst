@@ -205,8 +205,8 @@ Cases from the review of the drawn core
    * - R28
      - At the 3.8 GHz peak the transistors compress at -31.9 dBm in, while the model, which compresses at one output level, puts it at -24.0 dBm.
      - serious
-     - The flatter band took the transistors' figure at the peak to -24.6 dBm at tt (the model gives -17.6 dBm). ``make records`` runs the input P-1dB at the frequency of the highest gain on the extracted core at tt, ss_hot and ss_cold, after a -46 dBm check of the window, beside the model's figure. The model's compression at a second frequency is not built yet.
-     - The ``p1db_peak`` records in the datasheet. ``model_peak_compression`` in ``signoff/pending``.
+     - The flatter band took the transistors' figure at the peak to -24.6 dBm at tt (the model gives -17.6 dBm). ``make records`` runs the input P-1dB at the frequency of the highest gain on the extracted core at tt, ss_hot and ss_cold, after a -46 dBm check of the window, beside the model's figure. The model bench now fits a second cubic at the frequency of the highest gain, in both ranges, and the model takes the earlier of the output stage's limit and a gate limit that follows M2's gate gain between the 6 GHz and the peak anchors (``doc/design_notes.rst``, "Model compression at the gain peak"). At tt the model gives -24.38 dBm at 3.7 GHz against -24.28 dBm from the transistors (model bench, extracted).
+     - Row ``model_peak_compression`` at tt (at most 1 dB apart), with ``model_peak_window`` and ``model_peak_window_lp`` on the check tone. The ``p1db_peak`` records and the model's P-1dB curve in the datasheet.
    * - R29
      - A feedback resistor from CSD straight to M2's gate draws about 0.36 mA in power-down through R1 and the GB clamp.
      - serious
