@@ -54,7 +54,7 @@ layout-plot: $(GDS)
 crossings: $(GDS)
 	@status=0; \
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/keawideband || status=1; \
-	signoff sim crossings/crossings.toml power --at lp=1 --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/keawideband_lp || status=1; \
+	signoff sim crossings/crossings.toml power startup --at lp=1 --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/keawideband_lp || status=1; \
 	signoff sim crossings/budgets.toml $(BUDGET_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/budgets || status=1; \
 	tclsh crossings/table.tcl build/crossings > build/crossings/table.rst || status=1; \
 	exit $$status

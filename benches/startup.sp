@@ -13,12 +13,16 @@ Vtrim tsrc 0 0
 Rt2 tsrc t2 1k
 Rt1 tsrc t1 1k
 Rt0 tsrc t0 1k
+* LP is 0 for the full range, 1 for the low-power range, and rises with the supply
+.param lp=0
+Vlp lpsrc 0 pwl(0 0 10u {lp*vdd})
+Rlp lpsrc lp 1k
 
 * PORTS
 Rsrc in 0 50
 Rload out 0 50
 
-Xlna in out vdd 0 pd t2 t1 t0 lna
+Xlna in out vdd 0 pd t2 t1 t0 lp lna
 
 .control
 option method=gear reltol=1e-4

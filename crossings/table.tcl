@@ -23,6 +23,7 @@ set figures {
         code_fixed s21_min_fixed_db}
     keawideband p1db_lp {} {ip1db_dbm ip1db_fixed_dbm}
     keawideband_lp power _lp_1.0 {supply_mw}
+    keawideband_lp startup _lp_1.0 {istack_ma}
     keawideband wake_lp {} {wake_ns wake_end_error_pct}
     keawideband lpswitch {} {lp_switch_ns}
     keawideband ringdown_lp {} {ring_ratio}

@@ -174,8 +174,8 @@ The project needs these tools on the path:
 | `make layout-plot` | `doc/lna_core_layout.png` from the built GDS (needs Debian's xvfb and netpbm) |
 | `make crossings` | every bench once at the crossings of `crossings/corners.toml`, outside CI, recorded in `doc/crossings.rst` |
 | `make coil-search` | S21 and S11 at tt for 300 coil sets, outside CI, recorded in `doc/design_notes.rst` |
-| `make model` | the model bench at tt: tables and transients on the extracted core, the parameter file, the model's testbench |
-| `make records` | the model bench at the five corners, the model's compression records and the input P-1dB of the extracted core at its gain peak (tt and the slow corners), written into `doc/records_model.rst`, outside CI |
+| `make model` | the model bench at tt: tables and transients in both ranges on the extracted core, the parameter file, the model's testbench |
+| `make records` | the model bench at the five corners, the model's compression records in both ranges, and the extracted core's input P-1dB at its gain peak and at 6 GHz in both ranges (tt and the slow corners), written into `doc/records_model.rst`, outside CI |
 | `make wiring` | the extracted capacitance of the RF nets, the layout's cost at 10.6 GHz and the part of it on each budget net, at tt, outside CI |
 | `make iip3` | the extracted two-tone IIP3 at 6 GHz at tt and the slow corners, with the `p1db` bench at the same corners for the tone levels' headroom, written into `doc/records_iip3.rst`, outside CI |
 | `make admittance` | the admittance of G2 and BUFIN from 0.1 to 40 GHz at tt, ff_hot and ff_cold, at code 7 and the picked code, written into `doc/records_admittance.rst`, outside CI |
@@ -186,12 +186,11 @@ The project needs these tools on the path:
 
 ## Status
 
-The whole circuit is built as transistors, the core is drawn with M2 and M3 in isolated p-wells and the BUFIN pin, and passes DRC and LVS, and every row is judged on its extraction. Every binding row holds at every corner, and over ten mismatch samples at each slow corner every part keeps a code from 2 to 4, meets 9 dB there and keeps its noise figure at or under 5.29 dB. A step at RFIN rings down at RFOUT at every corner. The real-number model agrees with the extracted core within 0.08 dB on S21 at 6 GHz at every corner, and its planted circuit fault (the CS load coil typed a decade low) is caught by the model's gain row and by `s21`.
+The whole circuit is built as transistors, the core is drawn with M2 and M3 in isolated p-wells, the BUFIN pin and the low-power range, and passes DRC, LVS and the LEF check, and every row is judged on its extraction. Every binding row holds at every corner, and over ten mismatch samples at each slow corner every part keeps a code from 2 to 4, meets 9 dB there and keeps its noise figure at or under 5.29 dB. The low-power range meets every one of its rows at every corner. A step at RFIN rings down at RFOUT at every corner in both ranges. The real-number model carries both ranges and compresses at the gain peak as the transistors do, and its planted circuit fault (the CS load coil typed a decade low) is caught by the model's gain row and by `s21`.
 
 These stand open in `signoff/pending`, each with its best figure:
 
+- The low-power trim reach over mismatch (`lp_s21_mismatch`). One of ten samples at ss_hot finds no LP code that meets 6 dB (5.78 dB on code 7), and the 8 mW of `lp_power` leaves no unit to add. Three sizings are recorded in `doc/attempts/`.
 - The M1 and M4 headroom budgets at the slow corners and the wiring budget (the layout costs 2.08 dB at 10.6 GHz against 1.5 dB), each with three attempts, and the mirror legs at the ss_bcs_hot crossing and the coil drop at the ff_hot_lv crossing, on code 7, which the part does not keep there.
 - The stretch row `s21_flat_high`, 17.50 dB at tt. The peak is the CG tank's lower mode, which Lsp does not reach, and the noise figure of the slow samples stops more feedback.
 - The junction of the isolated wells, which Magic does not extract. The command benches add it, and the plain decks (`power`, `pdown`, `startup`, `core`) run without it (a `tool:` row).
-- The model's compression at the gain peak. The extracted core compresses at -24.3 dBm of input at 3.7 GHz at tt, and the model, which takes its compression from 6 GHz, puts it at -17.5 dBm (`make records`).
-- A second, low-power gain range, which is later work.
