@@ -14,7 +14,16 @@ noise(c) = sprintf("%s/spec/rf/%s/noise_picked.txt", run, c)
 rf_log(c) = sprintf("%s/spec/rf/%s/rf.log", run, c)
 wake(c) = sprintf("%s/spec/wake/%s/wake.txt", run, c)
 curve(c) = sprintf("%s/spec/model/%s/p1db_curve.txt", records, c)
+curve_lp(c) = sprintf("%s/spec/model/%s/p1db_curve_lp.txt", records, c)
 sweep(c) = sprintf("%s/spec/model/%s/ip1db_sweep.txt", records, c)
+sweep_lp(c) = sprintf("%s/spec/model/%s/ip1db_sweep_lp.txt", records, c)
+
+# The transistors' P-1dB runs of make records stand beside the model's folder.
+peak_corners = "tt ss_hot ss_cold"
+if (!exists("transistors")) { transistors = records."/.." }
+p1db_log(c) = sprintf("%s/p1db/spec/p1db/%s/p1db.log", transistors, c)
+p1db_lp_log(c) = sprintf("%s/p1db/spec/p1db_lp/%s/p1db.log", transistors, c)
+peak_log(c) = sprintf("%s/peak/spec/p1db_peak/%s/p1db_peak.log", transistors, c)
 
 # INPUTS
 # A missing file only draws a warning in gnuplot, so every input is checked
@@ -24,8 +33,9 @@ do for [c in corners] { inputs = inputs." ".sp(c)." ".noise(c)." ".rf_log(c) }
 do for [c in corners] { inputs = inputs." ".sp_lp(c)." ".noise_lp(c)." ".rf_lp_log(c) }
 do for [c in wake_corners] { inputs = inputs." ".lpswitch(c) }
 do for [c in wake_corners] { inputs = inputs." ".wake(c) }
-do for [c in model_corners] { inputs = inputs." ".curve(c) }
-do for [c in corners] { inputs = inputs." ".sweep(c) }
+do for [c in model_corners] { inputs = inputs." ".curve(c)." ".curve_lp(c) }
+do for [c in corners] { inputs = inputs." ".sweep(c)." ".sweep_lp(c) }
+do for [c in peak_corners] { inputs = inputs." ".p1db_log(c)." ".p1db_lp_log(c)." ".peak_log(c) }
 do for [file in inputs] {
     if (system("test -r '".file."' && echo found") ne "found") {
         exit error "cannot read ".file
@@ -36,10 +46,11 @@ do for [file in inputs] {
 date_of(file) = system("date -r '".file."' +%Y-%m-%d")
 code(c) = system("sed -n 's/^figure code = //p' '".rf_log(c)."'")
 signoff = "signoff run signoff/keawideband.toml, ".date_of(run."/report.json").", extracted"
-model = "make records, ".date_of(curve(word(model_corners, 1))).", model"
 picked(c) = c.", code ".code(c)
 code_lp(c) = system("sed -n 's/^figure code = //p' '".rf_lp_log(c)."'")
 picked_lp(c) = c.", LP code ".code_lp(c)
+printed(file, name) = real(system("sed -n 's/^figure ".name." = //p' '".file."'"))
+both = "make records, ".date_of(curve(word(model_corners, 1))).", model (lines) and extracted core (circles)"
 
 # COMMON
 system "mkdir -p doc/plots"
@@ -103,48 +114,72 @@ plot for [i=1:words(corners)] noise_lp(word(corners, i)) skip 1 \
 
 # P-1dB AT 6 GHZ
 # Small-signal gain is taken at the lowest input power, and the point is
-# interpolated where the gain first falls 1 dB below it.
+# interpolated where the gain first falls 1 dB below it. The transistors'
+# points stand at the same gain, so only their input level is compared.
 set output "doc/plots/p1db.png"
-set title "Output power and gain at 6 GHz\n".model
+set title "Gain at 6 GHz against input power at the picked code\n".both
 set xlabel "input power (dBm)"
-set ylabel "output power (dBm)"
-set y2label "gain (dB)"
-set key bottom center
-set ytics nomirror
-set y2tics
+set ylabel "gain (dB)"
+set key bottom left
 set autoscale xy
+set xrange [-40:0]
 unset arrow 1
 unset label 1
+set print $P1DB
 do for [i=1:words(model_corners)] {
-    gain0 = NaN; pin_last = NaN; gain_last = NaN; p1db = NaN
-    stats curve(word(model_corners, i)) using (gain0 = (gain0 == gain0 ? gain0 : $3), \
-        (p1db != p1db && $3 <= gain0 - 1) ? p1db = pin_last + (gain0 - 1 - gain_last)*($1 - pin_last)/($3 - gain_last) : 0, \
-        pin_last = $1, gain_last = $3) nooutput
-    if (p1db == p1db) {
-        set label i sprintf("P-1dB %.1f dBm", p1db) at first p1db, second gain0 - 1 \
-            point pointtype 7 linecolor i offset -1, -1 right
+    c = word(model_corners, i)
+    do for [range in "full lp"] {
+        file = (range eq "lp") ? curve_lp(c) : curve(c)
+        gain0 = NaN; pin_last = NaN; gain_last = NaN; p1db = NaN
+        stats file using (gain0 = (gain0 == gain0 ? gain0 : $3), \
+            (p1db != p1db && $3 <= gain0 - 1) ? p1db = pin_last + (gain0 - 1 - gain_last)*($1 - pin_last)/($3 - gain_last) : 0, \
+            pin_last = $1, gain_last = $3) nooutput
+        measured = printed((range eq "lp") ? p1db_lp_log(c) : p1db_log(c), "ip1db_dbm")
+        print sprintf("%d %s %.3f %.3f %.3f", i, range, p1db, measured, gain0 - 1)
     }
 }
-plot for [i=1:words(model_corners)] curve(word(model_corners, i)) using 1:2 \
-        with lines linetype i lw 1.5 title word(model_corners, i)." output", \
-    for [i=1:words(model_corners)] curve(word(model_corners, i)) using 1:3 axes x1y2 \
-        with lines linetype i lw 1.5 dashtype 2 title word(model_corners, i)." gain"
+unset print
+plot for [i=1:words(model_corners)] curve(word(model_corners, i)) using 1:3 \
+        with lines linetype i lw 1.5 title word(model_corners, i).", model", \
+    for [i=1:words(model_corners)] curve_lp(word(model_corners, i)) using 1:3 \
+        with lines linetype i lw 1.5 dashtype 2 title word(model_corners, i).", LP, model", \
+    $P1DB using 3:5:1 with points pointtype 7 pointsize 1.2 linecolor variable title "P-1dB, model", \
+    $P1DB using 4:5:1 with points pointtype 6 pointsize 1.6 lw 1.5 linecolor variable title "P-1dB, transistors"
 
 # INPUT P-1dB ACROSS THE BAND
-set output "doc/plots/ip1db.png"
-set title "Input P-1dB at the picked code\n".model
+# The transistors were run at 6 GHz (p1db, p1db_lp) and, in the full range,
+# at the gain peak (p1db_peak), at the slow corners and tt.
 set xlabel "frequency (GHz)"
 set ylabel "input P-1dB (dBm)"
-set key top center horizontal
-unset y2label
-unset y2tics
-set ytics mirror
+set key bottom right vertical maxrows 3
 unset label
 set xrange [3.1:10.6]
-set yrange [* < -21 : *]   # keep the -20 dBm limit inside the frame
+set autoscale y
+set print $POINTS
+do for [i=1:words(corners)] {
+    c = word(corners, i)
+    if (strstrt(peak_corners, c) > 0) {
+        print sprintf("%d 6.0 %.3f %.3f", i, printed(p1db_log(c), "ip1db_dbm"), printed(p1db_lp_log(c), "ip1db_dbm"))
+        print sprintf("%d %.2f %.3f NaN", i, printed(peak_log(c), "peak_ghz"), printed(peak_log(c), "ip1db_dbm"))
+    }
+}
+unset print
+
+set output "doc/plots/ip1db.png"
+set title "Input P-1dB at the picked code\n".both
+set yrange [* < -27 : *]   # keep the -20 dBm limit and the peak points inside the frame
 set arrow 1 from graph 0, first -20 to graph 1, first -20 nohead dashtype 2 linecolor "black"
 plot for [i=1:words(corners)] sweep(word(corners, i)) using 1:2 \
-    with lines linetype i lw 1.5 title word(corners, i)
+        with lines linetype i lw 1.5 title word(corners, i), \
+    $POINTS using 2:3:1 with points pointtype 6 pointsize 1.6 lw 1.5 linecolor variable title "transistors"
+
+set output "doc/plots/ip1db_lp.png"
+set title "Input P-1dB in the low-power range at the picked LP code\n".both
+set yrange [* < -24 : *]   # keep the -23 dBm limit inside the frame
+set arrow 1 from graph 0, first -23 to graph 1, first -23 nohead dashtype 2 linecolor "black"
+plot for [i=1:words(corners)] sweep_lp(word(corners, i)) using 1:2 \
+        with lines linetype i lw 1.5 title word(corners, i), \
+    $POINTS using 2:4:1 with points pointtype 6 pointsize 1.6 lw 1.5 linecolor variable title "transistors"
 unset arrow 1
 
 # WAKE-UP
@@ -181,7 +216,7 @@ set output "doc/plots/lpswitch.png"
 set title "Bias currents across the LP edges, code 0\n".signoff
 set xlabel "time (us)"
 set ylabel "current (mA)"
-set key top right vertical
+set key center right vertical
 unset arrow 1
 unset arrow 2
 unset label

@@ -58,27 +58,32 @@ The core has five more pins on its lower edge, for the coils of the macro:
 
 ## Results
 
-`doc/datasheet.rst` holds every row with its limit and its figure at every corner, from the extracted core with the schematic beside it at tt, the model's figures and agreement, the records, and the plots. Each of its figures names the run that made it. The summary below is the worst corner of each binding row, extracted, from `signoff run signoff/keawideband.toml` in `.ci/run` on a clean clone of commit f98eee2. Every command bench adds the junction of the isolated wells to the extraction (see Blocks).
+`doc/datasheet.rst` holds every row with its limit and its figure at every corner in both ranges, from the extracted core with the schematic beside it at tt, the model's figures and agreement, the records, and the plots. Each of its figures names the run that made it. The summary below is the worst corner of each binding row and of its low-power counterpart, extracted, from `signoff run signoff/keawideband.toml` in `.ci/run` on a clean clone of commit 8729757. Every command bench adds the junction of the isolated wells to the extraction (see Blocks). The low-power rows are the project's own, not the specification's.
 
-| Row | Limit | Worst corner, extracted |
-|---|---|---|
-| S21, lowest in band, after trim | at least 9 dB | 9.12 dB at ss_hot (code 3) |
-| S11, highest in band | at most -7 dB | -10.16 dB at ff_cold |
-| Noise figure, highest in band | at most 5.5 dB | 5.26 dB at ss_hot |
-| Input P-1dB at 6 GHz, kept code | at least -20 dBm | -16.61 dBm at ss_cold (code 3) |
-| Supply power, code 7 | at most 20 mW at tt | 14.85 mW |
-| Power-down current | at most 2 uA at ff_hot | 0.233 uA |
-| Wake-up | at most 300 ns | 135.2 ns at ss_cold |
-| K and mu, 0.1 to 20 GHz | above 1 | 20.25 and 1.022 at ff_cold |
-| Model against transistors, S21 at 6 GHz | at most 0.7 dB | 0.075 dB at ff_cold |
-| S21 at the kept code, 10 mismatch samples at tt, ss_hot, ss_cold | at least 9 dB | 9.02 dB at ss_hot |
-| Kept code, 10 mismatch samples at ss_hot and ss_cold | at most 6 | 2 to 4 at both corners |
-| NF at the kept code, 10 mismatch samples at ss_hot and ss_cold | at most 5.5 dB | 5.29 dB at ss_hot |
-| Ring-down after a step at RFIN, code 7 | ratio at most 0.1 | 3.2e-4 at ss_cold |
+| Row | Full range, limit | Full range, worst corner | Low-power range, limit | Low-power range, worst corner |
+|---|---|---|---|---|
+| S21, lowest in band, after trim | at least 9 dB | 9.12 dB at ss_hot (code 3) | at least 6 dB | 6.22 dB at ss_hot (LP code 5) |
+| S11, highest in band | at most -7 dB | -10.16 dB at ff_cold | at most -7 dB | -11.09 dB at ss_hot |
+| Noise figure, highest in band | at most 5.5 dB | 5.26 dB at ss_hot | at most 6.5 dB | 5.75 dB at ss_hot |
+| Input P-1dB at 6 GHz | at least -20 dBm | -16.61 dBm at ss_cold (kept code 3) | at least -23 dBm | -19.58 dBm at ss_cold (LP code 1) |
+| Supply power, code 7 | at most 20 mW at tt | 14.85 mW | at most 8 mW at tt | 7.96 mW |
+| Power-down current (LP low) | at most 2 uA at ff_hot | 0.238 uA | | |
+| Wake-up | at most 300 ns | 135.2 ns at ss_cold | at most 300 ns | 157.7 ns at ss_cold |
+| Range switch, either LP edge | | | at most 300 ns | 81.0 ns at ss_hot |
+| K and mu, 0.1 to 20 GHz | above 1 | 20.25 and 1.022 at ff_cold | above 1 | 24.87 and 1.038 at ff_cold |
+| Stack current after a slow supply ramp | at least 1 mA | 1.97 mA at ss_cold | at least 1 mA | 1.43 mA at ss_cold |
+| Model against transistors, S21 at 6 GHz | at most 0.7 dB | 0.075 dB at ff_cold | at most 0.7 dB | 0.048 dB at ff_cold |
+| Model against transistors, P-1dB at the gain peak | at most 1 dB at tt | 0.095 dB | | |
+| S21 over 10 mismatch samples | at least 9 dB at the kept code (tt, ss_hot, ss_cold) | 9.01 dB at ss_hot | at least 6 dB (ss_hot, ss_cold) | 5.78 dB at ss_hot on LP code 7, missed |
+| Kept code over 10 mismatch samples at ss_hot and ss_cold | at most 6 | 1 to 6 | | |
+| NF at the kept code over 10 mismatch samples at ss_hot and ss_cold | at most 5.5 dB | 5.29 dB at ss_hot | | |
+| Ring-down after a step at RFIN, code 7 | ratio at most 0.1 | 3.2e-4 at ss_cold | ratio at most 0.1 | 4.8e-4 at ss_cold |
 
-The band at tt on code 0 runs from 11.94 dB (3.1 GHz) to 17.50 dB (3.7 GHz), with the noise figure at most 4.19 dB. Before Lsp it ran from 11.62 to 17.10 dB with 4.19 dB. The stretch rows print 11.94 dB against at least 11.2 dB (met), 17.50 dB against at most 14.8 dB (missed) and 4.19 dB against at most 4.3 dB (met). Lsp freed gain at 10.6 GHz, and the trim turned it into lower codes: the slow mismatch samples keep codes 2 to 4, against 4 to 6 before, with NF at ss_hot of 5.21 to 5.29 dB.
+The part keeps one code for each range from the same insertion at 1.08 V and 85 C. On the kept LP code the input P-1dB at ss_cold is -20.74 dBm (LP code 5), a figure that the bench prints and no row judges. One of the ten ss_hot samples in LP (sample 8, 9.4 % under the nominal supply current at LP code 0) finds no LP code that meets 6 dB, so `lp_s21_mismatch` stands in `signoff/pending` (see Status).
 
-The stack at code 7, from the `stack` bench of `signoff run signoff/budgets.toml` in the same `.ci/run` (schematic, because the margins are device quantities):
+The band at tt on code 0 runs from 11.94 dB (3.1 GHz) to 17.50 dB (3.7 GHz), with the noise figure at most 4.19 dB, and in LP on code 0 from 8.13 to 13.91 dB (3.8 GHz) with 4.95 dB. The stretch rows print 11.94 dB against at least 11.2 dB (met), 17.50 dB against at most 14.8 dB (missed) and 4.19 dB against at most 4.3 dB (met). At tt LP takes the supply at code 0 from 13.74 to 6.70 mW. Over the ten slow mismatch samples in the full range the parts keep codes 1 to 6 with S21 of 9.01 to 9.30 dB and NF of 5.19 to 5.29 dB at ss_hot. The drawn bias cell with the low-power legs orders the extracted devices differently, so ngspice draws other samples than before the range, when the slow samples kept codes 2 to 4.
+
+The stack at code 7 in the full range, from the `stack` bench of `signoff run signoff/budgets.toml` in the same `.ci/run` (schematic, because the margins are device quantities):
 
 | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -182,15 +187,15 @@ The project needs these tools on the path:
 | `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
 | `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 9 min 17 s on a clean clone of commit f98eee2 placed beside `shared/`, with CI=true and an empty HOME: the layout, 250 Tcl tests, and the three configurations (`budgets`, `keawideband` and `lna_core` each SIGNOFF PASS, with the lock check passed). In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` 4 to 14 s a corner or sample, `ringdown` 24 to 25 s, `wake` 18 to 21 s, `model` 97 to 105 s a corner, and `p1db` 142 to 150 s a corner and 308 s at ss_cold, where the kept code differs from the picked one. The two runs of the planted coil fault took 189 s. A second `.ci/run` on a clean clone of commit d623ea7, whose benches read their files through one procedure, was green in 9 min 30 s in the same way, and every figure in `spec/values.csv` of `keawideband` and `budgets` came out the same as in the f98eee2 run.
+`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 20 min 25 s (1225 s) on a clean clone of commit 8729757 placed beside `shared/`: the layout, 323 Tcl tests, and the three configurations, with the lock check passed in each. `budgets` and `lna_core` end SIGNOFF PASS. `keawideband` ends SIGNOFF OPEN, because its one failing row, `lp_s21_mismatch`, is on the pending list. In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` and `rf_lp` 4 to 13 s a corner or sample, `ringdown` and `ringdown_lp` 21 to 25 s, `wake` 26 to 36 s, `wake_lp` 20 to 22 s, `lpswitch` 16 to 17 s, `p1db` 150 to 155 s a corner and 303 s at ss_cold, where the kept code differs from the picked one, `p1db_lp` 126 to 146 s and 259 and 274 s at ss_cold and tt, where the kept LP code differs, and `model`, which runs both ranges and fits the gain peak, 337 to 520 s a corner. The planted coil fault took 508 s in the model bench and 13 s in `rf`. The run of commit f98eee2, before the low-power range and the model's fit at the gain peak, took 9 min 17 s.
 
 ## Status
 
-The whole circuit is built as transistors, the core is drawn with M2 and M3 in isolated p-wells, the BUFIN pin and the low-power range, and passes DRC, LVS and the LEF check, and every row is judged on its extraction. Every binding row holds at every corner, and over ten mismatch samples at each slow corner every part keeps a code from 2 to 4, meets 9 dB there and keeps its noise figure at or under 5.29 dB. The low-power range meets every one of its rows at every corner. A step at RFIN rings down at RFOUT at every corner in both ranges. The real-number model carries both ranges and compresses at the gain peak as the transistors do, and its planted circuit fault (the CS load coil typed a decade low) is caught by the model's gain row and by `s21`.
+The whole circuit is built as transistors, the core is drawn with M2 and M3 in isolated p-wells, the BUFIN pin and the low-power range, and passes DRC, LVS and the LEF check, and every row is judged on its extraction. Every binding row holds at every corner, and over ten mismatch samples at each slow corner every part keeps a code from 1 to 6, meets 9 dB there and keeps its noise figure at or under 5.29 dB. The low-power range meets every one of its rows at every corner without mismatch. A step at RFIN rings down at RFOUT at every corner in both ranges. The real-number model carries both ranges and compresses at the gain peak as the transistors do, and its planted circuit fault (the CS load coil typed a decade low) is caught by the model's gain row and by `s21`.
 
 These stand open in `signoff/pending`, each with its best figure:
 
-- The low-power trim reach over mismatch (`lp_s21_mismatch`). One of ten samples at ss_hot finds no LP code that meets 6 dB (5.78 dB on code 7), and the 8 mW of `lp_power` leaves no unit to add. Three sizings are recorded in `doc/attempts/`.
+- The low-power trim reach over mismatch (`lp_s21_mismatch`). One of ten samples at ss_hot finds no LP code that meets 6 dB (5.78 dB on code 7), and the 8 mW of `lp_power` leaves no unit to add. Three sizings are recorded as its attempts (Low-power trim reach, attempts 1 to 3).
 - The M1 and M4 headroom budgets at the slow corners and the wiring budget (the layout costs 2.08 dB at 10.6 GHz against 1.5 dB), each with three attempts, and the mirror legs at the ss_bcs_hot crossing and the coil drop at the ff_hot_lv crossing, on code 7, which the part does not keep there.
 - The stretch row `s21_flat_high`, 17.50 dB at tt. The peak is the CG tank's lower mode, which Lsp does not reach, and the noise figure of the slow samples stops more feedback.
 - The junction of the isolated wells, which Magic does not extract. The command benches add it, and the plain decks (`power`, `pdown`, `startup`, `core`) run without it (a `tool:` row).
