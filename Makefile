@@ -71,9 +71,12 @@ RECORD_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 IIP3_CORNERS := tt,ss_hot,ss_cold
 PEAK_CORNERS := tt,ss_hot,ss_cold
 
+# signoff sim judges the tt-only row model_peak_compression at every corner
+# that it is asked for and reports it not measured, so the model run's status
+# is not taken; records/model_records.tcl fails on any figure that it misses.
 records: $(GDS)
 	@status=0; \
-	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j 5 --out build/records/model || status=1; \
+	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j 5 --out build/records/model || true; \
 	signoff sim records/records.toml p1db_peak --corner $(PEAK_CORNERS) --samples 0 -j 3 --out build/records/peak || status=1; \
 	signoff sim $(CONFIG) p1db p1db_lp --corner $(PEAK_CORNERS) --samples 0 -j 3 --out build/records/p1db || status=1; \
 	tclsh records/model_records.tcl build/records/model build/records/peak build/records/p1db "make records" > doc/records_model.rst || status=1; \

@@ -240,10 +240,11 @@ proc records::main {run peak_run p1db_run command} {
     paragraph "The model takes its compression from two cubics in each range, fitted to\
         transistor transients at 6 GHz and at the frequency of the highest S21 of the picked\
         code from 3.1 to 10.6 GHz. Each cubic sets an output scale V = sqrt(a1^3 / a3) at its\
-        anchor. At any code and frequency V in dB follows the small-signal gain G in dB on the\
-        straight line through the two anchors, and is held at the nearer anchor outside them.\
-        The input P-1dB is V - G plus a constant, so it too is linear in G between the anchors,\
-        and under the 6 GHz gain the output compresses at the 6 GHz level."
+        anchor, and the input compression level there is X = V - G, with G the S21 in dB. At any\
+        code and frequency the model takes the earlier of two limits: the output stage at the\
+        larger anchor scale (V_max - G), and a gate limit on the straight line in M2's gate gain H\
+        (dB) between the two anchors' X, held at the nearer anchor outside them. Both anchors are\
+        met exactly, and away from the peak the output stage sets the level."
     foreach range {full lp} {
         if {[dict size $results]} {
             puts "Input P-1dB from the model, [dict get $range_names $range]:"
