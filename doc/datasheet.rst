@@ -800,7 +800,7 @@ Stack and bias budgets (CI, ``signoff/budgets.toml``, schematic, full range, at 
      - 0.201
      - 0.252
 
-The coil drop is all across Lcs, because Lsp carries no DC. The row is judged at the slow corners, where the stack has 1.08 V. The figures at tt and the fast corners come from the same ``stack`` runs and are not judged, because the budget is the stack's at 1.08 V and M1 and M4 keep at least 164 mV at those corners. The M1 and M4 margins are stretch rows of the plan's budgets and miss at the slow corners (Open items). The budget testbenches run the full range at code 7, which carries more stack and buffer current than any LP code, so the low-power range has no budget rows of its own.
+The coil drop is all across Lcs, because Lsp carries no DC. The row is judged at the slow corners, where the stack has 1.08 V. The figures at tt and the fast corners come from the same ``stack`` runs and are not judged, because the budget is the stack's at 1.08 V and M1 and M4 keep at least 164 mV at those corners. The M1 and M4 margins are the project's own stretch rows and miss at the slow corners (Open items). The budget testbenches run the full range at code 7, which carries more stack and buffer current than any LP code, so the low-power range has no budget rows of its own.
 
 Mismatch
 ~~~~~~~~
