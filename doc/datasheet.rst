@@ -260,7 +260,7 @@ Every figure below names one of these runs and says whether it comes from the ex
      - Command
      - Source
    * - CI
-     - ``.ci/run`` on a clean clone of commit 8729757, 2026-12-24 (``signoff run`` on each configuration in ``signoff/``). It took 1225 s and its 323 Tcl tests passed. ``budgets`` and ``lna_core`` gave SIGNOFF PASS, and ``keawideband`` SIGNOFF OPEN, because its one failing row (``lp_s21_mismatch``) stands in ``signoff/pending``. The lock check passed in all three.
+     - ``.ci/run`` on a clean clone of commit 8729757 placed beside ``shared/``, with CI=true and an empty HOME, 2026-12-24 (``signoff run`` on each configuration in ``signoff/``). It took 1225 s and its 323 Tcl tests passed. ``budgets`` and ``lna_core`` gave SIGNOFF PASS, and ``keawideband`` SIGNOFF OPEN, because its one failing row (``lp_s21_mismatch``) stands in ``signoff/pending``. The lock check passed in all three.
      - extracted core (``keawideband``, ``lna_core``), schematic (``budgets``)
    * - schematic
      - ``signoff sim signoff/keawideband.toml rf p1db wake power pdown startup model ringdown rf_lp p1db_lp wake_lp lpswitch ringdown_lp --corner tt --schematic --samples 0 -j 2``, and ``signoff sim signoff/keawideband.toml power startup --at lp=1 --corner tt --schematic --samples 0 -j 1``, both on commit 8729757, 2026-12-24
