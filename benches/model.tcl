@@ -345,9 +345,7 @@ proc model::icarus {dir parameters {plusargs {}}} {
         error "iverilog failed on the model: $message"
     }
     set status [catch {exec vvp -n $compiled +parameters=$parameters {*}$plusargs >$log_path 2>@1} message]
-    set handle [open $log_path r]
-    set text [read $handle]
-    close $handle
+    set text [bench::read_text $log_path]
     if {$status} {
         error "the model's testbench failed ($message), see $log_path"
     }

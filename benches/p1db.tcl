@@ -49,11 +49,8 @@ proc p1db::bisect {corner code gains small_gain} {
 }
 
 proc run_p1db {} {
-    set range [bench::take_range $::argv]
-    set corner [bench::corner]
-    set dir [dict get $corner dir]
-    bench::open_log [file join $dir p1db.log]
-    bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]', range $range"
+    bench::take_range $::argv
+    set corner [bench::begin p1db]
 
     # TRIM SEARCH
     # Both codes run at the corner's own supply and temperature.

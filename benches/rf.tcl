@@ -3,11 +3,9 @@
 source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 
 proc run_rf {} {
-    set range [bench::take_range $::argv]
-    set corner [bench::corner]
+    bench::take_range $::argv
+    set corner [bench::begin rf]
     set dir [dict get $corner dir]
-    bench::open_log [file join $dir rf.log]
-    bench::note "corner [dict get $corner corner], [dict get $corner vdd] V, [dict get $corner temp] C, seed '[dict get $corner seed]', range $range"
 
     # TRIM SEARCH
     set search [bench::search $corner 1]
