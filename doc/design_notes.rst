@@ -642,6 +642,11 @@ We keep 11 stack units and 9 buffer units. LP code 7 carries 18/16 of the full r
 
 On the drawn core the input P-1dB at 6 GHz in LP at ss_cold is -19.58 dBm on the picked code 1 and -20.74 dBm on the kept code 5 (``p1db_lp``, extracted), against -23 dBm.
 
+Two failures came up in the runs after the range was drawn:
+
+* The first clean-clone ``.ci/run`` with the range (commit 3b07dcd) failed ``startup`` at every corner with "Too few parameters for subcircuit type lna". The start-up deck was the one testbench that still instantiated the macro without LP. It now drives LP from a parameter that follows the supply ramp, and the row ``lp_startup`` runs it with LP high (1.43 mA at ss_cold, extracted).
+* ``make records`` ended with status 1 although every record was written, because ``signoff sim`` judges the tt-only row ``model_peak_compression`` at each corner asked for and reports it not measured. The records target no longer takes the model run's status, and ``records/model_records.tcl`` fails on any figure that it misses.
+
 Range switch and wake-up in LP
 ------------------------------
 

@@ -304,5 +304,5 @@ These were worked on the extraction of commit 9dac1cd and on probes of it, and t
      - A layout drawn to the old port list has no BUFIN and fails LVS against the schematic with BUFIN.
      - minor
      - BUFIN is a port of ``lna_core`` and ``out_buffer`` and a Metal5 pin on the lower edge, under Cc's corner.
-     - LVS of ``signoff/lna_core.toml``.
+     - LVS and the LEF check of ``signoff/lna_core.toml``, whose LEF view (``make layout``) carries BUFIN among its 14 pins.
 
