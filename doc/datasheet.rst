@@ -14,13 +14,13 @@ Pins
      - Function
    * - RFIN
      - in
-     - RF input, 50 ohm, DC return through Lin
+     - RF input, 50 ohm, DC return through Lin. Every figure is with a DC-coupled 50 ohm source.
    * - RFOUT
      - out
      - RF output into the mixer (a 50 ohm port in every testbench)
    * - VDD, VSS
      - supply
-     - 1.2 V nominal, 1.08 to 1.32 V
+     - 1.2 V nominal, 1.08 to 1.32 V, fed through 0.5 nH and 0.5 ohm in every testbench.
    * - PD
      - in
      - power-down, asserted high
@@ -30,6 +30,8 @@ Pins
    * - LP
      - in
      - low-power range, asserted high, static like the trim pins
+
+Every testbench drives PD, TRIM2 to TRIM0 and LP through 1 kohm.
 
 The drawn core has five more pins on its lower edge, which carry the off-core coils:
 
@@ -132,7 +134,7 @@ Trim procedure and insertion
    tclsh trim/trim.tcl TABLE            # full range, 9 dB; prints: code N s21_min_db X met 0|1
    tclsh trim/trim.tcl --row 6 TABLE    # low-power range
 
-A part is trimmed once in each range, both times at 1.08 V and 85 C, where the gain at a fixed code is lowest, and it keeps both codes over the whole supply and temperature range. The testbenches pick a code at each corner and also at the insertion conditions for the same process and mismatch sample, and the ``*_fixed_code`` rows judge the kept full-range code at the corner's own supply and temperature. In the full range one code is held in reserve. The picked and the kept code must be at most 6, so that the extracted core and the weakest part still have a higher code.
+A part is trimmed once in each range, both times at 1.08 V and 85 C, where the gain at a fixed code is lowest, and it keeps both codes over the whole supply and temperature range. The gain at a code depends on the supply network and on the source at RFIN, so a part is trimmed with the supply and the source that it runs with. A code picked on a stiffer supply or a DC-coupled tester port can fall below 9 dB when the part then runs through the package or behind a coupling capacitor. The testbenches pick a code at each corner and also at the insertion conditions for the same process and mismatch sample, and the ``*_fixed_code`` rows judge the kept full-range code at the corner's own supply and temperature. In the full range one code is held in reserve. The picked and the kept code must be at most 6, so that the extracted core and the weakest part still have a higher code.
 
 Lowest S21 from 3.1 to 10.6 GHz at the insertion conditions, for each process (CI, ``rf`` and ``rf_lp``, extracted). The slow and the fast corners each share one insertion:
 
@@ -1100,7 +1102,7 @@ Power-down and wake-up
 
 With PD asserted and LP low the macro draws 0.238 uA at ff_hot (CI, extracted ``pdown`` deck, without the well junctions). The bias and power-down blocks alone draw 0.147 uA at ff_hot (CI, ``budgets``, schematic). Both figures include the range buffer, which the run of commit f98eee2 (0.233 and 0.142 uA) did not have.
 
-The wake-up figure is the last time that the stack current or the buffer and bias current leaves 2 % of its final value after PD falls. Both are taken from branches outside the core (the coils and the supply), because the extracted core has renumbered devices. The wake testbench runs at code 0, which has the least stack current and recharges slowest. It measures a wake-up from rest and a restart after a 200 ns PD pulse, and reports the longer one. In the low-power range (``wake_lp``) LP also moves to the full range 50 ns into the PD pulse and returns 50 ns before PD falls, so the restart follows a range change made in power-down. The stack current sets the figure at every corner in both ranges. The currents after a run end within 0.001 % of their values before the pulse (``wake_recovery``, ``lp_wake_recovery``).
+The wake-up figure is the last time that the stack current or the buffer and bias current leaves 2 % of its final value after PD falls. Both are taken from branches outside the core (the coils and the supply), because the extracted core has renumbered devices. The wake testbench runs at code 0, which has the least stack current and recharges slowest. It measures a wake-up from rest and a restart after a 200 ns PD pulse, and reports the longer one. A coupling capacitor in front of RFIN recharges through the source after a power-down, so with a large one the wake-up exceeds 300 ns. In the low-power range (``wake_lp``) LP also moves to the full range 50 ns into the PD pulse and returns 50 ns before PD falls, so the restart follows a range change made in power-down. The stack current sets the figure at every corner in both ranges. The currents after a run end within 0.001 % of their values before the pulse (``wake_recovery``, ``lp_wake_recovery``).
 
 .. image:: plots/wake.png
 

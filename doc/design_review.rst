@@ -306,3 +306,20 @@ These were worked on the extraction of commit 9dac1cd and on probes of it, and t
      - BUFIN is a port of ``lna_core`` and ``out_buffer`` and a Metal5 pin on the lower edge, under Cc's corner.
      - LVS and the LEF check of ``signoff/lna_core.toml``, whose LEF view (``make layout``) carries BUFIN among its 14 pins.
 
+Finding on the test conditions
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R42
+     - Trimmed on a stiff supply or DC-coupled port, then run through the package or behind a coupling capacitor, a part can fall under 9 dB.
+     - minor
+     - Datasheet and README name the benches' supply and source.
+     - No bench; documents only.

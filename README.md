@@ -39,9 +39,9 @@ Every MOS takes its junction areas from the kit's rule for `ng` when `as` and `a
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN | in | 50 ohm RF input |
+| RFIN | in | 50 ohm RF input; every figure is with a DC-coupled 50 ohm source |
 | RFOUT | out | output into the mixer (50 ohm in the benches) |
-| VDD, VSS | supply | 1.2 V nominal |
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V, fed through 0.5 nH and 0.5 ohm in every bench |
 | PD | in | power-down, asserted high |
 | TRIM2..TRIM0 | in | stack current trim, (16 + code)/16 of nominal, or (11 + code)/16 with LP |
 | LP | in | low-power range, asserted high, static like the trim pins |
@@ -155,7 +155,7 @@ tclsh trim/trim.tcl TABLE            # full range, 9 dB; prints: code N s21_min_
 tclsh trim/trim.tcl --row 6 TABLE    # low-power range
 ```
 
-The benches pass the row of their range (`bench::gain_row`). A part is trimmed once in each range, at the same insertion conditions, and keeps both codes.
+The benches pass the row of their range (`bench::gain_row`). A part is trimmed once in each range, at the same insertion conditions, and keeps both codes. The gain at a code depends on the supply network and on the source at RFIN, so a part is trimmed with the supply and the source that it runs with. A code picked on a stiffer supply or a DC-coupled tester port can fall below 9 dB when the part then runs through the package or behind a coupling capacitor.
 
 Trim insertion is at 1.08 V and 85 C, where the gain at a fixed code is lowest, so the code that a part keeps holds over the supply and temperature range. The `rf` bench picks a code at the corner itself and also at insertion conditions, for the same process and mismatch sample, and reports the figures of both codes at the corner's own supply and temperature. The `*_fixed` figures are judged by the project rows `s21_fixed_code`, `s11_fixed_code`, `nf_fixed_code` and the two stability rows. The `p1db` bench does the same, and its `ip1db_fixed_dbm` is judged by `p1db_fixed_code`. Where both codes agree, the kept code takes the picked code's figure without further transients.
 
