@@ -187,7 +187,7 @@ The project needs these tools on the path:
 | `make plots` | the datasheet plots in `doc/plots/` from a whole sign-off run (`SIGNOFF_RUN=`) and the records |
 | `make test` | the Tcl tests (the model's Icarus testbench among them), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 20 min 25 s (1225 s) on a clean clone of commit 8729757 placed beside `shared/`, with CI=true and an empty HOME: the layout, 323 Tcl tests, and the three configurations, with the lock check passed in each. `budgets` and `lna_core` end SIGNOFF PASS. `keawideband` ends SIGNOFF OPEN, because its one failing row, `lp_s21_mismatch`, is on the pending list. In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` and `rf_lp` 4 to 13 s a corner or sample, `ringdown` and `ringdown_lp` 21 to 25 s, `wake` 26 to 36 s, `wake_lp` 20 to 22 s, `lpswitch` 16 to 17 s, `p1db` 150 to 155 s a corner and 303 s at ss_cold, where the kept code differs from the picked one, `p1db_lp` 126 to 146 s and 259 and 274 s at ss_cold and tt, where the kept LP code differs, and `model`, which runs both ranges and fits the gain peak, 337 to 520 s a corner. The planted coil fault took 508 s in the model bench and 13 s in `rf`. The run of commit f98eee2, before the low-power range and the model's fit at the gain peak, took 9 min 17 s. A second `.ci/run` on a clean clone of commit 89119ae, which changed only documents, plots and the records target after 8729757, was green in 19 min 43 s in the same way, and every figure in `spec/values.csv` of `keawideband` and `budgets` came out the same as in the 8729757 run. A third, on commit 2d450b0 after the rf and p1db benches took their log start from `bench::begin`, was green in 20 min 50 s with the same figures again.
+`.ci/run` installs make, Tcl and Icarus Verilog from Debian, builds the layout, runs `make test` and prints `signoff/pending`. On the eight cores of this machine `.ci/run` took 20 min 25 s (1225 s) on a clean clone of commit 8729757 placed beside `shared/`, with CI=true and an empty HOME: the layout, 323 Tcl tests, and the three configurations, with the lock check passed in each. `budgets` and `lna_core` end SIGNOFF PASS. `keawideband` ends SIGNOFF OPEN, because its one failing row, `lp_s21_mismatch`, is on the pending list. In that run each bench took, on the extracted core, from the first to the last file of its run folder: `rf` and `rf_lp` 4 to 13 s a corner or sample, `ringdown` and `ringdown_lp` 21 to 25 s, `wake` 26 to 36 s, `wake_lp` 20 to 22 s, `lpswitch` 16 to 17 s, `p1db` 150 to 155 s a corner and 303 s at ss_cold, where the kept code differs from the picked one, `p1db_lp` 126 to 146 s and 259 and 274 s at ss_cold and tt, where the kept LP code differs, and `model`, which runs both ranges and fits the gain peak, 337 to 520 s a corner. The planted coil fault took 508 s in the model bench and 13 s in `rf`. The run of commit f98eee2, before the low-power range and the model's fit at the gain peak, took 9 min 17 s. A second `.ci/run` on a clean clone of commit 89119ae, which changed only documents, plots and the records target after 8729757, was green in 19 min 43 s in the same way, and every figure in `spec/values.csv` of `keawideband` and `budgets` came out the same as in the 8729757 run. A third, on commit 2d450b0 after the rf and p1db benches took their log start from `bench::begin`, was green in 20 min 50 s with the same figures again. A fourth, on commit a746e9e, which changed only the datasheet, this README and the design review, was green in 22 min 16 s (1336 s) with the same three sign-off results and the same pending list; its `spec/values.csv` was not compared with the earlier runs.
 
 ## Status
 
